@@ -1,0 +1,262 @@
+"""Groups of devices in wells and rings, and the channel routing between rows of groups."""
+
+from .layout import SD, Component, Terminal, tap_column
+from .tech import RULES, snap
+
+TAP_GAP = 400  # tap column to the first diffusion
+PART_GAP = 700  # between diffusion strips in one group
+RING = 290  # width of a ring's tap
+RING_SPACE = 520  # ring to anything inside it, keeps the two psdm 0.38 um apart
+IMPLANT = RULES["implant_enclosure"]
+
+GROUP_GAP = 1500  # between groups in a row, over the 1.27 um well spacing
+STUB = 260  # met1 stub in a channel, via plus 55 nm a side
+PAD = 320  # via plus 85 nm a side
+TRACK_PITCH = 560
+CHANNEL_MARGIN = 400
+CLEAR = 420  # stubs closer than this from opposite sides must not cross
+LEFT_MARGIN = 1500
+FEED_MARGIN = 1000
+FEED_PITCH = 700
+
+
+class RoutingError(RuntimeError):
+    pass
+
+
+def _extend(comp, terminal, y_to):
+    """Lengthen a stub to a new edge and return the moved terminal."""
+    if y_to != terminal.y:
+        comp.rect("met1", terminal.x - 115, min(terminal.y, y_to), terminal.x + 115, max(terminal.y, y_to))
+    return Terminal(terminal.net, terminal.x, terminal.side, y_to)
+
+
+def _ring(comp, box, net):
+    """A closed p+ tap ring around a box, with its own stub at the top-left corner."""
+    x0, y0, x1, y1 = box[0] - RING, box[1] - RING, box[2] + RING, box[3] + RING
+    inner = (box[0], box[1], box[2], box[3])
+    sides = [(x0, inner[3], x1, y1), (x0, y0, x1, inner[1]), (x0, y0, inner[0], y1), (inner[2], y0, x1, y1)]
+    for side in sides:
+        comp.rect("tap", *side)
+        comp.rect("psdm", side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+    half = RING // 2
+    cut = RULES["contact"]
+    li = RULES["li_width"] // 2
+    comp.rect("li", x0 + half - li, y1 - half - li, x1 - half + li, y1 - half + li)
+    comp.rect("li", x0 + half - li, y0 + half - li, x1 - half + li, y0 + half + li)
+    comp.rect("li", x0 + half - li, y0 + half - li, x0 + half + li, y1 - half + li)
+    comp.rect("li", x1 - half - li, y0 + half - li, x1 - half + li, y1 - half + li)
+    pitch = cut + RULES["licon_space"]
+    for x in range(x0 + 2 * RING, x1 - 2 * RING - cut + 1, pitch):
+        comp.rect("licon", x, y1 - half - cut // 2, x + cut, y1 - half + cut // 2)
+        comp.rect("licon", x, y0 + half - cut // 2, x + cut, y0 + half + cut // 2)
+    for y in range(y0 + 2 * RING, y1 - 2 * RING - cut + 1, pitch):
+        comp.rect("licon", x0 + half - cut // 2, y, x0 + half + cut // 2, y + cut)
+        comp.rect("licon", x1 - half - cut // 2, y, x1 - half + cut // 2, y + cut)
+    return (x0, y0, x1, y1), x0 + half
+
+
+def group(name, parts, body=None, tap=None, ring=None):
+    """Diffusion strips side by side on a common baseline, with a tap column, a well and a ring.
+
+    tap is "ntap" (an n-well is drawn around the group and the tap is its
+    body contact) or "ptap"; ring names the net of a closed p+ ring drawn
+    around the group."""
+    comp = Component(name)
+    terminals = []
+    x = 0
+    if tap:
+        height = min(part.bbox(["diff"])[3] for part in parts)
+        column = tap_column(f"{name}_tap", tap, height, body)
+        terminals += comp.place(column, dx=-TAP_GAP - SD)
+    for part in parts:
+        left = part.bbox(["diff"])[0]
+        terminals += comp.place(part, dx=x - left)
+        x += part.bbox(["diff"])[2] - left + PART_GAP
+    if tap == "ntap":
+        dx0, dy0, dx1, dy1 = comp.bbox(["diff", "tap"])
+        enclosure = RULES["nwell_diff_enclosure"]
+        comp.rect("nwell", dx0 - enclosure, dy0 - enclosure, dx1 + enclosure, dy1 + enclosure)
+
+    outline = comp.bbox([layer for layer in {s[0] for s in comp.shapes} if layer != "met1"])
+    top = max(t.y for t in terminals if t.side == "top")
+    bottom = min(t.y for t in terminals if t.side == "bottom")
+    if ring:
+        box = (outline[0] - RING_SPACE, min(outline[1], bottom) - RING_SPACE,
+               outline[2] + RING_SPACE, max(outline[3], top) + RING_SPACE)
+        (x0, y0, x1, y1), ring_x = _ring(comp, box, ring)
+        top, bottom = y1 + IMPLANT, y0 - IMPLANT
+        cut = RULES["contact"]
+        comp.rect("mcon", ring_x - cut // 2, y1 - 60 - cut, ring_x + cut // 2, y1 - 60)
+        comp.rect("met1", ring_x - 115, y1 - 120 - cut, ring_x + 115, top)
+        terminals.append(Terminal(ring, ring_x, "top", top))
+        outline = (x0 - IMPLANT, bottom, x1 + IMPLANT, top)
+    else:
+        outline = (outline[0], min(outline[1], bottom), outline[2], max(outline[3], top))
+        top, bottom = outline[3], outline[1]
+    comp.terminals = [_extend(comp, t, top if t.side == "top" else bottom) for t in terminals]
+    comp.outline = outline
+    return comp
+
+
+def _assign_tracks(points, constraints, name):
+    """Order nets onto tracks, top first, keeping every constrained pair in order."""
+    spans = {net: (min(xs) - 400, max(xs) + 400) for net, xs in points.items()}
+    above = {net: set() for net in spans}
+    for upper, lower in constraints:
+        if upper in spans and lower in spans:
+            above[lower].add(upper)
+    tracks, placed = [], {}
+    while len(placed) < len(spans):
+        ready = sorted((net for net in spans if net not in placed and above[net] <= set(placed)),
+                       key=lambda net: (spans[net][0], net))
+        if not ready:
+            raise RoutingError(f"{name}: cyclic stub order among {sorted(set(spans) - set(placed))}")
+        row = []
+        for net in ready:
+            if all(spans[net][0] > spans[other][1] or spans[net][1] < spans[other][0] for other in row):
+                row.append(net)
+        for net in row:
+            placed[net] = len(tracks)
+        tracks.append(row)
+    return placed, len(tracks)
+
+
+def assemble(name, rows, ports, ring="VSS"):
+    """Stack rows of groups, route every net through the channels between them and ring the block.
+
+    rows is a list of rows from the top, each a list of groups. A net that
+    appears in more than one channel is carried by a met1 feed on the right."""
+    comp = Component(name)
+    comp.ports = list(ports)
+
+    # rows side by side, each row top at y = 0 for now
+    placed_rows = []
+    for row in rows:
+        x, entries = 0, []
+        top = max(g.outline[3] - g.outline[1] for g in row)
+        for g in row:
+            dx = x - g.outline[0]
+            entries.append((g, dx))
+            x += g.outline[2] - g.outline[0] + GROUP_GAP
+        placed_rows.append((entries, top, x - GROUP_GAP))
+    width = max(r[2] for r in placed_rows)
+    ring_x0 = -LEFT_MARGIN - RING
+    ring_stub_x = ring_x0 + RING // 2
+
+    # terminals of each channel, channel c lies above row c
+    channels = [[] for _ in range(len(rows) + 1)]
+    if ring:
+        channels[0].append(Terminal(ring, ring_stub_x, "top", 0))
+    for r, (entries, height, _) in enumerate(placed_rows):
+        for g, dx in entries:
+            for t in g.terminals:
+                c = r if t.side == "top" else r + 1
+                side = "bottom" if t.side == "top" else "top"
+                channels[c].append(Terminal(t.net, t.x + dx, side, 0))
+
+    # feeds for nets in more than one channel
+    where = {}
+    for c, terms in enumerate(channels):
+        for t in terms:
+            where.setdefault(t.net, set()).add(c)
+    feeds = {}
+    for net in sorted(n for n, cs in where.items() if len(cs) > 1):
+        feeds[net] = (width + FEED_MARGIN + len(feeds) * FEED_PITCH, min(where[net]), max(where[net]))
+
+    # tracks of each channel
+    layouts = []
+    for c, terms in enumerate(channels):
+        points = {}
+        for t in terms:
+            points.setdefault(t.net, []).append(t.x)
+        for net, (fx, first, last) in feeds.items():
+            if net in points:
+                points[net].append(fx)
+        for net in ports:
+            if net in points and c == min(where[net]):
+                points[net] = points[net] + [points[net][0]]
+        routed = {net: xs for net, xs in points.items() if len(xs) > 1}
+        constraints = []
+        tops = [t for t in terms if t.side == "top"]
+        bottoms = [t for t in terms if t.side == "bottom"]
+        for f in feeds.items():
+            net, (fx, first, last) = f
+            if first < c <= last and net in routed:
+                tops.append(Terminal(net, fx, "top", 0))
+            if first <= c < last and net in routed:
+                bottoms.append(Terminal(net, fx, "bottom", 0))
+        for t in tops:
+            for b in bottoms:
+                if t.net != b.net and abs(t.x - b.x) < CLEAR:
+                    constraints.append((t.net, b.net))
+        order, count = _assign_tracks(routed, constraints, f"{name} channel {c}")
+        layouts.append((routed, order, count, tops, bottoms))
+
+    # vertical positions from the top
+    def channel_height(count):
+        return 2 * CHANNEL_MARGIN + count * TRACK_PITCH
+
+    y = 0
+    channel_tops, row_tops = [], []
+    for c in range(len(channels)):
+        channel_tops.append(y)
+        y -= channel_height(layouts[c][2])
+        if c < len(rows):
+            row_tops.append(y)
+            y -= placed_rows[c][1]
+    bottom = y
+
+    # rows
+    for r, (entries, height, _) in enumerate(placed_rows):
+        for g, dx in entries:
+            dy = row_tops[r] - g.outline[3]
+            for t in comp.place(g, dx=dx, dy=dy):
+                edge = row_tops[r] if t.side == "top" else row_tops[r] - height
+                _extend(comp, t, edge)
+
+    # channels
+    for c, (routed, order, count, tops, bottoms) in enumerate(layouts):
+        top = channel_tops[c]
+        low = top - channel_height(count)
+        for net, xs in routed.items():
+            ty = top - CHANNEL_MARGIN - TRACK_PITCH // 2 - order[net] * TRACK_PITCH
+            comp.rect("met2", min(xs) - PAD // 2, ty - PAD // 2, max(xs) + PAD // 2, ty + PAD // 2)
+            for x in sorted(set(xs)):
+                comp.rect("via", x - 75, ty - 75, x + 75, ty + 75)
+                comp.rect("met1", x - STUB // 2, ty - PAD // 2, x + STUB // 2, ty + PAD // 2)
+            if net in ports and c == min(where[net]):
+                comp.label("met2_label", min(xs), ty, net)
+                comp.rect("met2_pin", min(xs) - 75, ty - 75, min(xs) + 75, ty + 75)
+            for t in tops:
+                if t.net == net:
+                    comp.rect("met1", t.x - STUB // 2, ty, t.x + STUB // 2, top)
+            for t in bottoms:
+                if t.net == net:
+                    comp.rect("met1", t.x - STUB // 2, low, t.x + STUB // 2, ty)
+        for net, (fx, first, last) in feeds.items():
+            if first < c < last and net not in routed:
+                comp.rect("met1", fx - STUB // 2, low, fx + STUB // 2, top)
+        for t in channels[c]:
+            if t.net not in routed:
+                raise RoutingError(f"{name}: {t.net} has a single unrouted stub in channel {c}")
+
+    # feeds through the rows
+    for net, (fx, first, last) in feeds.items():
+        for c in range(first, last):
+            low = channel_tops[c] - channel_height(layouts[c][2])
+            high = channel_tops[c + 1]
+            comp.rect("met1", fx - STUB // 2, high, fx + STUB // 2, low)
+
+    # block ring
+    right = width + FEED_MARGIN + max(len(feeds) - 1, 0) * FEED_PITCH + FEED_MARGIN
+    if ring:
+        box = (ring_x0 + RING, bottom, right, 0)
+        (x0, y0, x1, y1), ring_x = _ring(comp, box, ring)
+        cut = RULES["contact"]
+        comp.rect("mcon", ring_x - cut // 2, y1 - RING - 60 - cut, ring_x + cut // 2, y1 - RING - 60)
+        comp.rect("met1", ring_x - STUB // 2, y1 - RING - 120 - cut, ring_x + STUB // 2, y1 - RING)
+        comp.outline = (x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    else:
+        comp.outline = (ring_x0, bottom, right, 0)
+    return comp

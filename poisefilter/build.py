@@ -1,0 +1,59 @@
+"""Build every cell's GDS, SPICE subcircuit and pin list from the parameter files."""
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+from . import primitives
+from .tech import KIT, KitError
+from .views import write_views
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    with open(ROOT / "params" / f"{name}.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def primitive_cells():
+    sets = load("primitives")
+    cells = {}
+    for name, values in sets.items():
+        maker = getattr(primitives, name.split("_")[0] if name.startswith("mirror") else name)
+        cells[name] = (maker(name=name, **values), "params/primitives.toml")
+    return cells
+
+
+def block_cells():
+    from .ota import wlr_ota
+    return {"wlr_ota": (wlr_ota(load("wlr_ota")), "params/wlr_ota.toml")}
+
+
+def all_cells():
+    cells = primitive_cells()
+    cells.update(block_cells())
+    return cells
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--kit", default=KIT)
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        cells = all_cells()
+        for name in args.cells or sorted(cells):
+            comp, source = cells[name]
+            write_views(comp, args.out, source, kit=args.kit)
+            print(f"{name}: {len(comp.devices)} devices, {len(comp.shapes)} shapes")
+    except KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

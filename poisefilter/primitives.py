@@ -1,0 +1,100 @@
+"""Layout primitives: well pair, degeneration pair, mirror and guard ring."""
+
+from .assembly import _ring, assemble, group
+from .layout import Component, stripe
+from .tech import RULES, to_nm
+
+
+def abba(fingers):
+    """Gate order A B B A A B B A ... for two devices of equal finger count."""
+    return [("A", "B", "B", "A")[i % 4] for i in range(2 * fingers)]
+
+
+def paired_stripe(name, kind, width_um, length_um, fingers, names, drains, gates, source, body, dummy_gate):
+    """Two devices with a common source interleaved A B B A on one diffusion, with end dummies.
+
+    names, drains and gates are pairs for devices A and B. Each dummy has
+    both diffusions on its neighbour's column, so it is shorted, and its
+    gate on a net that keeps it off."""
+    order = abba(fingers)
+    index = {"A": 0, "B": 1}
+    columns = [drains[0]]
+    count = {"A": 0, "B": 0}
+    gate_list = []
+    for letter in order:
+        i = index[letter]
+        here = columns[-1]
+        columns.append(source if here == drains[i] else drains[i])
+        gate_list.append((f"{names[i]}_{count[letter]}", gates[i]))
+        count[letter] += 1
+    columns = [columns[0]] + columns + [columns[-1]]
+    gate_list = [(f"{name}_dummy_0", dummy_gate)] + gate_list + [(f"{name}_dummy_1", dummy_gate)]
+    return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body)
+
+
+def single_stripe(name, kind, width_um, length_um, fingers, drain, gate, source, body, dummy_gate):
+    """One device of several fingers, with end dummies."""
+    columns, gate_list = [drain], []
+    for i in range(fingers):
+        columns.append(source if columns[-1] == drain else drain)
+        gate_list.append((f"{name}_{i}", gate))
+    columns = [columns[0]] + columns + [columns[-1]]
+    gate_list = [(f"{name}_dummy_0", dummy_gate)] + gate_list + [(f"{name}_dummy_1", dummy_gate)]
+    return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body)
+
+
+def input_device(name, width_um, length_um, fingers, drain, gate, source, well, ring="VSS"):
+    """A well-input pfet: its own n-well, whose tap is the input, inside its own p+ ring."""
+    part = single_stripe(name, "pfet", width_um, length_um, fingers, drain, gate, source, well, dummy_gate=source)
+    return group(f"{name}_well", [part], body=well, tap="ntap", ring=ring)
+
+
+def well_pair(width_um=2.0, length_um=1.0, fingers=1, name="well_pair"):
+    ports = ["D1", "G1", "S1", "WELL1", "D2", "G2", "S2", "WELL2", "VSS"]
+    first = input_device("M1", width_um, length_um, fingers, "D1", "G1", "S1", "WELL1")
+    second = input_device("M2", width_um, length_um, fingers, "D2", "G2", "S2", "WELL2")
+    return assemble(name, [[first, second]], ports)
+
+
+def degeneration_pair(width_um=1.0, length_um=2.0, fingers=2, name="degeneration_pair"):
+    ports = ["A", "B", "S", "VSS"]
+    part = paired_stripe("MS", "pfet", width_um, length_um, fingers, ("MS1", "MS2"), ("A", "B"), ("A", "B"),
+                         "S", "S", dummy_gate="S")
+    body = group("degeneration", [part], body="S", tap="ntap")
+    return assemble(name, [[body]], ports)
+
+
+def mirror(kind="nfet", width_um=1.0, length_um=2.0, fingers=2, name=None):
+    name = name or f"mirror_{kind}"
+    rail = "VSS" if kind == "nfet" else "VDD"
+    ports = ["IN", "OUT", rail] if kind == "nfet" else ["IN", "OUT", "VDD", "VSS"]
+    part = paired_stripe("MM", kind, width_um, length_um, fingers, ("MIN", "MOUT"), ("IN", "OUT"), ("IN", "IN"),
+                         rail, rail, dummy_gate=rail)
+    body = group("mirror", [part], body=rail, tap="ptap" if kind == "nfet" else "ntap")
+    return assemble(name, [[body]], ports)
+
+
+def guard_ring(width_um=10.0, height_um=10.0, device_width_um=1.0, device_length_um=1.0, name="guard_ring"):
+    """A closed p+ ring to VSS around a box of the given inner size.
+
+    The box holds one nfet, so that the ring is the only substrate contact of
+    a real device and LVS has something to hold it to."""
+    comp = Component(name, ports=["D", "G", "S", "VSS"])
+    inner = (0, 0, to_nm(width_um), to_nm(height_um))
+    part = stripe("M1", "nfet", to_nm(device_width_um), to_nm(device_length_um), [("M1", "G")], ["D", "S"], "VSS")
+    x0, y0, x1, y1 = part.outline
+    if x1 - x0 > inner[2] or y1 - y0 > inner[3]:
+        raise ValueError(f"{name}: the box is smaller than its device")
+    dx, dy = (inner[2] - x1 - x0) // 2, (inner[3] - y1 - y0) // 2
+    for terminal in comp.place(part, dx=dx, dy=dy):
+        comp.label("met1_label", terminal.x, terminal.y, terminal.net)
+        comp.rect("met1_pin", terminal.x - 75, terminal.y - 150 if terminal.side == "top" else terminal.y,
+                  terminal.x + 75, terminal.y if terminal.side == "top" else terminal.y + 150)
+    (x0, y0, x1, y1), ring_x = _ring(comp, inner, "VSS")
+    cut = RULES["contact"]
+    comp.rect("mcon", ring_x - cut // 2, y1 - 60 - cut, ring_x + cut // 2, y1 - 60)
+    comp.rect("met1", ring_x - 115, y1 - 400, ring_x + 115, y1)
+    comp.label("met1_label", ring_x, y1 - 120, "VSS")
+    comp.rect("met1_pin", ring_x - 75, y1 - 200, ring_x + 75, y1 - 50)
+    comp.outline = comp.bbox()
+    return comp
