@@ -56,6 +56,22 @@ def _ring(comp, box, net):
     return (x0, y0, x1, y1), x0 + half
 
 
+def _tap_strip(comp, tap, x0, x1):
+    """Tap under the whole group, joined to the tap column, to keep every diffusion near a tap."""
+    y0, y1 = -TAP_GAP - SD, -TAP_GAP
+    implant = "nsdm" if tap == "ntap" else "psdm"
+    comp.rect("tap", x0, y0, x1, y1)
+    comp.rect("tap", x0, y1, x0 + SD, 0)
+    comp.rect(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+    comp.rect(implant, x0 - IMPLANT, y1, x0 + SD + IMPLANT, 0)
+    li = RULES["li_width"]
+    comp.rect("li", x0 + 60, y0 + 60, x1 - 60, y0 + 60 + li)
+    comp.rect("li", x0 + 60, y0 + 60, x0 + 60 + li, 0)
+    cut = RULES["contact"]
+    for x in range(x0 + 400, x1 - 200 - cut + 1, cut + RULES["licon_space"]):
+        comp.rect("licon", x, y0 + 60, x + cut, y0 + 60 + cut)
+
+
 def group(name, parts, body=None, tap=None, ring=None):
     """Diffusion strips side by side on a common baseline, with a tap column, a well and a ring.
 
@@ -73,10 +89,13 @@ def group(name, parts, body=None, tap=None, ring=None):
         left = part.bbox(["diff"])[0]
         terminals += comp.place(part, dx=x - left)
         x += part.bbox(["diff"])[2] - left + PART_GAP
+    if tap:
+        _tap_strip(comp, tap, -TAP_GAP - SD, x - PART_GAP)
     if tap == "ntap":
         dx0, dy0, dx1, dy1 = comp.bbox(["diff", "tap"])
         enclosure = RULES["nwell_diff_enclosure"]
-        comp.rect("nwell", dx0 - enclosure, dy0 - enclosure, dx1 + enclosure, dy1 + enclosure)
+        grow = max(0, (RULES["nwell_width"] - (dy1 - dy0 + 2 * enclosure)) // 2)
+        comp.rect("nwell", dx0 - enclosure, dy0 - enclosure - grow, dx1 + enclosure, dy1 + enclosure + grow)
 
     outline = comp.bbox([layer for layer in {s[0] for s in comp.shapes} if layer != "met1"])
     top = max(t.y for t in terminals if t.side == "top")

@@ -134,19 +134,25 @@ EDGE = 400  # room between the devices and the terminal edges
 def stripe(name, kind, width_nm, length_nm, gates, columns, body):
     """A row of gates over one diffusion strip.
 
-    gates is a list of (device name, gate net); columns is the list of
-    source/drain nets, one more than the gates. Gate stubs leave at the top,
-    source/drain stubs at the bottom."""
+    gates is a list of (device name, gate net) or (device name, gate net,
+    length in nm) for a gate of its own length, such as a short dummy;
+    columns is the list of source/drain nets, one more than the gates. Gate
+    stubs leave at the top, source/drain stubs at the bottom."""
     if kind not in MODELS:
         raise ValueError(f"unknown device kind {kind}")
-    if width_nm < RULES["min_w"] or length_nm < RULES["min_l"]:
-        raise ValueError(f"{name}: W/L {width_nm}/{length_nm} nm is below the model bins")
     if len(columns) != len(gates) + 1:
         raise ValueError(f"{name}: {len(gates)} gates need {len(gates) + 1} columns")
     comp = Component(name)
-    w, l = snap(width_nm), snap(length_nm)
-    pitch = l + SD
-    total = SD + len(gates) * pitch
+    w = snap(width_nm)
+    lengths = [snap(gate[2]) if len(gate) > 2 else snap(length_nm) for gate in gates]
+    if w < RULES["min_w"] or min(lengths) < RULES["min_l"]:
+        raise ValueError(f"{name}: W/L {w}/{min(lengths)} nm is below the model bins")
+    starts = []
+    x = SD
+    for l in lengths:
+        starts.append(x)
+        x += l + SD
+    total = x
     top = w + GATE_HEAD + EDGE
     bottom = -EDGE
 
@@ -157,11 +163,12 @@ def stripe(name, kind, width_nm, length_nm, gates, columns, body):
 
     # gates and their contact heads
     cut = RULES["contact"]
-    for i, (device, net) in enumerate(gates):
-        x0 = SD + i * pitch
+    licon_y = w + RULES["poly_licon_diff_space"]
+    for i, gate in enumerate(gates):
+        device, net = gate[0], gate[1]
+        x0, l = starts[i], lengths[i]
         centre = x0 + l // 2
         comp.rect("poly", x0, -RULES["poly_endcap"], x0 + l, w + GATE_HEAD)
-        licon_y = w + RULES["poly_licon_diff_space"]
         comp.rect("licon", centre - cut // 2, licon_y, centre + cut // 2, licon_y + cut)
         comp.rect("mcon", centre - cut // 2, licon_y, centre + cut // 2, licon_y + cut)
         comp.rect("li", centre - 165, licon_y, centre + 165, licon_y + 210)
@@ -170,15 +177,16 @@ def stripe(name, kind, width_nm, length_nm, gates, columns, body):
         if i % 2:
             drain, source = source, drain
         comp.devices.append(Device(device, kind, drain, net, source, body, w, l))
-    npc_y = w + RULES["poly_licon_diff_space"] - RULES["npc_licon_enclosure"]
-    first, last = SD + l // 2, SD + (len(gates) - 1) * pitch + l // 2
+    npc_y = licon_y - RULES["npc_licon_enclosure"]
+    first, last = starts[0] + lengths[0] // 2, starts[-1] + lengths[-1] // 2
     comp.rect("npc", first - 185, npc_y, last + 185, npc_y + cut + 2 * RULES["npc_licon_enclosure"])
     lvt = RULES["lvtn_gate_enclosure"]
     comp.rect("lvtn", SD - lvt, -lvt, total - SD + lvt, w + lvt)
 
     # source and drain columns
-    for j, net in enumerate(columns):
-        centre = j * pitch + SD // 2
+    edges = [0] + [start + l for start, l in zip(starts, lengths)]
+    for net, left in zip(columns, edges):
+        centre = left + SD // 2
         _, high = contact_column(comp, centre, 0, w, 80)
         stub(comp, net, centre, high, bottom, "bottom")
 

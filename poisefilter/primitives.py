@@ -10,7 +10,13 @@ def abba(fingers):
     return [("A", "B", "B", "A")[i % 4] for i in range(2 * fingers)]
 
 
-def paired_stripe(name, kind, width_um, length_um, fingers, names, drains, gates, source, body, dummy_gate):
+def _dummies(name, gate_list, dummy_gate, dummy_length_um):
+    extra = () if dummy_length_um is None else (to_nm(dummy_length_um),)
+    return ([(f"{name}_dummy_0", dummy_gate, *extra)] + gate_list + [(f"{name}_dummy_1", dummy_gate, *extra)])
+
+
+def paired_stripe(name, kind, width_um, length_um, fingers, names, drains, gates, source, body, dummy_gate,
+                  dummy_length_um=None):
     """Two devices with a common source interleaved A B B A on one diffusion, with end dummies.
 
     names, drains and gates are pairs for devices A and B. Each dummy has
@@ -28,24 +34,26 @@ def paired_stripe(name, kind, width_um, length_um, fingers, names, drains, gates
         gate_list.append((f"{names[i]}_{count[letter]}", gates[i]))
         count[letter] += 1
     columns = [columns[0]] + columns + [columns[-1]]
-    gate_list = [(f"{name}_dummy_0", dummy_gate)] + gate_list + [(f"{name}_dummy_1", dummy_gate)]
+    gate_list = _dummies(name, gate_list, dummy_gate, dummy_length_um)
     return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body)
 
 
-def single_stripe(name, kind, width_um, length_um, fingers, drain, gate, source, body, dummy_gate):
+def single_stripe(name, kind, width_um, length_um, fingers, drain, gate, source, body, dummy_gate,
+                  dummy_length_um=None):
     """One device of several fingers, with end dummies."""
     columns, gate_list = [drain], []
     for i in range(fingers):
         columns.append(source if columns[-1] == drain else drain)
         gate_list.append((f"{name}_{i}", gate))
     columns = [columns[0]] + columns + [columns[-1]]
-    gate_list = [(f"{name}_dummy_0", dummy_gate)] + gate_list + [(f"{name}_dummy_1", dummy_gate)]
+    gate_list = _dummies(name, gate_list, dummy_gate, dummy_length_um)
     return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body)
 
 
-def input_device(name, width_um, length_um, fingers, drain, gate, source, well, ring="VSS"):
+def input_device(name, width_um, length_um, fingers, drain, gate, source, well, ring="VSS", dummy_length_um=None):
     """A well-input pfet: its own n-well, whose tap is the input, inside its own p+ ring."""
-    part = single_stripe(name, "pfet", width_um, length_um, fingers, drain, gate, source, well, dummy_gate=source)
+    part = single_stripe(name, "pfet", width_um, length_um, fingers, drain, gate, source, well, dummy_gate=source,
+                         dummy_length_um=dummy_length_um)
     return group(f"{name}_well", [part], body=well, tap="ntap", ring=ring)
 
 

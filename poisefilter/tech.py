@@ -64,6 +64,7 @@ RULES = {
     "lvtn_gate_enclosure": 180,
     "nwell_diff_enclosure": 180,
     "nwell_space": 1270,
+    "nwell_width": 840,
     "nwell_ndiff_space": 340,
     "ptap_nwell_space": 130,
     "min_l": 350,

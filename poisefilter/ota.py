@@ -1,0 +1,48 @@
+"""The wide-linear-range OTA with its bump pair fed through the diode MS3."""
+
+from .assembly import assemble, group
+from .primitives import input_device, paired_stripe, single_stripe
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VT", "G1", "G2", "PM"]
+
+
+def wlr_ota(sizes, name="wlr_ota"):
+    bias, degeneration = sizes["bias"], sizes["degeneration"]
+    well_input, bump = sizes["well_input"], sizes["bump"]
+    gate_degeneration, output = sizes["gate_degeneration"], sizes["output_mirror"]
+
+    # VDD well: bias device and output pfet mirror
+    mt = single_stripe("MT", "pfet", bias["width_um"], bias["length_um"], bias["fingers"],
+                       "vc", "VT", "VDD", "VDD", dummy_gate="VDD", dummy_length_um=bias["dummy_length_um"])
+    mp = paired_stripe("MP", "pfet", output["width_um"], output["length_um"], output["fingers"],
+                       ("MP1", "MP2"), ("PM", "OUT"), ("PM", "PM"), "VDD", "VDD", dummy_gate="VDD",
+                       dummy_length_um=output["dummy_length_um"])
+    supply = group("supply", [mt, mp], body="VDD", tap="ntap")
+
+    # vc well: source degeneration pair and the bump diode
+    ms = paired_stripe("MS", "pfet", degeneration["width_um"], degeneration["length_um"], degeneration["fingers"],
+                       ("MS1", "MS2"), ("a1", "a2"), ("a1", "a2"), "vc", "vc", dummy_gate="vc",
+                       dummy_length_um=degeneration["dummy_length_um"])
+    ms3 = single_stripe("MS3", "pfet", degeneration["width_um"], degeneration["length_um"], degeneration["fingers"],
+                        "a3", "a3", "vc", "vc", dummy_gate="vc", dummy_length_um=degeneration["dummy_length_um"])
+    common = group("common", [ms, ms3], body="vc", tap="ntap")
+
+    # well inputs and bump pair, each in its own well and ring
+    inputs = [
+        input_device("MW1", well_input["width_um"], well_input["length_um"], well_input["fingers"],
+                     "G1", "G1", "a1", "INP"),
+        input_device("MB1", bump["width_um"], bump["length_um"], bump["fingers"], "m", "G1", "a3", "INP"),
+        input_device("MB2", bump["width_um"], bump["length_um"], bump["fingers"], "VSS", "G2", "m", "INN"),
+        input_device("MW2", well_input["width_um"], well_input["length_um"], well_input["fingers"],
+                     "G2", "G2", "a2", "INN"),
+    ]
+
+    # gate degeneration diodes with the output nfets as their mirrors
+    gd = gate_degeneration
+    arm1 = paired_stripe("MGN1", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG1", "MN1"),
+                         ("G1", "OUT"), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS")
+    arm2 = paired_stripe("MGN2", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG2", "MN2"),
+                         ("G2", "PM"), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS")
+    sinks = group("sinks", [arm1, arm2], body="VSS", tap="ptap")
+
+    return assemble(name, [[supply, common], inputs, [sinks]], PORTS)
