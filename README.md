@@ -1,0 +1,31 @@
+# poisefilter-cells
+
+SKY130 layout primitives drawn in Python with klayout.db, and the blocks built from them: the wide-linear-range
+subthreshold OTA and, in later work, the fuse second-order gm-C section of the cochlea paper ("An Analog VLSI
+Cochlea with New Transconductance Amplifiers and Nonlinear Gain Control"), at 1.5 V on nfet_01v8_lvt and
+pfet_01v8_lvt.
+
+## Commands
+
+    make          # Python environment, the package, every layout, netlist and pin list in build/
+    make test     # unit tests, then signoff run on each configuration, then prints signoff/pending
+
+## Tools
+
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout and the sign-off command
+`signoff`, which runs the kit's DRC, extraction, LVS and our testbenches over the specification's corners. Only a run
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on the pending list in
+`signoff/pending`. Python packages come from PyPI (numpy, scipy, sympy, optuna, klayout, pytest), all served under
+their own names, so no substitute is used.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| poisefilter/ | technology table, device code, primitives, blocks, view writer, dc fit |
+| params/ | sizes of the primitives and of each block |
+| benches/ | ngspice decks and post scripts |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| views/ | committed SPICE subcircuits and pin lists, written by `poisefilter.build` |
+| tests/ | unit tests, tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere |
+| doc/ | design notes and the design review table |
