@@ -1,0 +1,145 @@
+Design review
+=============
+
+The fuse filter cells are a set of SKY130 layout primitives and, built from them, a fuse second-order gm-C section made of two wide-linear-range subthreshold OTAs. The plan went through a design review before any design work, and the tables below keep every finding with its failing case, severity, fix, covering test or run, and where it stands today.
+
+The full cases are in "Design review of the fuse filter cells plan". A finding is open until the part that covers it exists, and the status column names that part.
+
+What exists today
+-----------------
+
+Only a few of the covering items have been built. The primitives well_pair, degeneration_pair, mirror and guard_ring are drawn at one parameter set each. The wlr_ota layout goes through DRC, LVS and extraction in the sign-off command, and its dc bench runs with a post script that fits the transfer. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m.
+
+We also ran a schematic study of the bump candidates at tt, 27 C with I_ref of 3 nA, and again for the chosen candidate at the nine corners with the same I_ref. It simulated each device as one device of the full width, not the fingered devices of the layout. Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check, the rings-and-wells check and the CI budget table are still to be built.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The supply budget missed the arm 2 copy that each OTA draws through MP1 and MP2 (5/3 I_B per OTA) and most of the fuse current (about 1.3 I_B per arm, the positive arm drawn twice). The section takes 40 nA to 45 nA at tt, 27 C (1 pF, V_L 1.2 V) and up to 60 nA at ss_hot, where the plan had 21 nA against the 25 nA limit.
+     - high
+     - The budget is now I_section = 2 (I_B + 2a) + 2 I_F, about 6 I_B, closed at ss_hot with high MIM and parasitics. I_B must stay below 4.2 nA there and C V_L at 85 C below 0.66 pF V, so V_L is aimed at 0.75 V to 0.9 V at 27 C and each section capacitor at about 0.5 pF.
+     - ``supply_current`` row at nine corners, and a hand calculation of the formula against the section bench at tt
+     - Open (section bench). The schematic study of the bump candidates, tt 27 C, I_ref 3 nA, gives V_L of 1.24 V, above the aim.
+   * - R2
+     - At the paper's fuse sizes (w2 1.6, w1 0.625, relative to MG) g is 0.2 at V_A = 0, so Q is 0.55 and there is no peak. Q of 2 to 4 wants V_A at -50 mV to -80 mV, which the chip cannot make, while an ideal bench source would let the rows pass.
+     - high
+     - The fuse devices are 20 to 100 times MG's W/L, which puts the working V_A at +30 mV to +80 mV. V_A0 stays at 0 V or above, and the section bench prints ``va_v``.
+     - unit test that V_A0 in the section's parameter file is not negative, and the section bench at nine corners
+     - Open (section parameters with their unit test, section bench)
+   * - R3
+     - The magnitude of an .ac response is the same for Q and -Q. For a 12 dB target the two roots (g 1.75 and 2.25) are 6.5 mV apart in V_A. In the behavioural model the unstable root oscillates at 727 mV peak to peak and shows 20.7 dB of compression, more than the stable 6.5 dB, so a broken section would pass.
+     - high
+     - V_A is not searched. Q is read at the -90 degree crossing, where the gain equals Q and which an unstable section does not have. The binding stability row keeps Q at 5 or below at every corner, and the startup row catches a section that never settles.
+     - ``stability`` and ``startup`` rows, and one run with V_A0 in the unstable range that must fail the stability row
+     - Open (section and startup benches)
+   * - R4
+     - g follows exp(-V_A/U_T). A V_A fixed for g = 1.75 at tt, 27 C gives about 0.95 at -20 C (no peak) and about 3 at 85 C (oscillation). Twelve mismatch samples of the fuse stack show 10% sigma of current, so about 8% of sections oscillate and V1 and VOUT carry about 100 mV sigma of DC offset.
+     - high
+     - VA is PTAT in every bench (V_A0 T/300.15 K, one V_A0 for all corners). The compression study looks for a smaller V_L0 so that the 6 dB drop comes at a lower Q. Fuse and GM devices are sized for a few percent of current mismatch.
+     - ``stability`` row at nine corners, the 10-sample ``section_mismatch`` stretch row, and 40 section samples in the crossing runs
+     - Open (section bench, section mismatch and crossing runs)
+   * - R5
+     - With N = 5.5, eq. (5) gives 1.03 mV at tt, 27 C with 1 pF and 1.19 mV at ff_hot (0.87 pF, V_L 1.43 V), over the 1.0 mV limit. The probe's 0.60 mV and 0.69 mV correspond to N of about 3 and had no bump pair.
+     - high
+     - V_L is aimed at 0.75 V to 0.9 V at 27 C, which is 0.63 V to 0.76 V at -20 C against the 0.4 V limit.
+     - ``noise`` row at nine corners, and the ``noise_vs_eq5`` stretch row with its hand calculation
+     - Open (follower-integrator and fi bench). The schematic study of the bump candidates, nine corners, I_ref 3 nA, gives V_L of 1.07 V to 1.69 V, so the aim is not met yet.
+   * - R6
+     - A planted fault must turn a passing item into a failing one. The symmetric fuse ratio and the GM short were to be caught by section rows that will fail at some corner when the section first lands, and the locked pending list cannot take a row for a fault.
+     - medium
+     - Each fault is caught by an item that passes on the clean build from the day its part lands. The fuse DC check catches w2 = w1, the eq. (3) check catches the missing bump pair and the GM short, and LVS with the rings-and-wells check catches the layout faults.
+     - the five fault entries, each added with the part that it tests
+     - Open (fuse DC check, eq. (3) check, rings-and-wells check, and the five fault entries)
+   * - R7
+     - Extraction renumbers the devices, so MT's current cannot be probed. Holding I_B at the VDD current (1.67 I_B with the bump pair) reads V_L as 2.0 V instead of 1.13 V, and a free I_B reads 1.74 V, so the linear range row would pass on a figure about 1.5 times too high.
+     - medium
+     - In the bench, VT is driven by a diode-connected pfet with MT's W/L fed by I_ref, and the fit holds I_B at I_ref.
+     - unit test comparing the fitted V_L with a schematic run that probes MT's current and with I_B/g_m
+     - Done (dc bench and its comparison test). The comparison with eq. (3) comes with the eq. (3) check.
+   * - R8
+     - The load section on VOUT shared the DUT's VDD source, so the bench would read about twice the section current and fail a good design.
+     - medium
+     - The load section has its own VDD source, and only the DUT's source is measured.
+     - the hand calculation of R1 against the section bench
+     - Open (section bench)
+   * - R9
+     - The 13-device OTA cannot balance its mirror drains (MG near 0.3 V, OUT near V_CM, PM near 1.15 V). The probe follower sat 61 mV high with 8 um mirrors and 125 mV with 2 um mirrors, and both OTAs shift the same way. VOUT then never comes within 10 mV of V_CM, which fails start-up for an unrelated reason, and each section in a cascade lifts the DC level of the next.
+     - medium
+     - The startup bench compares the settled state with a .op at the same bias. The section's VOUT - VIN becomes a stretch row, and the OTA study chooses between long mirrors, drain-matching devices and an offset trim pin.
+     - ``startup`` row and ``section_offset`` stretch row
+     - Open (startup and section benches, OTA offset study). The schematic study of the bump candidates, nine corners, I_ref 3 nA, puts the OTA's V_os at -32 mV to -182 mV.
+   * - R10
+     - 40 minutes on 8 cores is about 320 core-minutes, or about 160 minutes on a 2-core machine, against the 60-minute limit. The section benches searched their bias for every row, each compression tone at Q = 4 needs about 6 ms to settle, and the faults reran whole rows.
+     - high
+     - The budget is 90 core-minutes. One section bench searches its bias once per corner for all of its figures, the short compression form uses three tones near the peak, searches have a fixed length, and a layout fault runs only the check it targets.
+     - the CI budget table in the design notes, with each short bench timed on 2 cores (``taskset -c 0,1``) and renewed when a bench is added
+     - Open (CI budget table)
+   * - R11
+     - At W/L 2/2 the three output mirror pairs alone give about 100 mV of offset sigma at V_L0 = 0.8 V against the 15 mV stretch limit. A 1 pF array inside a dummy ring takes about 2,250 um2, not 650 um2, so the section is about 12,000 um2 to 14,000 um2 rather than 6,000 um2.
+     - medium
+     - Mirror sizes come from the Pelgrom budget in the plan, section Operating point and budgets, and the area budget is redone there.
+     - ``offset_sigma`` and ``area`` stretch rows
+     - Open (offset bench, section layout). MG is 4/2 um today, far below the roughly 70 um2 of gate per mirror device that the offset budget asks for.
+   * - R12
+     - At ff, 85 C a 2/2 pfet_01v8_lvt leaks 1.3 nA at V_SG = 0, while the 100 Hz corner needs I_B of about 0.8 nA (about 0.27 nA per arm). MP1 sits at 9 mV and copies with a gain of 5.8, the follower puts OUT 792 mV above INP, and ``tuning_low`` fails. The fuse current copies 12% to 23% high through MP1 and MP2 and moves V1 by 190 mV to 350 mV.
+     - high
+     - MP1, MP2 and MS are sized for current density, and MP1's drain is matched to MP2's where headroom allows. The first OTA study runs the follower at ff, 85 C and 0.8 nA.
+     - ``tuning_low`` row at ff_hot, and the dc bench's ``vos_mv`` at ff_hot and the 100 Hz bias in the OTA study
+     - Partly done. MP1, MP2, MS1, MS2 and MS3 are 0.42/16 um (about 0.04 nA of leakage at ff, 85 C) and MT is 0.42/4 um. Open: the ``tuning_low`` row (tuning bench) and the follower at ff, 85 C and 0.8 nA (OTA study).
+   * - R13
+     - With MG1's drain shorted to VSS the output current never changes sign (0.66 nA to 1.54 nA over the sweep). With I_B held at 7.5 nA the fit reads the slope as a V_L of about 4 V, which passes the 0.4 V limit.
+     - medium
+     - The dc post script prints no figure and fails when I_out does not change sign across the sweep or swings less than half of I_B. The GM-short fault is caught by the eq. (3) check (R6).
+     - unit test of the fit on a curve that never crosses zero, and the GM-short fault
+     - Partly done. The fit's refusal and its unit test are in place. Open: the GM-short fault, built with the eq. (3) check.
+
+Second review
+-------------
+
+A later reading of the plan found four more cases. S3 was settled by simulation. S1, S2 and S4 are rules for benches and checks that are not built yet, and each rule is written into the pending reason of the row or check that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - At 200 mV rms the gain peak moves down in frequency, so tones placed around the small-signal peak miss it and the compression row can pass while the true drop is below 6 dB. A describing-function estimate at V_L0 0.5 V, w2/w1 2.56 and Q 2.7 gives a true drop of 5.5 dB against a bench reading of 6.1 dB to 6.5 dB.
+     - high
+     - The section bench takes the 200 mV rms peak as the largest gain over tones from 0.3 f_c to 1.1 f_c, with at least one low tone among them. The extra tone counts against the CI budget of R10.
+     - ``compression`` row (section bench)
+     - Open (section bench). The rule is recorded in the pending reason of the compression row.
+   * - S2
+     - When MG leaves weak inversion at the 10 kHz bias, Q rises as V_T tunes the section up. With MG at W/L 0.4, g of 1.6 at 1 kHz (Q 2.5) becomes 1.92 at 10 kHz (Q 12.5), and the tuning rows would still count that corner.
+     - high
+     - The tuning bench counts a corner frequency only where its small-signal Q is 5 or below, and MG is sized to stay in weak inversion at the 10 kHz bias.
+     - ``tuning_low`` and ``tuning_high`` rows (tuning bench)
+     - Open (tuning bench). The rule is recorded in the pending reasons of both tuning rows. MG is 4/2 um today (two fingers of 2/2), wider than the case assumed.
+   * - S3
+     - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the schematic study of the bump candidates, tt 27 C, I_ref 3 nA, candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance and the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance and narrows V_L by a factor of 0.73.
+     - high
+     - Candidate 3 of the same study is drawn in wlr_ota. A diode MS3, matched to MS, runs from vc to the top of the series pair (MS3 0.42/16 um in the vc well, MB1 source on a3, MB2 drain on VSS). In the study it takes 27.9% of I_MT at balance and widens V_L by 1.32, against 1.5 from eq. (4).
+     - schematic study of the bump candidates, the dc bench, and the bump-removed fault with the eq. (3) check
+     - Fixed. The shortfall from 1.5 stays open for the OTA operating-point study. Note that the eq. (3) check must separate a widening of 1.32 from none, not 1.5 from none.
+   * - S4
+     - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check.
+     - medium
+     - The check computes the expected peak numerically from the difference of both arms, with OTA2's arm currents including the bump pair, and keeps the 30% tolerance around that value.
+     - fuse DC check with its unit tests, and the symmetric fuse ratio fault
+     - Open (fuse DC check). The rule is recorded in its pending row.
