@@ -10,7 +10,7 @@ What exists today
 
 Only a few of the covering items have been built. The primitives well_pair, degeneration_pair, mirror and guard_ring are drawn at one parameter set each. The wlr_ota layout goes through DRC, LVS and extraction in the sign-off command, and its dc bench runs with a post script that fits the transfer. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m.
 
-We also ran a schematic study of the bump candidates at tt, 27 C with I_ref of 3 nA, and again for the chosen candidate at the nine corners with the same I_ref. It simulated each device as one device of the full width, not the fingered devices of the layout. Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check, the rings-and-wells check and the CI budget table are still to be built.
+The bump candidates were compared at balance by the bump candidate deck among the bench studies (one .op at tt, 27 C with I_ref of 3 nA), which gives the share of I_B that each candidate's bump branch takes. The widening figures below (1.32 and 0.73) come from an earlier schematic dc sweep of each candidate at the same bias, with each device drawn as one device of the full width. That sweep is not kept in the project. The OTA figures quoted from the dc bench come from its sign-off run on the extracted netlist at the nine corners. Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check, the rings-and-wells check and the CI budget table are still to be built.
 
 Findings on the plan
 --------------------
@@ -30,7 +30,7 @@ Findings on the plan
      - high
      - The budget is now I_section = 2 (I_B + 2a) + 2 I_F, about 6 I_B, closed at ss_hot with high MIM and parasitics. I_B must stay below 4.2 nA there and C V_L at 85 C below 0.66 pF V, so V_L is aimed at 0.75 V to 0.9 V at 27 C and each section capacitor at about 0.5 pF.
      - ``supply_current`` row at nine corners, and a hand calculation of the formula against the section bench at tt
-     - Open (section bench). The schematic study of the bump candidates, tt 27 C, I_ref 3 nA, gives V_L of 1.24 V, above the aim.
+     - Open (section bench). The dc bench gives V_L of 1.28 V at tt, 27 C (sign-off run, extracted netlist), above the aim.
    * - R2
      - At the paper's fuse sizes (w2 1.6, w1 0.625, relative to MG) g is 0.2 at V_A = 0, so Q is 0.55 and there is no peak. Q of 2 to 4 wants V_A at -50 mV to -80 mV, which the chip cannot make, while an ideal bench source would let the rows pass.
      - high
@@ -54,7 +54,7 @@ Findings on the plan
      - high
      - V_L is aimed at 0.75 V to 0.9 V at 27 C, which is 0.63 V to 0.76 V at -20 C against the 0.4 V limit.
      - ``noise`` row at nine corners, and the ``noise_vs_eq5`` stretch row with its hand calculation
-     - Open (follower-integrator and fi bench). The schematic study of the bump candidates, nine corners, I_ref 3 nA, gives V_L of 1.07 V to 1.69 V, so the aim is not met yet.
+     - Open (follower-integrator and fi bench). The dc bench gives V_L of 1.13 V (ff_cold) to 1.80 V (ff_hot) at I_ref of 3 nA (sign-off run, extracted netlist), so the aim is not met yet.
    * - R6
      - A planted fault must turn a passing item into a failing one. The symmetric fuse ratio and the GM short were to be caught by section rows that will fail at some corner when the section first lands, and the locked pending list cannot take a row for a fault.
      - medium
@@ -78,7 +78,7 @@ Findings on the plan
      - medium
      - The startup bench compares the settled state with a .op at the same bias. The section's VOUT - VIN becomes a stretch row, and the OTA study chooses between long mirrors, drain-matching devices and an offset trim pin.
      - ``startup`` row and ``section_offset`` stretch row
-     - Open (startup and section benches, OTA offset study). The schematic study of the bump candidates, nine corners, I_ref 3 nA, puts the OTA's V_os at -32 mV to -182 mV.
+     - Open (startup and section benches, OTA offset study). The dc bench puts the OTA's V_os at -33 mV (ss_cold) to -200 mV (ff_hot) at I_ref of 3 nA (sign-off run, extracted netlist).
    * - R10
      - 40 minutes on 8 cores is about 320 core-minutes, or about 160 minutes on a 2-core machine, against the 60-minute limit. The section benches searched their bias for every row, each compression tone at Q = 4 needs about 6 ms to settle, and the faults reran whole rows.
      - high
@@ -132,10 +132,10 @@ A later reading of the plan found four more cases. S3 was settled by simulation.
      - ``tuning_low`` and ``tuning_high`` rows (tuning bench)
      - Open (tuning bench). The rule is recorded in the pending reasons of both tuning rows. MG is 4/2 um today (two fingers of 2/2), wider than the case assumed.
    * - S3
-     - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the schematic study of the bump candidates, tt 27 C, I_ref 3 nA, candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance and the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance and narrows V_L by a factor of 0.73.
+     - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the bump candidate deck (tt, 27 C, I_ref 3 nA), candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance, and in the earlier dc sweep the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance, and in the earlier dc sweep it narrows V_L by a factor of 0.73.
      - high
-     - Candidate 3 of the same study is drawn in wlr_ota. A diode MS3, matched to MS, runs from vc to the top of the series pair (MS3 0.42/16 um in the vc well, MB1 source on a3, MB2 drain on VSS). In the study it takes 27.9% of I_MT at balance and widens V_L by 1.32, against 1.5 from eq. (4).
-     - schematic study of the bump candidates, the dc bench, and the bump-removed fault with the eq. (3) check
+     - Candidate 3 is drawn in wlr_ota. A diode MS3, matched to MS, runs from vc to the top of the series pair (MS3 0.42/16 um in the vc well, MB1 source on a3, MB2 drain on VSS). The deck gives it 27.9% of I_MT at balance, and the earlier dc sweep a widening of 1.32, against 1.5 from eq. (4).
+     - the bump candidate deck, the dc bench, and the bump-removed fault with the eq. (3) check
      - Fixed. The shortfall from 1.5 stays open for the OTA operating-point study. Note that the eq. (3) check must separate a widening of 1.32 from none, not 1.5 from none.
    * - S4
      - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check.

@@ -79,8 +79,99 @@ Sizes are in params/wlr_ota.toml, which writes both the layout and the subcircui
      - 0.42/16 x 1
 
 MT is long and narrow so that it leaks little at ff and 85 C at the low end of the tuning range. MP1, MP2 and the MS
-diodes are 0.42/16 for the same reason: a 0.42/16 pfet_01v8_lvt leaks about 0.04 nA at ff, 85 C with no gate drive,
-well below the arm currents (schematic study of the OTA sizes, ff, 85 C).
+diodes are 0.42/16 for the same reason: a 0.42/16 pfet_01v8_lvt leaks about 0.04 nA at ff, 85 C with no gate drive
+(the figure of the plan's tuning budget), well below the arm currents.
+
+DC transfer
+-----------
+
+The dc bench drives VT from a diode-connected pfet with MT's W/L fed by I_ref = 3 nA, holds INN and OUT at 0.65 V and
+sweeps INP from -0.25 V to 1.5 V in 10 mV steps. Its post script keeps the stretch of the sweep around balance where
+no well junction (a1, a3 against INP, a2 and m against INN) is forward biased by more than 0.25 V, and fits
+I_out = I_B tanh((V_d - V_os)/V_L) with I_B held at I_ref. It prints no figure when I_out does not change sign, swings
+less than half of I_B, or leaves the tanh by more than 5% of I_B rms.
+
+The figures below come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist. The linear_range
+row asks for V_L of at least 0.4 V and is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vl_v (V)
+     - vl_small_v (V)
+     - vos_mv (mV)
+   * - tt
+     - 1.280
+     - 1.325
+     - -59.8
+   * - tt_cold
+     - 1.160
+     - 1.187
+     - -46.5
+   * - tt_hot
+     - 1.497
+     - 1.540
+     - -93.4
+   * - ss
+     - 1.316
+     - 1.334
+     - -42.7
+   * - ss_cold
+     - 1.259
+     - 1.229
+     - -32.9
+   * - ss_hot
+     - 1.453
+     - 1.492
+     - -59.1
+   * - ff
+     - 1.293
+     - 1.358
+     - -83.9
+   * - ff_cold
+     - 1.132
+     - 1.186
+     - -62.8
+   * - ff_hot
+     - 1.800
+     - 1.858
+     - -199.7
+
+The fit holds I_B at I_ref, which is only as good as the bias mirror. The comparison test runs the same bench on the
+schematic at tt, 27 C, probes MT's own current and finds V_L of 1.28 V with I_B = I_ref, 1.35 V with I_B = I_MT
+(3.13 nA) and 1.38 V from I_MT/g_m at balance. At ff_hot the fit leaves 3.5% of I_B rms and its V_os lies 63 mV
+from the actual zero crossing, so both figures are rough there.
+
+Two things are not on target yet. V_L is 1.28 V at tt, 27 C against the plan's aim of 0.75 V to 0.9 V (the row itself
+asks only for 0.4 V), and the systematic offset reaches -200 mV at ff_hot because the mirror drains sit at different
+voltages. Both belong to the OTA operating-point study.
+
+Bump candidates
+---------------
+
+The bump candidate deck among the bench studies (``ngspice -b benches/studies/bump_share.sp``, tt, 27 C, I_ref 3 nA,
+one .op at balance) gives the share of I_B taken by the bump branch for the three connections. Each device is one
+device of the full width there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Bump share
+     - vc (V)
+   * - 1, pair from vc to VSS
+     - 0.992
+     - 0.411
+   * - 2, pair across a1 and a2
+     - 0.000
+     - 0.906
+   * - 3, MS3 diode from vc, pair to VSS
+     - 0.279
+     - 0.869
+
+Eq. (4) wants a third of I_B in the bump branch at w = 2. Candidate 1 starves the arms and candidate 2 takes nothing,
+so candidate 3 is drawn. Its share falls short of a third because MS3 also degenerates the bump branch.
 
 Layout
 ------

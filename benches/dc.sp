@@ -1,0 +1,27 @@
+* wlr_ota dc transfer
+.param iref=3n vcm=0.65
+
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* bias from a copy of MT
+XMR VT VT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+IREF VT VSS {iref}
+
+VINP INP 0 {vcm}
+VINN INN 0 {vcm}
+VOUT OUT 0 {vcm}
+
+xdut VDD VSS INP INN OUT VT G1 G2 PM wlr_ota
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc VINP -0.25 1.5 10m
+
+* I_ref rides along as a column so that the fit needs nothing but this file
+let iref = 0*v(inp) + @iref[dc]
+wrdata dc.dat v(inp) v(inn) i(vout) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.m) iref
+.endc
+.end
