@@ -121,3 +121,13 @@ def test_ota_refuses_missing_size():
     del sizes["bump"]
     with pytest.raises(KeyError):
         wlr_ota(sizes)
+
+
+@pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
+def test_bench_bias_copy_matches_mt(deck):
+    with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+        bias = tomllib.load(handle)["bias"]
+    line = next(line for line in (ROOT / deck).read_text().splitlines() if line.startswith("XMR "))
+    values = dict(word.split("=") for word in line.split() if "=" in word)
+    assert float(values["w"]) == bias["width_um"]
+    assert float(values["l"]) == bias["length_um"]
