@@ -107,7 +107,7 @@ Findings on the plan
 Second review
 -------------
 
-A later reading of the plan found four more cases. S3 was settled by simulation. S1, S2 and S4 are rules for benches and checks that are not built yet, and each rule is written into the pending reason of the row or check that will carry it.
+A later reading of the plan found four more cases. S3 was settled by simulation and S4 by a numerical evaluation of the fuse arms. S1 and S2 need the section, which is not built, so they were not run. S1, S2 and S4 are rules for benches and checks that are not built yet, and each rule is written into the pending reason of the row or check that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ A later reading of the plan found four more cases. S3 was settled by simulation.
      - the bump candidate deck, the dc bench, and the bump-removed fault with the eq. (3) check
      - Fixed. The shortfall from 1.5 stays open for the OTA operating-point study. Note that the eq. (3) check must separate a widening of 1.32 from none, not 1.5 from none.
    * - S4
-     - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check.
+     - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check. The fuse peak study among the bench studies (``benches/studies/fuse_peak.py``, w2/w1 = 2.56, arm currents summing to a constant) confirms it: one arm peaks at x = 0.235 and the net current at x = 0.700, or 0.787 with a bump pair of w = 2.
      - medium
      - The check computes the expected peak numerically from the difference of both arms, with OTA2's arm currents including the bump pair, and keeps the 30% tolerance around that value.
      - fuse DC check with its unit tests, and the symmetric fuse ratio fault
