@@ -130,7 +130,7 @@ A later reading of the plan found four more cases. S3 was settled by simulation 
      - high
      - The tuning bench counts a corner frequency only where its small-signal Q is 5 or below, and MG is sized to stay in weak inversion at the 10 kHz bias.
      - ``tuning_low`` and ``tuning_high`` rows (tuning bench)
-     - Open (tuning bench). The rule is recorded in the pending reasons of both tuning rows. MG is 4/2 um today (two fingers of 2/2), wider than the case assumed.
+     - Open (tuning bench). The rule is recorded in the pending reasons of both tuning rows. MG is 4/2 um today (two fingers of 2/2), wider than the case assumed. A hand estimate with a specific current of about 0.9 uA for that size (2 n mu C_ox U_T^2 W/L with mu C_ox near 250 uA/V2) puts the 14 nA arm current of the 10 kHz bias at an inversion coefficient of about 0.02, so MG stays in weak inversion there. No simulation has checked this yet.
    * - S3
      - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the bump candidate deck (tt, 27 C, I_ref 3 nA), candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance, and in the earlier dc sweep the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance, and in the earlier dc sweep it narrows V_L by a factor of 0.73.
      - high
