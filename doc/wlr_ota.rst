@@ -184,8 +184,8 @@ A B B A order with end dummies. Every group has a tap strip along its diffusion,
 15 um of a tap.
 
 Nets are routed in horizontal met2 tracks in the channels between the rows, reached by met1 stubs, and a net that
-appears in more than one channel is carried by a met1 feed on the right of the cell. The cell is about 125 um by
-31 um, most of it routing. A tighter floorplan is left to the area work of the section.
+appears in more than one channel is carried by a met1 feed on the right of the cell. The cell takes 3,934 um2 (the
+area figure of the sign-off run), about 125 um by 31 um, most of it routing. A tighter floorplan is left to the area work of the section.
 
 The end dummies of the 16 um devices are 2 um long, because they only have to give the end fingers the same
 diffusion edge as the inner ones. Every dummy has both diffusions on one net and its gate on a net that keeps it off.

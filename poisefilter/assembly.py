@@ -1,7 +1,7 @@
 """Groups of devices in wells and rings, and the channel routing between rows of groups."""
 
 from .layout import SD, Component, Terminal, tap_column
-from .tech import RULES, snap
+from .tech import RULES
 
 TAP_GAP = 400  # tap column to the first diffusion
 PART_GAP = 700  # between diffusion strips in one group
@@ -56,6 +56,13 @@ def _ring(comp, box, net):
     return (x0, y0, x1, y1), x0 + half
 
 
+def ring_contact(comp, x, y_top, met1_top):
+    """mcon and a met1 stub on a ring's li, the mcon 60 nm below y_top."""
+    cut = RULES["contact"]
+    comp.rect("mcon", x - cut // 2, y_top - 60 - cut, x + cut // 2, y_top - 60)
+    comp.rect("met1", x - 115, y_top - 400, x + 115, met1_top)
+
+
 def _tap_strip(comp, tap, x0, x1):
     """Tap under the whole group, joined to the tap column, to keep every diffusion near a tap."""
     y0, y1 = -TAP_GAP - SD, -TAP_GAP
@@ -105,9 +112,7 @@ def group(name, parts, body=None, tap=None, ring=None):
                outline[2] + RING_SPACE, max(outline[3], top) + RING_SPACE)
         (x0, y0, x1, y1), ring_x = _ring(comp, box, ring)
         top, bottom = y1 + IMPLANT, y0 - IMPLANT
-        cut = RULES["contact"]
-        comp.rect("mcon", ring_x - cut // 2, y1 - 60 - cut, ring_x + cut // 2, y1 - 60)
-        comp.rect("met1", ring_x - 115, y1 - 120 - cut, ring_x + 115, top)
+        ring_contact(comp, ring_x, y1, top)
         terminals.append(Terminal(ring, ring_x, "top", top))
         outline = (x0 - IMPLANT, bottom, x1 + IMPLANT, top)
     else:
@@ -272,9 +277,7 @@ def assemble(name, rows, ports, ring="VSS"):
     if ring:
         box = (ring_x0 + RING, bottom, right, 0)
         (x0, y0, x1, y1), ring_x = _ring(comp, box, ring)
-        cut = RULES["contact"]
-        comp.rect("mcon", ring_x - cut // 2, y1 - RING - 60 - cut, ring_x + cut // 2, y1 - RING - 60)
-        comp.rect("met1", ring_x - STUB // 2, y1 - RING - 120 - cut, ring_x + STUB // 2, y1 - RING)
+        ring_contact(comp, ring_x, y1 - RING, y1 - RING)
         comp.outline = (x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
     else:
         comp.outline = (ring_x0, bottom, right, 0)

@@ -1,8 +1,8 @@
 """Layout primitives: well pair, degeneration pair, mirror and guard ring."""
 
-from .assembly import _ring, assemble, group
+from .assembly import _ring, assemble, group, ring_contact
 from .layout import Component, stripe
-from .tech import RULES, to_nm
+from .tech import to_nm
 
 
 def abba(fingers):
@@ -99,9 +99,7 @@ def guard_ring(width_um=10.0, height_um=10.0, device_width_um=1.0, device_length
         comp.rect("met1_pin", terminal.x - 75, terminal.y - 150 if terminal.side == "top" else terminal.y,
                   terminal.x + 75, terminal.y if terminal.side == "top" else terminal.y + 150)
     (x0, y0, x1, y1), ring_x = _ring(comp, inner, "VSS")
-    cut = RULES["contact"]
-    comp.rect("mcon", ring_x - cut // 2, y1 - 60 - cut, ring_x + cut // 2, y1 - 60)
-    comp.rect("met1", ring_x - 115, y1 - 400, ring_x + 115, y1)
+    ring_contact(comp, ring_x, y1, y1)
     comp.label("met1_label", ring_x, y1 - 120, "VSS")
     comp.rect("met1_pin", ring_x - 75, y1 - 200, ring_x + 75, y1 - 50)
     comp.outline = comp.bbox()
