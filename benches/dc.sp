@@ -1,5 +1,5 @@
 * wlr_ota dc transfer
-.param iref=3n vcm=0.65
+.param iref=3n vcm=0.7
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0

@@ -23,8 +23,9 @@ def wlr_ota(sizes, name="wlr_ota"):
     ms = paired_stripe("MS", "pfet", degeneration["width_um"], degeneration["length_um"], degeneration["fingers"],
                        ("MS1", "MS2"), ("a1", "a2"), ("a1", "a2"), "vc", "vc", dummy_gate="vc",
                        dummy_length_um=degeneration["dummy_length_um"])
-    ms3 = single_stripe("MS3", "pfet", degeneration["width_um"], degeneration["length_um"], degeneration["fingers"],
-                        "a3", "a3", "vc", "vc", dummy_gate="vc", dummy_length_um=degeneration["dummy_length_um"])
+    diode = sizes["bump_diode"]
+    ms3 = single_stripe("MS3", "pfet", diode["width_um"], diode["length_um"], diode["fingers"],
+                        "a3", "a3", "vc", "vc", dummy_gate="vc", dummy_length_um=diode["dummy_length_um"])
     common = group("common", [ms, ms3], body="vc", tap="ntap")
 
     # well inputs and bump pair, each in its own well and ring

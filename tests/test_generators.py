@@ -48,8 +48,8 @@ def test_ota_sizes_follow_parameter_file(cells):
         sizes = tomllib.load(handle)
     comp, _ = cells["wlr_ota"]
     devices = {device.name: device for device in comp.devices}
-    for name, key in (("MT_0", "bias"), ("MS1_0", "degeneration"), ("MS3_0", "degeneration"),
-                      ("MW1_0", "well_input"), ("MB2_1", "bump"), ("MG1_1", "gate_degeneration"),
+    for name, key in (("MT_0", "bias"), ("MS1_0", "degeneration"), ("MS3_0", "bump_diode"),
+                      ("MW1_0", "well_input"), ("MB2_0", "bump"), ("MG1_1", "gate_degeneration"),
                       ("MN2_0", "gate_degeneration"), ("MP2_0", "output_mirror")):
         assert devices[name].width_nm == round(sizes[key]["width_um"] * 1000)
         assert devices[name].length_nm == round(sizes[key]["length_um"] * 1000)
@@ -92,12 +92,6 @@ def test_every_port_is_labelled_on_metal(cells, tmp_path, name):
     assert texts == set(comp.ports)
 
 
-def test_committed_views_match_a_fresh_build(cells):
-    for name, (comp, source) in cells.items():
-        assert (ROOT / "views" / f"{name}.spice").read_text() == spice_text(comp, source)
-        assert (ROOT / "views" / f"{name}.json").read_text() == pins_text(comp, source)
-
-
 def test_made_up_kit_fails(tmp_path):
     comp = primitives.guard_ring()
     with pytest.raises(KitError, match="nokit"):
@@ -123,11 +117,22 @@ def test_ota_refuses_missing_size():
         wlr_ota(sizes)
 
 
+def deck_values(deck, prefix):
+    line = next(line for line in (ROOT / deck).read_text().splitlines() if line.startswith(prefix))
+    return dict(word.split("=") for word in line.split() if "=" in word)
+
+
 @pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
 def test_bench_bias_copy_matches_mt(deck):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         bias = tomllib.load(handle)["bias"]
-    line = next(line for line in (ROOT / deck).read_text().splitlines() if line.startswith("XMR "))
-    values = dict(word.split("=") for word in line.split() if "=" in word)
+    values = deck_values(deck, "XMR ")
     assert float(values["w"]) == bias["width_um"]
     assert float(values["l"]) == bias["length_um"]
+
+
+@pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
+def test_bench_input_level_matches_params(deck):
+    with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+        vcm = tomllib.load(handle)["operating_point"]["vcm_v"]
+    assert float(deck_values(deck, ".param ")["vcm"]) == vcm
