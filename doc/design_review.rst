@@ -10,7 +10,7 @@ What exists today
 
 Only a few of the covering items have been built. The primitives well_pair, degeneration_pair, mirror and guard_ring are drawn at one parameter set each. The wlr_ota layout goes through DRC, LVS and extraction in the sign-off command, and its dc bench runs with a post script that fits the transfer. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m.
 
-The bump candidates were compared at balance by the bump candidate deck among the bench studies (one .op at tt, 27 C with I_ref of 3 nA), which gives the share of I_B that each candidate's bump branch takes. The widening figures below (1.32 and 0.73) come from an earlier schematic dc sweep of each candidate at the same bias, with each device drawn as one device of the full width. That sweep is not kept in the project. The OTA figures quoted from the dc bench come from its sign-off run on the extracted netlist at the nine corners. Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check, the rings-and-wells check and the CI budget table are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has the dc bench timed on 2 cores. Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
 
 Findings on the plan
 --------------------
@@ -30,7 +30,7 @@ Findings on the plan
      - high
      - The budget is now I_section = 2 (I_B + 2a) + 2 I_F, about 6 I_B, closed at ss_hot with high MIM and parasitics. I_B must stay below 4.2 nA there and C V_L at 85 C below 0.66 pF V, so V_L is aimed at 0.75 V to 0.9 V at 27 C and each section capacitor at about 0.5 pF.
      - ``supply_current`` row at nine corners, and a hand calculation of the formula against the section bench at tt
-     - Open (section bench). The dc bench gives V_L of 1.28 V at tt, 27 C (sign-off run, extracted netlist), above the aim.
+     - Open (section bench). The dc bench gives V_L of 0.890 V at tt, 27 C (``signoff sim signoff/poisefilter.toml dc``, extracted netlist), inside the aim.
    * - R2
      - At the paper's fuse sizes (w2 1.6, w1 0.625, relative to MG) g is 0.2 at V_A = 0, so Q is 0.55 and there is no peak. Q of 2 to 4 wants V_A at -50 mV to -80 mV, which the chip cannot make, while an ideal bench source would let the rows pass.
      - high
@@ -54,7 +54,7 @@ Findings on the plan
      - high
      - V_L is aimed at 0.75 V to 0.9 V at 27 C, which is 0.63 V to 0.76 V at -20 C against the 0.4 V limit.
      - ``noise`` row at nine corners, and the ``noise_vs_eq5`` stretch row with its hand calculation
-     - Open (follower-integrator and fi bench). The dc bench gives V_L of 1.13 V (ff_cold) to 1.80 V (ff_hot) at I_ref of 3 nA (sign-off run, extracted netlist), so the aim is not met yet.
+     - Open (follower-integrator and fi bench). The dc bench gives V_L of 0.890 V at tt, 27 C and 0.82 V (ff_cold) to 1.18 V (ff_hot) over the corners at I_ref of 3 nA (``signoff sim signoff/poisefilter.toml dc``, extracted netlist). The 27 C aim is met, but ff_hot is above the 1.0 V that the noise budget allows at 85 C.
    * - R6
      - A planted fault must turn a passing item into a failing one. The symmetric fuse ratio and the GM short were to be caught by section rows that will fail at some corner when the section first lands, and the locked pending list cannot take a row for a fault.
      - medium
@@ -66,7 +66,7 @@ Findings on the plan
      - medium
      - In the bench, VT is driven by a diode-connected pfet with MT's W/L fed by I_ref, and the fit holds I_B at I_ref.
      - unit test comparing the fitted V_L with a schematic run that probes MT's current and with I_B/g_m
-     - Done (dc bench and its comparison test). The comparison with eq. (3) comes with the eq. (3) check.
+     - Done. Covered by the comparison test of the dc fit (tests/test_dc_compare.py, run by ``make test`` at tt, 27 C on the schematic at the sizes and V_CM of params/wlr_ota.toml), which holds the three estimates within 15 %, and by the linear_range row of ``signoff run signoff/poisefilter.toml`` at nine corners. The comparison with eq. (3) comes with the eq. (3) check.
    * - R8
      - The load section on VOUT shared the DUT's VDD source, so the bench would read about twice the section current and fail a good design.
      - medium
@@ -78,7 +78,7 @@ Findings on the plan
      - medium
      - The startup bench compares the settled state with a .op at the same bias. The section's VOUT - VIN becomes a stretch row, and the OTA study chooses between long mirrors, drain-matching devices and an offset trim pin.
      - ``startup`` row and ``section_offset`` stretch row
-     - Open (startup and section benches, OTA offset study). The dc bench puts the OTA's V_os at -33 mV (ss_cold) to -200 mV (ff_hot) at I_ref of 3 nA (sign-off run, extracted netlist).
+     - Open (startup and section benches, OTA offset work). The dc bench puts the OTA's V_os at -15 mV (ss_cold) to -141 mV (ff_hot) at I_ref of 3 nA (``signoff sim signoff/poisefilter.toml dc``, extracted netlist). The mirror copy study puts it on MN2, whose drain sits at PM: the arm 2 path copies 11 % higher than the arm 1 path at tt. Longer mirrors remove about a third of that, and the rest needs a drain-matching device or a trim.
    * - R10
      - 40 minutes on 8 cores is about 320 core-minutes, or about 160 minutes on a 2-core machine, against the 60-minute limit. The section benches searched their bias for every row, each compression tone at Q = 4 needs about 6 ms to settle, and the faults reran whole rows.
      - high
@@ -96,7 +96,7 @@ Findings on the plan
      - high
      - MP1, MP2 and MS are sized for current density, and MP1's drain is matched to MP2's where headroom allows. The first OTA study runs the follower at ff, 85 C and 0.8 nA.
      - ``tuning_low`` row at ff_hot, and the dc bench's ``vos_mv`` at ff_hot and the 100 Hz bias in the OTA study
-     - Partly done. MP1, MP2, MS1, MS2 and MS3 are 0.42/16 um (about 0.04 nA of leakage at ff, 85 C) and MT is 0.42/4 um. Open: the ``tuning_low`` row (tuning bench) and the follower at ff, 85 C and 0.8 nA (OTA study).
+     - Partly done. MP1 and MP2 are 0.42/16 um (about 0.04 nA of leakage at ff, 85 C) and MT is 0.42/4 um. MS1 and MS2 are diodes, which carry no current at zero bias, and are 2/8 um for a narrower V_L. The V_CM study puts the follower at ff, 85 C and 0.8 nA 107 mV above its input at V_CM 0.70 V (schematic), so the mirror still copies high there. Open: the ``tuning_low`` row (tuning bench) and that offset.
    * - R13
      - With MG1's drain shorted to VSS the output current never changes sign (0.66 nA to 1.54 nA over the sweep). With I_B held at 7.5 nA the fit reads the slope as a V_L of about 4 V, which passes the 0.4 V limit.
      - medium
@@ -134,12 +134,38 @@ A later reading of the plan found four more cases. S3 was settled by simulation 
    * - S3
      - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the bump candidate deck (tt, 27 C, I_ref 3 nA), candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance, and in the earlier dc sweep the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance, and in the earlier dc sweep it narrows V_L by a factor of 0.73.
      - high
-     - Candidate 3 is drawn in wlr_ota. A diode MS3, matched to MS, runs from vc to the top of the series pair (MS3 0.42/16 um in the vc well, MB1 source on a3, MB2 drain on VSS). The deck gives it 27.9% of I_MT at balance, and the earlier dc sweep a widening of 1.32, against 1.5 from eq. (4).
-     - the bump candidate deck, the dc bench, and the bump-removed fault with the eq. (3) check
-     - Fixed. The shortfall from 1.5 stays open for the OTA operating-point study. Note that the eq. (3) check must separate a widening of 1.32 from none, not 1.5 from none.
+     - Candidate 3 is drawn in wlr_ota. A diode MS3 runs from vc to the top of the series pair (MB1 source on a3, MB2 drain on VSS). With MS3 equal to MS and w = 2 the branch takes a third of I_B and widens V_L by 1.40, but our core is already more linear than tanh, so the cubic term overshoots to +0.31 (c3/c1^3, -1/3 for tanh). The drawn branch is weak (MS3 0.42/16 um, w = 1): 9.7 % of I_MT, a widening of 1.10 and a cubic term of -0.08, with V_L inside the 0.75 V to 0.9 V aim.
+     - the bump candidate study (``python benches/studies/bump_candidates.py``, tt, 27 C), the dc bench, and the bump-removed fault with the eq. (3) check
+     - Fixed. Note that the eq. (3) check must separate a widening of 1.10 from none, not 1.5 from none, so it needs a tighter tolerance than the plan's 1.5 times.
    * - S4
      - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check. The fuse peak study among the bench studies (``benches/studies/fuse_peak.py``, w2/w1 = 2.56, arm currents summing to a constant) confirms it: one arm peaks at x = 0.235 and the net current at x = 0.700, or 0.787 with a bump pair of w = 2.
      - medium
      - The check computes the expected peak numerically from the difference of both arms, with OTA2's arm currents including the bump pair, and keeps the 30% tolerance around that value.
      - fuse DC check with its unit tests, and the symmetric fuse ratio fault
      - Open (fuse DC check). The rule is recorded in its pending row.
+
+Found in the operating-point work
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - Magic's extraction of wlr_ota lumps every p+ tap of the VSS net (122 um2, 841 um of perimeter) onto one dummy of MB2, whose diffusions are on VSS and whose body is INN. Every extracted bench then sees a 42 pA reverse-biased junction from INN to VSS at ff, 85 C, where the drawn one leaks about 1.6 pA. A follower has INN on OUT, and at the 0.8 nA bias of the 100 Hz end the lump moved its offset from 106 mV to 64 mV in the V_CM study on the extracted netlist.
+     - medium
+     - None yet. The extracted benches of the follower-integrator and the section will carry this current at ff_hot. Ways out are a layout in which no pfet on VSS sits in an input well (MB2's drain reaches VSS through another device), or a sign-off tool row if the lumping is the extractor's fault.
+     - the V_CM study on the extracted netlist, with and without the lump (OTA note, section V_CM)
+     - Open. Found, not fixed.
+   * - P2
+     - The ff, 85 C dc fit runs close to its 5 % rms limit. Wider MS diodes (4/2 um) or a V_CM of 0.55 V and below make it refuse the sweep on the extracted netlist, which would fail the linear_range row at ff_hot.
+     - medium
+     - MS1 and MS2 stop at 2/8 um and V_CM is 0.70 V, where the extracted ff_hot fit misses by 0.041 I_B rms. The V_CM study keeps 10 % of the limit in hand.
+     - the linear_range row at ff_hot, and the V_CM study
+     - Met today with 18 % of margin.
