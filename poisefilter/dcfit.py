@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
+from .spice import read_wrdata
+
 COLUMNS = ("v-sweep", "v(inp)", "v(inn)", "i(vout)", "v(xdut.a1)", "v(xdut.a2)", "v(xdut.a3)", "v(xdut.m)", "iref")
 
 # Well junction limits
@@ -57,32 +59,7 @@ class Fit:
 def read_sweep(path):
     """The columns that the dc bench writes with wrdata, sorted by V(INP)."""
     path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise FitError(f"{path}: empty file")
-
-    header = tuple(word.lower() for word in lines[0].split())
-    if header != COLUMNS:
-        raise FitError(f"{path}: header is {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise FitError(f"{path}:{number}: {len(words)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise FitError(f"{path}:{number}: value that is not finite in {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise FitError(f"{path}: header but no data")
-
-    data = np.array(rows)
+    data = read_wrdata(path, COLUMNS, FitError)
     data = data[np.argsort(data[:, 1], kind="stable")]
     if np.any(np.diff(data[:, 1]) <= 0):
         raise FitError(f"{path}: V(INP) repeats a value")

@@ -1,8 +1,11 @@
 """ngspice runs for the studies outside sign-off: kit header, one run folder and one thread a run."""
 
+import math
 import os
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 PROCESSES = ("tt", "ss", "ff")
 
@@ -52,3 +55,37 @@ def run(folder, deck, outputs):
     if missing:
         raise SpiceError(f"{folder}: ngspice wrote no {', '.join(missing)}")
     return paths
+
+
+def read_wrdata(path, columns, error=SpiceError):
+    """The rows of a wrdata file with wr_vecnames, as an array, after checking its header and every value.
+
+    columns names the header word of each column, or None for a column whose name is not checked (the
+    scale of an .op). Any fault raises error with the file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise error(f"{path}: empty file")
+
+    header = tuple(word.lower() for word in lines[0].split())
+    if len(header) != len(columns) or any(want not in (None, got) for want, got in zip(columns, header)):
+        expected = " ".join(want or "<scale>" for want in columns)
+        raise error(f"{path}: header is {' '.join(header)!r}, expected {expected!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(columns):
+            raise error(f"{path}:{number}: {len(words)} columns, expected {len(columns)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(map(math.isfinite, values)):
+            raise error(f"{path}:{number}: value that is not finite in {line.strip()!r}")
+        rows.append(values)
+    if not rows:
+        raise error(f"{path}: header but no data")
+    return np.array(rows)

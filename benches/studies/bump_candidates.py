@@ -176,31 +176,7 @@ class Row:
 def read_run(folder):
     """The sweep of one run folder as a dc fit sweep, with I_MT and the bump current."""
     path = Path(folder) / DATA
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise RunError(f"{path}: empty file")
-    header = tuple(word.lower() for word in lines[0].split())
-    if header != COLUMNS:
-        raise RunError(f"{path}: header is {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise RunError(f"{path}:{number}: {len(words)} columns, expected {len(COLUMNS)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise RunError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise RunError(f"{path}:{number}: value that is not finite in {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise RunError(f"{path}: header but no data")
-
-    data = np.array(rows)
+    data = spice.read_wrdata(path, COLUMNS, RunError)
     data = data[np.argsort(data[:, 1], kind="stable")]
     if np.any(np.diff(data[:, 1]) <= 0):
         raise RunError(f"{path}: V(INP) repeats a value")

@@ -135,33 +135,7 @@ def deck(sizes, process, temp_c, vcm_v, netlist=None):
 # run folder
 
 def read_table(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise StudyError(f"{path}: empty file")
-
-    header = tuple(word.lower() for word in lines[0].split())
-    if len(header) != len(columns) or any(want not in (None, got) for want, got in zip(columns, header)):
-        expected = " ".join(want or "<scale>" for want in columns)
-        raise StudyError(f"{path}: header is {' '.join(header)!r}, expected {expected!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(columns):
-            raise StudyError(f"{path}:{number}: {len(words)} columns, expected {len(columns)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StudyError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(map(math.isfinite, values)):
-            raise StudyError(f"{path}:{number}: value that is not finite in {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise StudyError(f"{path}: header but no data")
-    return np.array(rows)
+    return spice.read_wrdata(path, columns, StudyError)
 
 
 def balance_index(sweep):
