@@ -49,7 +49,7 @@ MP1, MP2       pfet_01v8_lvt  PM diode from VDD, OUT / PM / VDD         0.42/16 
 ============== ============== ========================================= ====================
 
 MT, MP1 and MP2 are long and narrow so that they leak little at ff and 85 C at the low end of the tuning range (a
-0.42/16 pfet_01v8_lvt conducts about 0.04 nA there with no gate drive). The MS diodes need no such care, because a
+0.42/16 pfet_01v8_lvt conducts about 0.04 nA there with no gate drive, the figure of the plan's tuning budget). The MS diodes need no such care, because a
 diode carries no current at zero bias, but they cannot be made wide either. At ff and 85 C a wide MS carries the arm
 current at a few millivolts, where it behaves as a resistor and the transfer stops being tanh-shaped (attempt 1
 below). At 2/8 um the fit still holds there.
@@ -254,7 +254,7 @@ A B B A order with end dummies. Every group has a tap strip along its diffusion,
 
 Nets are routed in horizontal met2 tracks in the channels between the rows, reached by met1 stubs, and a net that
 appears in more than one channel is carried by a met1 feed on the right of the cell. The cell takes 4,263 um2 (the
-area figure of ``signoff run signoff/poisefilter.toml``), about 110 um by 39 um, much of it routing. The channel
+area figure of ``signoff run signoff/poisefilter.toml``), about 110 um by 39 um (the outline that the generator draws), much of it routing. The channel
 router takes no doglegs, so some finger counts give a cyclic stub order and the build stops with a RoutingError (MG
 at 4/2 x 4, for one). 8/2 x 2 routes.
 

@@ -2,8 +2,15 @@
 
 from .assembly import assemble, group
 from .primitives import input_device, paired_stripe, single_stripe
+from .tech import MODELS
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VT", "G1", "G2", "PM"]
+
+
+def bias_copy(name, gate, bias):
+    """SPICE lines of a diode pfet at MT's size that sets VT in a bench, one instance a finger."""
+    return [f"X{name}_{finger} {gate} {gate} VDD VDD {MODELS['pfet']} w={bias['width_um']:g} "
+            f"l={bias['length_um']:g}" for finger in range(bias["fingers"])]
 
 
 def wlr_ota(sizes, name="wlr_ota"):

@@ -30,6 +30,7 @@ import numpy as np
 
 from poisefilter import cubic, dcfit, spice
 from poisefilter.build import load
+from poisefilter.ota import bias_copy
 from poisefilter.tech import MODELS
 
 CANDIDATES = ("none", "1", "2", "3")
@@ -128,7 +129,7 @@ def bench_deck(sizes, candidate, process, temp_c):
         "VSS VSS 0 0",
         "",
         "* bias from a copy of MT",
-        *device_lines("MR", sizes["bias"], "VT", "VT", "VDD", "VDD"),
+        *bias_copy("MR", "VT", sizes["bias"]),
         "IREF VT VSS {iref}",
         "",
         "VINP INP 0 {vcm}",

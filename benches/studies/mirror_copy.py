@@ -15,7 +15,7 @@ from pathlib import Path
 
 from poisefilter import spice
 from poisefilter.build import load
-from poisefilter.ota import wlr_ota
+from poisefilter.ota import bias_copy, wlr_ota
 from poisefilter.views import spice_text
 
 CORNERS = [("tt", "tt", 27), ("tt_cold", "tt", -20), ("tt_hot", "tt", 85),
@@ -40,7 +40,7 @@ def deck(comp, process, temp, vcm, iref, bias):
     lines = [f"* wlr_ota mirror copy ratios at balance, {process} {temp} C", spice.header(process, temp).rstrip(),
              ".include ota.spice",
              "VDD VDD 0 1.5", "VSS VSS 0 0",
-             f"XMR VT VT VDD VDD sky130_fd_pr__pfet_01v8_lvt w={bias['width_um']:g} l={bias['length_um']:g}",
+             *bias_copy("MR", "VT", bias),
              f"IREF VT VSS {iref:g}",
              f"VINP INP 0 {vcm:g}", f"VINN INN 0 {vcm:g}", f"VOUT OUT 0 {vcm:g}",
              "xdut VDD VSS INP INN OUT VT G1 G2 PM wlr_ota",

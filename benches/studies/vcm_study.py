@@ -30,7 +30,7 @@ import numpy as np
 
 from poisefilter import dcfit, spice
 from poisefilter.build import load
-from poisefilter.ota import wlr_ota
+from poisefilter.ota import bias_copy, wlr_ota
 from poisefilter.views import spice_text
 
 GRID_V = tuple(round(0.50 + 0.05 * step, 2) for step in range(7))
@@ -40,7 +40,6 @@ RULE_CORNER = ("ff", 85)
 VDD_V = 1.5
 DC_IREF_A = 3e-9
 FOLLOWER_IREF_A = 0.8e-9
-PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 LEAK_LIMIT_PA = 8.0
 # Later sizing moves the ff, 85 C fit, so we keep 10 % of the fit's own limit in hand.
@@ -92,12 +91,6 @@ class Candidate:
 
 
 # deck
-
-def bias_copy(name, gate, bias):
-    """Diode pfet at MT's size from the params, one instance a finger."""
-    return [f"X{name}_{finger} {gate} {gate} VDD VDD {PFET} w={bias['width_um']:g} l={bias['length_um']:g}"
-            for finger in range(bias["fingers"])]
-
 
 def deck(sizes, process, temp_c, vcm_v, netlist=None):
     subckt = Path(netlist).read_text() if netlist else spice_text(wlr_ota(sizes), SOURCE)
