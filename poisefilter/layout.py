@@ -131,13 +131,15 @@ GATE_HEAD = 485  # poly above the diffusion for the gate contact
 EDGE = 400  # room between the devices and the terminal edges
 
 
-def stripe(name, kind, width_nm, length_nm, gates, columns, body):
+def stripe(name, kind, width_nm, length_nm, gates, columns, body, bare=()):
     """A row of gates over one diffusion strip.
 
     gates is a list of (device name, gate net) or (device name, gate net,
     length in nm) for a gate of its own length, such as a short dummy;
     columns is the list of source/drain nets, one more than the gates. Gate
-    stubs leave at the top, source/drain stubs at the bottom."""
+    stubs leave at the top, source/drain stubs at the bottom. Columns on a
+    net in bare, the nodes between series gates, are left as plain diffusion
+    with no contact or stub."""
     if kind not in MODELS:
         raise ValueError(f"unknown device kind {kind}")
     if len(columns) != len(gates) + 1:
@@ -186,6 +188,8 @@ def stripe(name, kind, width_nm, length_nm, gates, columns, body):
     # source and drain columns
     edges = [0] + [start + l for start, l in zip(starts, lengths)]
     for net, left in zip(columns, edges):
+        if net in bare:
+            continue
         centre = left + SD // 2
         _, high = contact_column(comp, centre, 0, w, 80)
         stub(comp, net, centre, high, bottom, "bottom")

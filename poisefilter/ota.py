@@ -1,16 +1,20 @@
 """The wide-linear-range OTA with its bump pair fed through the diode MS3."""
 
 from .assembly import assemble, group
-from .primitives import input_device, paired_stripe, single_stripe
+from .primitives import input_device, paired_stripe, series, single_stripe
 from .tech import MODELS
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VT", "G1", "G2", "PM"]
 
 
 def bias_copy(name, gate, bias):
-    """SPICE lines of a diode pfet at MT's size that sets VT in a bench, one instance a finger."""
-    return [f"X{name}_{finger} {gate} {gate} VDD VDD {MODELS['pfet']} w={bias['width_um']:g} "
-            f"l={bias['length_um']:g}" for finger in range(bias["fingers"])]
+    """SPICE lines of a diode pfet drawn like MT that sets VT in a bench, one instance a gate."""
+    lines = []
+    for finger in range(bias["fingers"]):
+        for instance, drain, source in series(name, finger, bias.get("stack", 1), gate, "VDD"):
+            lines.append(f"X{instance} {drain} {gate} {source} VDD {MODELS['pfet']} w={bias['width_um']:g} "
+                         f"l={bias['length_um']:g}")
+    return lines
 
 
 def wlr_ota(sizes, name="wlr_ota"):
@@ -20,37 +24,42 @@ def wlr_ota(sizes, name="wlr_ota"):
 
     # VDD well: bias device and output pfet mirror
     mt = single_stripe("MT", "pfet", bias["width_um"], bias["length_um"], bias["fingers"],
-                       "vc", "VT", "VDD", "VDD", dummy_gate="VDD", dummy_length_um=bias["dummy_length_um"])
+                       "vc", "VT", "VDD", "VDD", dummy_gate="VDD", dummy_length_um=bias["dummy_length_um"],
+                       stack=bias.get("stack", 1))
     mp = paired_stripe("MP", "pfet", output["width_um"], output["length_um"], output["fingers"],
                        ("MP1", "MP2"), ("PM", "OUT"), ("PM", "PM"), "VDD", "VDD", dummy_gate="VDD",
-                       dummy_length_um=output["dummy_length_um"])
+                       dummy_length_um=output["dummy_length_um"], stack=output.get("stack", 1))
     supply = group("supply", [mt, mp], body="VDD", tap="ntap")
 
     # vc well: source degeneration pair and the bump diode
     ms = paired_stripe("MS", "pfet", degeneration["width_um"], degeneration["length_um"], degeneration["fingers"],
                        ("MS1", "MS2"), ("a1", "a2"), ("a1", "a2"), "vc", "vc", dummy_gate="vc",
-                       dummy_length_um=degeneration["dummy_length_um"])
+                       dummy_length_um=degeneration["dummy_length_um"], stack=degeneration.get("stack", 1))
     diode = sizes["bump_diode"]
     ms3 = single_stripe("MS3", "pfet", diode["width_um"], diode["length_um"], diode["fingers"],
-                        "a3", "a3", "vc", "vc", dummy_gate="vc", dummy_length_um=diode["dummy_length_um"])
+                        "a3", "a3", "vc", "vc", dummy_gate="vc", dummy_length_um=diode["dummy_length_um"],
+                        stack=diode.get("stack", 1))
     common = group("common", [ms, ms3], body="vc", tap="ntap")
 
     # well inputs and bump pair, each in its own well and ring
+    input_stack, bump_stack = well_input.get("stack", 1), bump.get("stack", 1)
     inputs = [
         input_device("MW1", well_input["width_um"], well_input["length_um"], well_input["fingers"],
-                     "G1", "G1", "a1", "INP"),
-        input_device("MB1", bump["width_um"], bump["length_um"], bump["fingers"], "m", "G1", "a3", "INP"),
-        input_device("MB2", bump["width_um"], bump["length_um"], bump["fingers"], "VSS", "G2", "m", "INN"),
+                     "G1", "G1", "a1", "INP", stack=input_stack),
+        input_device("MB1", bump["width_um"], bump["length_um"], bump["fingers"], "m", "G1", "a3", "INP",
+                     stack=bump_stack),
+        input_device("MB2", bump["width_um"], bump["length_um"], bump["fingers"], "VSS", "G2", "m", "INN",
+                     stack=bump_stack),
         input_device("MW2", well_input["width_um"], well_input["length_um"], well_input["fingers"],
-                     "G2", "G2", "a2", "INN"),
+                     "G2", "G2", "a2", "INN", stack=input_stack),
     ]
 
     # gate degeneration diodes with the output nfets as their mirrors
     gd = gate_degeneration
     arm1 = paired_stripe("MGN1", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG1", "MN1"),
-                         ("G1", "OUT"), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS")
+                         ("G1", "OUT"), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1))
     arm2 = paired_stripe("MGN2", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG2", "MN2"),
-                         ("G2", "PM"), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS")
+                         ("G2", "PM"), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1))
     sinks = group("sinks", [arm1, arm2], body="VSS", tap="ptap")
 
     return assemble(name, [[supply, common], inputs, [sinks]], PORTS)

@@ -10,50 +10,87 @@ def abba(fingers):
     return [("A", "B", "B", "A")[i % 4] for i in range(2 * fingers)]
 
 
+def series(device, finger, stack, drain, source):
+    """Instance name, drain and source of each gate of one finger drawn as stack gates in series.
+
+    The gates are listed from the drain, k = 0 first, and the nodes between
+    them are named after the finger. With one gate the finger keeps its
+    plain name."""
+    if isinstance(stack, bool) or not isinstance(stack, int) or stack < 1:
+        raise ValueError(f"{device}: stack must be a whole number of at least 1, not {stack!r}")
+    if stack == 1:
+        return [(f"{device}_{finger}", drain, source)]
+    nodes = [drain] + [f"{device}_{finger}_n{k}".lower() for k in range(stack - 1)] + [source]
+    return [(f"{device}_{finger}_{k}", nodes[k], nodes[k + 1]) for k in range(stack)]
+
+
+def _finger(device, finger, stack, gate, left, drain, source):
+    """Gates from left to right, and the column right of each, of a finger that starts at column left."""
+    chain = series(device, finger, stack, drain, source)
+    if left != drain:
+        chain = [(name, source_side, drain_side) for name, drain_side, source_side in reversed(chain)]
+    return [(name, gate) for name, _, _ in chain], [right for _, _, right in chain]
+
+
+def _inner(name, inner, nets):
+    """The nodes between series gates, refused if one of them is also another net of the stripe."""
+    clash = set(inner) & set(nets)
+    if clash:
+        raise ValueError(f"{name}: series node {sorted(clash)[0]} is also another net of the stripe")
+    return set(inner)
+
+
 def _dummies(name, gate_list, dummy_gate, dummy_length_um):
     extra = () if dummy_length_um is None else (to_nm(dummy_length_um),)
     return ([(f"{name}_dummy_0", dummy_gate, *extra)] + gate_list + [(f"{name}_dummy_1", dummy_gate, *extra)])
 
 
 def paired_stripe(name, kind, width_um, length_um, fingers, names, drains, gates, source, body, dummy_gate,
-                  dummy_length_um=None):
+                  dummy_length_um=None, stack=1):
     """Two devices with a common source interleaved A B B A on one diffusion, with end dummies.
 
     names, drains and gates are pairs for devices A and B. Each dummy has
     both diffusions on its neighbour's column, so it is shorted, and its
-    gate on a net that keeps it off."""
+    gate on a net that keeps it off. With stack > 1 each finger is that many
+    gates in series, the one nearest its drain first."""
     order = abba(fingers)
     index = {"A": 0, "B": 1}
     columns = [drains[0]]
     count = {"A": 0, "B": 0}
-    gate_list = []
+    gate_list, inner = [], []
     for letter in order:
         i = index[letter]
-        here = columns[-1]
-        columns.append(source if here == drains[i] else drains[i])
-        gate_list.append((f"{names[i]}_{count[letter]}", gates[i]))
+        gate_names, right = _finger(names[i], count[letter], stack, gates[i], columns[-1], drains[i], source)
+        gate_list += gate_names
+        columns += right
+        inner += right[:-1]
         count[letter] += 1
+    bare = _inner(name, inner, (*drains, *gates, source, body, dummy_gate))
     columns = [columns[0]] + columns + [columns[-1]]
     gate_list = _dummies(name, gate_list, dummy_gate, dummy_length_um)
-    return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body)
+    return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body, bare=bare)
 
 
 def single_stripe(name, kind, width_um, length_um, fingers, drain, gate, source, body, dummy_gate,
-                  dummy_length_um=None):
-    """One device of several fingers, with end dummies."""
-    columns, gate_list = [drain], []
+                  dummy_length_um=None, stack=1):
+    """One device of several fingers, with end dummies, each finger stack gates in series."""
+    columns, gate_list, inner = [drain], [], []
     for i in range(fingers):
-        columns.append(source if columns[-1] == drain else drain)
-        gate_list.append((f"{name}_{i}", gate))
+        gate_names, right = _finger(name, i, stack, gate, columns[-1], drain, source)
+        gate_list += gate_names
+        columns += right
+        inner += right[:-1]
+    bare = _inner(name, inner, (drain, gate, source, body, dummy_gate))
     columns = [columns[0]] + columns + [columns[-1]]
     gate_list = _dummies(name, gate_list, dummy_gate, dummy_length_um)
-    return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body)
+    return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body, bare=bare)
 
 
-def input_device(name, width_um, length_um, fingers, drain, gate, source, well, ring="VSS", dummy_length_um=None):
+def input_device(name, width_um, length_um, fingers, drain, gate, source, well, ring="VSS", dummy_length_um=None,
+                 stack=1):
     """A well-input pfet: its own n-well, whose tap is the input, inside its own p+ ring."""
     part = single_stripe(name, "pfet", width_um, length_um, fingers, drain, gate, source, well, dummy_gate=source,
-                         dummy_length_um=dummy_length_um)
+                         dummy_length_um=dummy_length_um, stack=stack)
     return group(f"{name}_well", [part], body=well, tap="ntap", ring=ring)
 
 

@@ -24,11 +24,15 @@ def model_library():
     return path
 
 
-def header(process, temp_c):
-    """Model section and temperature lines for a deck."""
+def header(process, temp_c, seed=None):
+    """Model section and temperature lines for a deck, with the kit's mismatch and a fixed seed when seed is given."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner {process!r}, expected one of {', '.join(PROCESSES)}")
-    return f".lib {model_library()} {process}\n.temp {temp_c:g}\n"
+    if seed is None:
+        return f".lib {model_library()} {process}\n.temp {temp_c:g}\n"
+    if not isinstance(seed, int) or seed < 1:
+        raise SpiceError(f"seed must be a positive integer, not {seed!r}")
+    return f".lib {model_library()} {process}_mm\n.option seed={seed}\n.temp {temp_c:g}\n"
 
 
 def run(folder, deck, outputs):

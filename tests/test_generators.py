@@ -8,7 +8,7 @@ import pytest
 
 from poisefilter import primitives
 from poisefilter.build import all_cells, main
-from poisefilter.ota import wlr_ota
+from poisefilter.ota import bias_copy, wlr_ota
 from poisefilter.tech import LAYERS, KitError, check_kit
 from poisefilter.views import pins_text, spice_text, write_gds
 
@@ -51,6 +51,8 @@ def test_ota_sizes_follow_parameter_file(cells):
     for name, key in (("MT_0", "bias"), ("MS1_0", "degeneration"), ("MS3_0", "bump_diode"),
                       ("MW1_0", "well_input"), ("MB2_0", "bump"), ("MG1_1", "gate_degeneration"),
                       ("MN2_0", "gate_degeneration"), ("MP2_0", "output_mirror")):
+        if sizes[key].get("stack", 1) > 1:
+            name += "_0"
         assert devices[name].width_nm == round(sizes[key]["width_um"] * 1000)
         assert devices[name].length_nm == round(sizes[key]["length_um"] * 1000)
 
@@ -122,13 +124,42 @@ def deck_values(deck, prefix):
     return dict(word.split("=") for word in line.split() if "=" in word)
 
 
+def series_form(lines, top="VT", bottom="VDD"):
+    """Sizes, count, models, gate and body nets, and the length of every chain from top to bottom, of instances."""
+    devices = [line.split() for line in lines]
+    sizes = Counter()
+    for words in devices:
+        values = dict(word.split("=") for word in words if "=" in word)
+        sizes[float(values["w"]), float(values["l"])] += 1
+    links = [{words[1], words[3]} for words in devices]
+    lengths = []
+    while links:
+        node, length = top, 0
+        while node != bottom:
+            link = next((link for link in links if node in link), None)
+            assert link is not None, f"no chain continues from {node}"
+            links.remove(link)
+            node, length = (link - {node}).pop(), length + 1
+        lengths.append(length)
+    return (sizes, len(devices), {words[5] for words in devices}, {words[2] for words in devices},
+            {words[4] for words in devices}, sorted(lengths))
+
+
 @pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
 def test_bench_bias_copy_matches_mt(deck):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         bias = tomllib.load(handle)["bias"]
-    values = deck_values(deck, "XMR ")
-    assert float(values["w"]) == bias["width_um"]
-    assert float(values["l"]) == bias["length_um"]
+    lines = [line for line in (ROOT / deck).read_text().splitlines() if line.startswith("XMR")]
+    assert series_form(lines) == series_form(bias_copy("MR", "VT", bias))
+
+
+def test_bias_copy_is_drawn_like_a_stacked_mt():
+    bias = {"width_um": 0.42, "length_um": 4.0, "fingers": 2, "stack": 3}
+    model = "sky130_fd_pr__pfet_01v8_lvt"
+    assert series_form(bias_copy("MR", "VT", bias)) == (Counter({(0.42, 4.0): 6}), 6, {model}, {"VT"}, {"VDD"},
+                                                        [3, 3])
+    assert bias_copy("MR", "VT", dict(bias, stack=1)) == [f"XMR_{finger} VT VT VDD VDD {model} w=0.42 l=4"
+                                                          for finger in range(2)]
 
 
 @pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
@@ -136,3 +167,90 @@ def test_bench_input_level_matches_params(deck):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         vcm = tomllib.load(handle)["operating_point"]["vcm_v"]
     assert float(deck_values(deck, ".param ")["vcm"]) == vcm
+
+
+# series stacks
+
+def stacked_pair(stack=None):
+    extra = {} if stack is None else {"stack": stack}
+    return primitives.paired_stripe("MM", "nfet", 1.0, 1.0, 2, ("MA", "MB"), ("DA", "DB"), ("GA", "GB"), "S", "B",
+                                    dummy_gate="B", **extra)
+
+
+def stacked_single(stack=None):
+    extra = {} if stack is None else {"stack": stack}
+    return primitives.single_stripe("MT", "pfet", 0.42, 4.0, 2, "D", "G", "S", "B", dummy_gate="B",
+                                    dummy_length_um=0.5, **extra)
+
+
+def chain(comp, device, finger, stack, drain):
+    """Nets met from the drain through gates k = 0, 1, ... of one finger."""
+    gates = {gate.name: gate for gate in comp.devices}
+    nets = [drain]
+    for k in range(stack):
+        ends = [gates[f"{device}_{finger}_{k}"].drain, gates[f"{device}_{finger}_{k}"].source]
+        assert nets[-1] in ends
+        ends.remove(nets[-1])
+        nets.append(ends[0])
+    return nets
+
+
+@pytest.mark.parametrize("stack", [2, 3])
+def test_stacked_stripes_draw_every_series_gate(tmp_path, stack):
+    write_gds(stacked_pair(stack), tmp_path / "pair.gds")
+    write_gds(stacked_single(stack), tmp_path / "single.gds")
+    assert drawn_gates(tmp_path / "pair.gds") == Counter({(1000, 1000): 2 * 2 * stack + 2})
+    assert drawn_gates(tmp_path / "single.gds") == Counter({(420, 4000): 2 * stack, (420, 500): 2})
+    for comp, devices, length in ((stacked_pair(stack), ("MA", "MB"), 1000), (stacked_single(stack), ("MT",), 4000)):
+        for device in devices:
+            gates = [gate for gate in comp.devices if gate.name.split("_")[0] == device and "dummy" not in gate.name]
+            assert Counter(gate.length_nm for gate in gates) == Counter({length: 2 * stack})
+
+
+@pytest.mark.parametrize("stack", [2, 3])
+def test_series_gates_chain_from_drain_to_source(stack):
+    for comp, fingers in ((stacked_pair(stack), (("MA", "DA"), ("MB", "DB"))), (stacked_single(stack), (("MT", "D"),))):
+        outer = {net for gate in comp.devices for net in (gate.gate, gate.body)} | {"DA", "DB", "S", "D"}
+        for device, drain in fingers:
+            for finger in range(2):
+                nets = chain(comp, device, finger, stack, drain)
+                assert nets[-1] == "S"
+                inner = nets[1:-1]
+                assert inner == [f"{device}_{finger}_n{k}".lower() for k in range(stack - 1)]
+                assert not set(inner) & outer
+                for net in inner:
+                    assert sum((gate.drain, gate.source).count(net) for gate in comp.devices) == 2
+        assert {terminal.net for terminal in comp.terminals} <= outer
+
+
+def test_stack_of_one_keeps_the_device_list():
+    assert stacked_pair(1).devices == stacked_pair().devices
+    assert stacked_pair(1).shapes == stacked_pair().shapes
+    assert [(gate.name, gate.drain, gate.gate, gate.source) for gate in stacked_pair(1).devices] == [
+        ("MM_dummy_0", "DA", "B", "DA"), ("MA_0", "S", "GA", "DA"), ("MB_0", "S", "GB", "DB"),
+        ("MB_1", "S", "GB", "DB"), ("MA_1", "S", "GA", "DA"), ("MM_dummy_1", "DA", "B", "DA")]
+    assert [(gate.name, gate.drain, gate.source) for gate in stacked_single(1).devices] == [
+        ("MT_dummy_0", "D", "D"), ("MT_0", "S", "D"), ("MT_1", "S", "D"), ("MT_dummy_1", "D", "D")]
+
+
+@pytest.mark.parametrize("stack", [0, -1, 1.5, 2.0, "2", True])
+def test_stack_must_be_a_whole_number_of_at_least_one(stack):
+    with pytest.raises(ValueError, match="stack"):
+        stacked_pair(stack)
+    with pytest.raises(ValueError, match="stack"):
+        stacked_single(stack)
+
+
+def test_stacked_ota_draws_and_routes(tmp_path):
+    with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    for key in ("output_mirror", "bias", "degeneration"):
+        sizes[key]["stack"] = 2
+    comp = wlr_ota(sizes)
+    write_gds(comp, tmp_path / "ota.gds")
+    assert drawn_gates(tmp_path / "ota.gds") == requested(comp)
+    names = [gate.name for gate in comp.devices]
+    assert {"MT_0_0", "MT_0_1", "MP1_0_1", "MP2_0_0", "MS1_0_1", "MS2_0_0", "MS3_0", "MG1_1"} <= set(names)
+    text = spice_text(comp, "params/wlr_ota.toml")
+    assert " m=" not in text
+    assert "XMP2_0_0 " in text and "mp2_0_n0" in text

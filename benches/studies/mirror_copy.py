@@ -29,8 +29,12 @@ class StudyError(RuntimeError):
 
 
 def fingers(comp, group):
-    """Instance names of one device's fingers, dummies excluded."""
-    names = [device for device in comp.devices if device.name.split("_")[0] == group and "dummy" not in device.name]
+    """The instance at the drain end of each of one device's fingers, dummies excluded.
+
+    A finger drawn as a series stack is counted once, by its gate k = 0."""
+    names = [device for device in comp.devices
+             if device.name.split("_")[0] == group and "dummy" not in device.name
+             and device.name.split("_")[2:] in ([], ["0"])]
     if not names:
         raise StudyError(f"wlr_ota has no device {group}")
     return names
