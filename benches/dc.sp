@@ -5,7 +5,8 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * bias from a copy of MT
-XMR VT VT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+XMR_0_0 VT VT mr_0_n0 VDD sky130_fd_pr__pfet_01v8_lvt w=2.7 l=12.8
+XMR_0_1 mr_0_n0 VT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.7 l=12.8
 IREF VT VSS {iref}
 
 VINP INP 0 {vcm}

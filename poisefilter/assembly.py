@@ -12,6 +12,7 @@ IMPLANT = RULES["implant_enclosure"]
 GROUP_GAP = 1500  # between groups in a row, over the 1.27 um well spacing
 STUB = 260  # met1 stub in a channel, via plus 55 nm a side
 PAD = 320  # via plus 85 nm a side
+MERGE_PITCH = 400  # stub pads closer than this would break the via or met1 spacing
 TRACK_PITCH = 560
 CHANNEL_MARGIN = 400
 CLEAR = 420  # stubs closer than this from opposite sides must not cross
@@ -246,9 +247,15 @@ def assemble(name, rows, ports, ring="VSS"):
         for net, xs in routed.items():
             ty = top - CHANNEL_MARGIN - TRACK_PITCH // 2 - order[net] * TRACK_PITCH
             comp.rect("met2", min(xs) - PAD // 2, ty - PAD // 2, max(xs) + PAD // 2, ty + PAD // 2)
+            last = None
             for x in sorted(set(xs)):
+                # Two stubs of a net closer than this share one via and a met1 bridge.
+                if last is not None and x - last < MERGE_PITCH:
+                    comp.rect("met1", last, ty - PAD // 2, x + STUB // 2, ty + PAD // 2)
+                    continue
                 comp.rect("via", x - 75, ty - 75, x + 75, ty + 75)
                 comp.rect("met1", x - STUB // 2, ty - PAD // 2, x + STUB // 2, ty + PAD // 2)
+                last = x
             if net in ports and c == min(where[net]):
                 comp.label("met2_label", min(xs), ty, net)
                 comp.rect("met2_pin", min(xs) - 75, ty - 75, min(xs) + 75, ty + 75)

@@ -1,7 +1,7 @@
 """The wide-linear-range OTA with its bump pair fed through the diode MS3."""
 
 from .assembly import assemble, group
-from .primitives import input_device, paired_stripe, series, single_stripe
+from .primitives import folded_device, input_device, paired_stripe, series, single_stripe
 from .tech import MODELS
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VT", "G1", "G2", "PM"]
@@ -26,10 +26,14 @@ def wlr_ota(sizes, name="wlr_ota"):
     mt = single_stripe("MT", "pfet", bias["width_um"], bias["length_um"], bias["fingers"],
                        "vc", "VT", "VDD", "VDD", dummy_gate="VDD", dummy_length_um=bias["dummy_length_um"],
                        stack=bias.get("stack", 1))
-    mp = paired_stripe("MP", "pfet", output["width_um"], output["length_um"], output["fingers"],
-                       ("MP1", "MP2"), ("PM", "OUT"), ("PM", "PM"), "VDD", "VDD", dummy_gate="VDD",
-                       dummy_length_um=output["dummy_length_um"], stack=output.get("stack", 1))
-    supply = group("supply", [mt, mp], body="VDD", tap="ntap")
+    rows = output.get("rows", 1)
+    if rows == 1:
+        mp = paired_stripe("MP", "pfet", output["width_um"], output["length_um"], output["fingers"],
+                           ("MP1", "MP2"), ("PM", "OUT"), ("PM", "PM"), "VDD", "VDD", dummy_gate="VDD",
+                           dummy_length_um=output["dummy_length_um"], stack=output.get("stack", 1))
+        supplies = [group("supply", [mt, mp], body="VDD", tap="ntap")]
+    else:
+        supplies = _folded_mirror(output)
 
     # vc well: source degeneration pair and the bump diode
     ms = paired_stripe("MS", "pfet", degeneration["width_um"], degeneration["length_um"], degeneration["fingers"],
@@ -45,21 +49,46 @@ def wlr_ota(sizes, name="wlr_ota"):
     input_stack, bump_stack = well_input.get("stack", 1), bump.get("stack", 1)
     inputs = [
         input_device("MW1", well_input["width_um"], well_input["length_um"], well_input["fingers"],
-                     "G1", "G1", "a1", "INP", stack=input_stack),
+                     "G1", "G1", "a1", "INP", stack=input_stack,
+                     dummy_length_um=well_input.get("dummy_length_um")),
         input_device("MB1", bump["width_um"], bump["length_um"], bump["fingers"], "m", "G1", "a3", "INP",
                      stack=bump_stack),
         input_device("MB2", bump["width_um"], bump["length_um"], bump["fingers"], "VSS", "G2", "m", "INN",
                      stack=bump_stack),
         input_device("MW2", well_input["width_um"], well_input["length_um"], well_input["fingers"],
-                     "G2", "G2", "a2", "INN", stack=input_stack),
+                     "G2", "G2", "a2", "INN", stack=input_stack,
+                     dummy_length_um=well_input.get("dummy_length_um")),
     ]
 
     # gate degeneration diodes with the output nfets as their mirrors
     gd = gate_degeneration
     arm1 = paired_stripe("MGN1", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG1", "MN1"),
-                         ("G1", "OUT"), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1))
+                         ("G1", "OUT"), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1),
+                         dummy_length_um=gd.get("dummy_length_um"))
     arm2 = paired_stripe("MGN2", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG2", "MN2"),
-                         ("G2", "PM"), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1))
+                         ("G2", "PM"), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1),
+                         dummy_length_um=gd.get("dummy_length_um"))
     sinks = group("sinks", [arm1, arm2], body="VSS", tap="ptap")
 
-    return assemble(name, [[supply, common], inputs, [sinks]], PORTS)
+    if len(supplies) == 1:
+        return assemble(name, [[supplies[0], common], inputs, [sinks]], PORTS)
+    # MT in its own VDD well beside the input row, which is the shortest
+    bias_well = group("bias", [mt], body="VDD", tap="ntap")
+    return assemble(name, [[supply] for supply in supplies] + [[common], inputs + [bias_well], [sinks]], PORTS)
+
+
+def _folded_mirror(output):
+    """VDD wells of an output mirror folded over several rows, MP1 and MP2 trading sides from row to row.
+
+    Each device is one finger, so the rows hold consecutive parts of its stack."""
+    if output["fingers"] != 1:
+        raise ValueError("a folded output mirror takes one finger a device")
+    parts = [folded_device(device, "pfet", output["width_um"], output["length_um"], output.get("stack", 1),
+                           output["rows"], drain, "PM", "VDD", "VDD", dummy_gate="VDD",
+                           dummy_length_um=output["dummy_length_um"])
+             for device, drain in (("MP1", "PM"), ("MP2", "OUT"))]
+    supplies = []
+    for row in range(output["rows"]):
+        pair = [parts[0][row], parts[1][row]] if row % 2 == 0 else [parts[1][row], parts[0][row]]
+        supplies.append(group(f"supply{row}", pair, body="VDD", tap="ntap"))
+    return supplies

@@ -86,6 +86,29 @@ def single_stripe(name, kind, width_um, length_um, fingers, drain, gate, source,
     return stripe(name, kind, to_nm(width_um), to_nm(length_um), gate_list, columns, body, bare=bare)
 
 
+def folded_device(name, kind, width_um, length_um, stack, rows, drain, gate, source, body, dummy_gate,
+                  dummy_length_um=None):
+    """A one-finger device whose series stack is split over several stripes, the drain end first.
+
+    Each stripe holds stack / rows gates with end dummies. The node where the
+    stack leaves one stripe for the next is contacted, so the block routes it."""
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1 or stack % rows:
+        raise ValueError(f"{name}: rows must be a whole divisor of the stack of {stack}, not {rows!r}")
+    chain = series(name, 0, stack, drain, source)
+    per = stack // rows
+    stripes = []
+    for row in range(rows):
+        part = chain[row * per:(row + 1) * per]
+        columns = [part[0][1]] + [right for _, _, right in part]
+        bare = _inner(name, columns[1:-1], (drain, gate, source, body, dummy_gate))
+        columns = [columns[0]] + columns + [columns[-1]]
+        gate_list = _dummies(f"{name}_part{row}", [(instance, gate) for instance, _, _ in part], dummy_gate,
+                             dummy_length_um)
+        stripes.append(stripe(f"{name}_part{row}", kind, to_nm(width_um), to_nm(length_um), gate_list, columns,
+                              body, bare=bare))
+    return stripes
+
+
 def input_device(name, width_um, length_um, fingers, drain, gate, source, well, ring="VSS", dummy_length_um=None,
                  stack=1):
     """A well-input pfet: its own n-well, whose tap is the input, inside its own p+ ring."""

@@ -24,15 +24,45 @@ def model_library():
     return path
 
 
+def section(name):
+    """The cards of one section of the kit's model library, with whole include paths.
+
+    We write the cards out instead of a .lib line, because ngspice reads a .lib line about ten times slower."""
+    library = model_library()
+    lines = library.read_text().splitlines()
+    try:
+        start = lines.index(f".lib {name}")
+        end = lines.index(f".endl {name}", start)
+    except ValueError:
+        raise SpiceError(f"{library} has no section {name}") from None
+    cards = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".include" and len(words) == 2:
+            path = library.parent / words[1].strip("\"'")
+            if not path.is_file():
+                raise SpiceError(f"{library}: section {name} includes {path}, which does not exist")
+            cards.append(f".include {path}")
+        elif words[0] == ".param":
+            cards.append(line.strip())
+        else:
+            raise SpiceError(f"{library}: unexpected card in section {name}: {line.strip()!r}")
+    return cards
+
+
 def header(process, temp_c, seed=None):
-    """Model section and temperature lines for a deck, with the kit's mismatch and a fixed seed when seed is given."""
+    """Model cards and temperature for a deck, with the kit's mismatch and a fixed seed when seed is given."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner {process!r}, expected one of {', '.join(PROCESSES)}")
     if seed is None:
-        return f".lib {model_library()} {process}\n.temp {temp_c:g}\n"
-    if not isinstance(seed, int) or seed < 1:
+        cards = section(process)
+    elif isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise SpiceError(f"seed must be a positive integer, not {seed!r}")
-    return f".lib {model_library()} {process}_mm\n.option seed={seed}\n.temp {temp_c:g}\n"
+    else:
+        cards = section(f"{process}_mm") + [f".option seed={seed}"]
+    return "\n".join(cards + [f".temp {temp_c:g}"]) + "\n"
 
 
 def run(folder, deck, outputs):
@@ -44,7 +74,9 @@ def run(folder, deck, outputs):
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
+    # the kit's start-up settings, as the sign-off runs use them
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     except FileNotFoundError:

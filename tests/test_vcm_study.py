@@ -171,8 +171,9 @@ def instance(deck, name):
 def test_bias_copy_has_the_size_of_mt_from_params():
     sizes = load("wlr_ota")
     deck = study.deck(sizes, "tt", 27, 0.65)
-    mt = next(device for device in wlr_ota(sizes).devices if device.name == "MT_0")
-    for name in ("XMR_0", "XMRF_0", "XMT_0"):
+    first = "_0" if sizes["bias"].get("stack", 1) > 1 else ""
+    mt = next(device for device in wlr_ota(sizes).devices if device.name == f"MT_0{first}")
+    for name in (f"XMR_0{first}", f"XMRF_0{first}", f"XMT_0{first}"):
         size = instance(deck, name)
         assert float(size["w"]) == pytest.approx(sizes["bias"]["width_um"]) == pytest.approx(mt.width_nm / 1000)
         assert float(size["l"]) == pytest.approx(sizes["bias"]["length_um"]) == pytest.approx(mt.length_nm / 1000)
@@ -180,7 +181,7 @@ def test_bias_copy_has_the_size_of_mt_from_params():
 
 def test_bias_copy_follows_changed_params():
     sizes = load("wlr_ota")
-    sizes["bias"] = dict(sizes["bias"], width_um=0.5, length_um=6.0, fingers=2)
+    sizes["bias"] = dict(sizes["bias"], width_um=0.5, length_um=6.0, fingers=2, stack=1)
     deck = study.deck(sizes, "ff", 85, 0.5)
     for name in ("XMR_0", "XMR_1", "XMRF_0", "XMRF_1", "XMT_0", "XMT_1"):
         assert instance(deck, name) == {"w": "0.5", "l": "6"}

@@ -31,6 +31,7 @@ import numpy as np
 from poisefilter import cubic, dcfit, spice
 from poisefilter.build import load
 from poisefilter.ota import bias_copy
+from poisefilter.primitives import series
 from poisefilter.tech import MODELS
 
 CANDIDATES = ("none", "1", "2", "3")
@@ -95,9 +96,14 @@ def pfet_or_nfet(name):
 
 
 def device_lines(name, size, drain, gate, source, body):
+    """One instance a gate, a finger drawn as a series stack where the params give one."""
     model = MODELS[pfet_or_nfet(name)]
-    return [f"X{name}_{finger} {drain} {gate} {source} {body} {model} w={size['width_um']:g} l={size['length_um']:g}"
-            for finger in range(size["fingers"])]
+    lines = []
+    for finger in range(size["fingers"]):
+        for instance, high, low in series(name, finger, size.get("stack", 1), drain, source):
+            lines.append(f"X{instance} {high} {gate} {low} {body} {model} w={size['width_um']:g} "
+                         f"l={size['length_um']:g}")
+    return lines
 
 
 def core_netlist(sizes, candidate):
