@@ -10,7 +10,7 @@ What exists today
 
 Only a few of the covering items have been built. The primitives well_pair, degeneration_pair, mirror and guard_ring are drawn at one parameter set each. The wlr_ota layout goes through DRC, LVS and extraction in the sign-off command, and its dc bench runs with a post script that fits the transfer. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m.
 
-The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has the dc bench timed on 2 cores. Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has the dc bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
 
 Findings on the plan
 --------------------
@@ -90,13 +90,13 @@ Findings on the plan
      - medium
      - Mirror sizes come from the Pelgrom budget in the plan, section Operating point and budgets, and the area budget is redone there.
      - ``offset_sigma`` and ``area`` stretch rows
-     - Open (offset bench, section layout). MG is 4/2 um today, far below the roughly 70 um2 of gate per mirror device that the offset budget asks for.
+     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each) and gives 28.5 mV of sigma on the extracted netlist (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs about three times that gate area and brings the internal poles to about 15 degrees of excess phase (finding M2), so the stretch row stays unmet. The OTA takes 7,174 um2. Open: the offset bench and the section layout.
    * - R12
      - At ff, 85 C a 2/2 pfet_01v8_lvt leaks 1.3 nA at V_SG = 0, while the 100 Hz corner needs I_B of about 0.8 nA (about 0.27 nA per arm). MP1 sits at 9 mV and copies with a gain of 5.8, the follower puts OUT 792 mV above INP, and ``tuning_low`` fails. The fuse current copies 12% to 23% high through MP1 and MP2 and moves V1 by 190 mV to 350 mV.
      - high
      - MP1, MP2 and MS are sized for current density, and MP1's drain is matched to MP2's where headroom allows. The first OTA study runs the follower at ff, 85 C and 0.8 nA.
      - ``tuning_low`` row at ff_hot, and the dc bench's ``vos_mv`` at ff_hot and the 100 Hz bias in the OTA study
-     - Partly done. MP1 and MP2 are 0.42/16 um (about 0.04 nA of leakage at ff, 85 C) and MT is 0.42/4 um. MS1 and MS2 are diodes, which carry no current at zero bias, and are 2/8 um for a narrower V_L. The V_CM study puts the follower at ff, 85 C and 0.8 nA 107 mV above its input at V_CM 0.70 V (schematic), so the mirror still copies high there. Open: the ``tuning_low`` row (tuning bench) and that offset.
+     - Partly done. MP1 and MP2 are 1.41/53.6 um and MT is 2.7/25.6 um, the W/L of the 0.42/16 and 0.42/4 devices of the tuning budget. MS1 and MS2 are diodes, which carry no current at zero bias. With the longer mirrors of the matching work the V_CM study puts the follower at ff, 85 C and 0.8 nA 49 mV above its input at V_CM 0.70 V (schematic), where it was 107 mV. Open: the ``tuning_low`` row (tuning bench) and that offset.
    * - R13
      - With MG1's drain shorted to VSS the output current never changes sign (0.66 nA to 1.54 nA over the sweep). With I_B held at 7.5 nA the fit reads the slope as a V_L of about 4 V, which passes the 0.4 V limit.
      - medium
@@ -162,10 +162,36 @@ Found in the operating-point work
      - medium
      - None yet. The extracted benches of the follower-integrator and the section will carry this current at ff_hot. Ways out are a layout in which no pfet on VSS sits in an input well (MB2's drain reaches VSS through another device), or a sign-off tool row if the lumping is the extractor's fault.
      - the V_CM study on the extracted netlist, with and without the lump (OTA note, section V_CM)
-     - Open. Found, not fixed.
+     - Open. Found, not fixed. It is still there at the matching sizes, where the lumped area is 155 um2 with 1,070 um of perimeter (``signoff extract signoff/poisefilter.toml wlr_ota``).
    * - P2
      - The ff, 85 C dc fit runs close to its 5 % rms limit. Wider MS diodes (4/2 um) or a V_CM of 0.55 V and below make it refuse the sweep on the extracted netlist, which would fail the linear_range row at ff_hot.
      - medium
      - MS1 and MS2 stop at 2/8 um and V_CM is 0.70 V, where the extracted ff_hot fit misses by 0.041 I_B rms. The V_CM study keeps 10 % of the limit in hand.
      - the linear_range row at ff_hot, and the V_CM study
-     - Met today with 18 % of margin.
+     - Met. The matching sizes made the MS diodes long (13.2/9.9 um x 3), and the extracted ff_hot fit now misses by 0.018 I_B rms, 64 % inside the limit.
+
+Found in the matching work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - Sampled vl_v of the dc bench ran from 0.69 V to 2.23 V on the first OTA, and 0.21 V of its sigma remained with the mismatch of every OTA device scaled away. The bench's bias copy XMR and MT (0.42/4 um each) mismatch by about 8 mV each, so I_B leaves I_ref by tens of percent, and the fit, which holds I_B at I_ref, reads that as V_L. A V_L spread quoted from those samples would be the bias copy's, not the OTA's.
+     - low
+     - Sampled vl_v is not quoted as V_L, and the OTA note says so. MT and the bias copy are now 2.7/25.6 um (2 x 12.8), which the bench's XMR lines follow through a test against the parameter file.
+     - ``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40`` on the extracted netlist, which now gives 0.046 V of vl_v sigma (0.79 V to 0.99 V)
+     - Done. No document quotes a sampled vl_v as V_L.
+   * - M2
+     - Sizing every mirror and input device for the 15 mV offset_sigma row (attempts 2 and 3 in the OTA note) puts the internal poles of the OTA at the filter's corner. The follower with 1 pF then has 38 to 42 degrees of phase in excess of one pole at its -3 dB frequency, and a section of two such followers cannot hold the Q of 5 that the stability and tuning rows ask for.
+     - high
+     - The gate areas are shared out for about 5 degrees of excess phase instead, with the offset-against-phase rule of the OTA note. The offset stays at 28.5 mV of sigma on the extracted netlist, unmet against the 15 mV stretch row.
+     - ``python benches/studies/follower_phase.py`` (5.3 degrees drawn), ``python benches/studies/mismatch_share.py`` and the attempts table of the OTA note
+     - Open. The offset_sigma stretch row is unmet. A larger integrating capacitance or an offset trim are the ways out, for the follower-integrator and section work.

@@ -254,3 +254,41 @@ def test_stacked_ota_draws_and_routes(tmp_path):
     text = spice_text(comp, "params/wlr_ota.toml")
     assert " m=" not in text
     assert "XMP2_0_0 " in text and "mp2_0_n0" in text
+
+
+# folded devices
+
+def test_folded_device_splits_its_stack_over_the_stripes():
+    parts = primitives.folded_device("MP1", "pfet", 1.41, 13.4, 4, 2, "PM", "PM", "VDD", "VDD", dummy_gate="VDD",
+                                     dummy_length_um=2.0)
+    assert len(parts) == 2
+    gates = [[device for device in part.devices if "dummy" not in device.name] for part in parts]
+    assert [[device.name for device in row] for row in gates] == [["MP1_0_0", "MP1_0_1"], ["MP1_0_2", "MP1_0_3"]]
+
+    # the chain runs from the drain through the inner nodes to the source across both stripes
+    node, seen = "PM", []
+    for device in gates[0] + gates[1]:
+        ends = {device.drain, device.source}
+        assert node in ends
+        node = (ends - {node}).pop()
+        seen.append(node)
+    assert seen == ["mp1_0_n0", "mp1_0_n1", "mp1_0_n2", "VDD"]
+
+    # only the node between the stripes is contacted and routed
+    nets = [{terminal.net for terminal in part.terminals} for part in parts]
+    assert "mp1_0_n1" in nets[0] and "mp1_0_n1" in nets[1]
+    assert not {"mp1_0_n0", "mp1_0_n2"} & (nets[0] | nets[1])
+
+
+@pytest.mark.parametrize("rows", [3, 0, 2.0])
+def test_folded_device_needs_rows_that_divide_the_stack(rows):
+    with pytest.raises(ValueError, match="rows"):
+        primitives.folded_device("MP1", "pfet", 1.41, 13.4, 4, rows, "PM", "PM", "VDD", "VDD", dummy_gate="VDD")
+
+
+def test_folded_mirror_takes_one_finger():
+    with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
+    sizes["output_mirror"] = dict(sizes["output_mirror"], fingers=2, rows=2)
+    with pytest.raises(ValueError, match="one finger"):
+        wlr_ota(sizes)
