@@ -134,9 +134,9 @@ A later reading of the plan found four more cases. S3 was settled by simulation 
    * - S3
      - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the bump candidate deck (tt, 27 C, I_ref 3 nA), candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance, and in the earlier dc sweep the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance, and in the earlier dc sweep it narrows V_L by a factor of 0.73.
      - high
-     - Candidate 3 is drawn in wlr_ota. A diode MS3 runs from vc to the top of the series pair (MB1 source on a3, MB2 drain on VSS). With MS3 equal to MS and w = 2 the branch takes a third of I_B and widens V_L by 1.40, but our core is already more linear than tanh, so the cubic term overshoots to +0.31 (c3/c1^3, -1/3 for tanh). The drawn branch is weak (MS3 0.42/16 um, w = 1): 9.7 % of I_MT, a widening of 1.10 and a cubic term of -0.08, with V_L inside the 0.75 V to 0.9 V aim.
+     - Candidate 3 is drawn in wlr_ota. A diode MS3 runs from vc to the top of the series pair (MB1 source on a3, MB2 drain on VSS). With MS3 equal to MS and w = 2 the branch takes a third of I_B and widens V_L by 1.40, but our core is already more linear than tanh, so the cubic term overshoots to +0.31 (c3/c1^3, -1/3 for tanh). The branch chosen in the operating-point work was weak (MS3 0.42/16 um, w = 1): 9.7 % of I_MT, a widening of 1.10 and a cubic term of -0.08. With MW at 6/3 um from the matching work the B devices (1/1 um) have w = 0.5, and the drawn branch takes 4.2 % of I_MT, widens V_L by 1.04 and leaves a cubic term of -0.18, with V_L inside the 0.75 V to 0.9 V aim.
      - the bump candidate study (``python benches/studies/bump_candidates.py``, tt, 27 C), the dc bench, and the bump-removed fault with the eq. (3) check
-     - Fixed. Note that the eq. (3) check must separate a widening of 1.10 from none, not 1.5 from none, so it needs a tighter tolerance than the plan's 1.5 times.
+     - Fixed. Note that the eq. (3) check must separate a widening of 1.04 from none, not 1.5 from none, so it needs a much tighter tolerance than the plan's 1.5 times.
    * - S4
      - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check. The fuse peak study among the bench studies (``benches/studies/fuse_peak.py``, w2/w1 = 2.56, arm currents summing to a constant) confirms it: one arm peaks at x = 0.235 and the net current at x = 0.700, or 0.787 with a bump pair of w = 2.
      - medium
@@ -166,7 +166,7 @@ Found in the operating-point work
    * - P2
      - The ff, 85 C dc fit runs close to its 5 % rms limit. Wider MS diodes (4/2 um) or a V_CM of 0.55 V and below make it refuse the sweep on the extracted netlist, which would fail the linear_range row at ff_hot.
      - medium
-     - MS1 and MS2 stop at 2/8 um and V_CM is 0.70 V, where the extracted ff_hot fit misses by 0.041 I_B rms. The V_CM study keeps 10 % of the limit in hand.
+     - In the operating-point work MS1 and MS2 stopped at 2/8 um with V_CM at 0.70 V, where the extracted ff_hot fit missed by 0.041 I_B rms. The V_CM study keeps 10 % of the limit in hand.
      - the linear_range row at ff_hot, and the V_CM study
      - Met. The matching sizes made the MS diodes long (13.2/9.9 um x 3), and the extracted ff_hot fit now misses by 0.018 I_B rms, 64 % inside the limit.
 
