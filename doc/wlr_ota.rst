@@ -150,7 +150,7 @@ MS3 (um), B fingers          V_L (V)   widening  k
 
 The cubic term crossed zero near MS3 at 0.5/16 um, where V_L was 0.93 V. We took the weakest branch instead, the
 only one inside the V_L target at this V_CM. With MW at W/L 2 the branch is weaker still (w = 0.5), and the drawn k of
--0.176 is about half the tanh value. By the small-signal expansion (third harmonic about |k| u^2/4 with u the peak
+-0.176 is about half the tanh value. By the small-signal expansion (third harmonic about ``abs(k) u^2 / 4`` with u the peak
 input over the small-signal V_L) it is worth 0.11 % at the 100 mV rms of the THD row.
 
 V_CM
