@@ -104,8 +104,8 @@ MW at 2                                        1.076     1.351
 MS at 4 and MW at 2 (attempt 3)                0.880     0.789
 ============================================== ========= =========
 
-These runs were made with a scratch script that writes the OTA finger by finger, as the bump study does, into the dc
-bench. The drawn OTA gives V_L = 0.873 V at tt, 27 C on the extracted netlist (the DC transfer below), inside the
+These runs were made with a scratch script, which is not committed, that writes the OTA finger by finger into the
+dc bench, as the bump study does. The drawn OTA gives V_L = 0.873 V at tt, 27 C on the extracted netlist (the DC transfer below), inside the
 target.
 
 Bump pair
@@ -338,9 +338,9 @@ section count only corners with Q of 5 at most, so we do not trade them for a st
 We size for about 5 degrees of excess phase instead, which puts the internal poles about ten times above the corner.
 If a group adds offset variance k_i / A_i and excess phase a_i A_i at gate area A_i, the least offset for a phase
 budget Phi comes with A_i proportional to sqrt(k_i / a_i), and it is (sum of sqrt(k_i a_i))^2 / Phi in variance. With
-the shares of a run close to attempt 3 (MG and MN at 17.07/6.4 x 3) and the phase costs from the same follower
-measurement (on a netlist written finger by
-finger without dummies, which reads about a degree lower than the drawn one), the rule gave MW about 15 um2, MP about
+the shares of a run close to attempt 3 (MG and MN at 17.07/6.4 x 3) and phase costs from the same follower circuit
+(run with a scratch script, which is not committed, on a netlist written finger by finger without dummies that reads
+about a degree lower than the drawn one), the rule gave MW about 15 um2, MP about
 60 um2 and MG and MN about 100 um2 each, and 26 mV of sigma at 5 degrees. That is attempt 4. MS costs no phase, so the
 drawn MS is twice the area of attempt 3, and MT moved into the input row to keep the cell narrow.
 
@@ -390,7 +390,8 @@ We tried these to bring it towards 10 mV at tt:
 1. Longer mirrors. MG and MN went from 8/2 x 2 to 10.5/3.95 x 3 with the matching work, and the tt offset went from
    -42 mV to -17 mV on the extracted netlist. The copy ratios fell from 1.18 and 1.29 to 1.10 and 1.17.
 2. Longer still at the same area. MG and MN at W/L 4 (7.46/5.6 x 3) and W/L 2 (7.9/7.9 x 2) gave -16.3 mV and
-   -16.5 mV (the dc sweep on a netlist written finger by finger, schematic, tt), so length no longer helps.
+   -16.5 mV, so length no longer helps. These and the figures of attempt 3 come from the dc bench on a netlist written
+   finger by finger (schematic) by the scratch script of the V_L table above, which is not committed.
 3. A drain-matching diode. A pfet diode between PM and MN2's drain (4/1 um, body on PM) puts MN2's drain near OUT. It
    gave +0.5 mV at tt but -35 mV at ff, 85 C and +26 mV at ss, -20 C, against -37 mV and -8 mV without it in the same
    runs, and it keeps the supply dependence, so it is not drawn.
