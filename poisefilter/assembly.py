@@ -124,6 +124,14 @@ def group(name, parts, body=None, tap=None, ring=None):
     return comp
 
 
+def renamed(comp, netmap):
+    """A copy of a group with the nets of its devices and terminals renamed."""
+    copy = Component(comp.name)
+    copy.terminals = copy.place(comp, netmap=netmap)
+    copy.outline = comp.outline
+    return copy
+
+
 def _assign_tracks(points, constraints, name):
     """Order nets onto tracks, top first, keeping every constrained pair in order."""
     spans = {net: (min(xs) - 400, max(xs) + 400) for net, xs in points.items()}

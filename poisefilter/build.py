@@ -27,8 +27,12 @@ def primitive_cells():
 
 
 def block_cells():
+    from .follower_integrator import follower_integrator
     from .ota import wlr_ota
-    return {"wlr_ota": (wlr_ota(load("wlr_ota")), "params/wlr_ota.toml")}
+    ota = load("wlr_ota")
+    return {"wlr_ota": (wlr_ota(ota), "params/wlr_ota.toml"),
+            "follower_integrator": (follower_integrator(ota, load("follower_integrator")),
+                                    "params/wlr_ota.toml and params/follower_integrator.toml")}
 
 
 def all_cells():

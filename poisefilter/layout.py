@@ -28,6 +28,24 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Capacitor:
+    """A MIM unit. The top plate is the capm, contacted from met4, and the bottom plate is the met3 below it."""
+    name: str
+    top: str
+    bottom: str
+    width_nm: int
+    length_nm: int
+
+    @property
+    def model(self):
+        return MODELS["mim"]
+
+    def renamed(self, prefix, netmap):
+        return replace(self, name=prefix + self.name, top=netmap.get(self.top, self.top),
+                       bottom=netmap.get(self.bottom, self.bottom))
+
+
+@dataclass(frozen=True)
 class Terminal:
     """A met1 stub that ends on the top or bottom edge of a component."""
     net: str

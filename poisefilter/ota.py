@@ -1,8 +1,9 @@
 """The wide-linear-range OTA with its bump pair fed through the diode MS3."""
 
 from .assembly import assemble, group
+from .layout import stripe
 from .primitives import folded_device, input_device, paired_stripe, series, single_stripe
-from .tech import MODELS
+from .tech import MODELS, to_nm
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "VT", "G1", "G2", "PM"]
 
@@ -18,6 +19,11 @@ def bias_copy(name, gate, bias):
 
 
 def wlr_ota(sizes, name="wlr_ota"):
+    return assemble(name, wlr_ota_rows(sizes), PORTS)
+
+
+def wlr_ota_rows(sizes):
+    """The OTA's rows of groups from the top, for assemble() alone or under more rows of a block."""
     bias, degeneration = sizes["bias"], sizes["degeneration"]
     well_input, bump = sizes["well_input"], sizes["bump"]
     gate_degeneration, output = sizes["gate_degeneration"], sizes["output_mirror"]
@@ -71,10 +77,20 @@ def wlr_ota(sizes, name="wlr_ota"):
     sinks = group("sinks", [arm1, arm2], body="VSS", tap="ptap")
 
     if len(supplies) == 1:
-        return assemble(name, [[supplies[0], common], inputs, [sinks]], PORTS)
+        return [[supplies[0], common], inputs, [sinks]]
     # MT in its own VDD well beside the input row, which is the shortest
     bias_well = group("bias", [mt], body="VDD", tap="ntap")
-    return assemble(name, [[supply] for supply in supplies] + [[common], inputs + [bias_well], [sinks]], PORTS)
+    return [[supply] for supply in supplies] + [[common], inputs + [bias_well], [sinks]]
+
+
+def _tap_sink():
+    """A shorted pfet with both diffusions on VSS, off, in the top VDD well.
+
+    Magic's netlist gives the whole p+ tap area of a net to the first pfet
+    terminal that it meets on that net. Without this device that is MB2 on
+    VSS, whose well is INN, and the fake junction loads INN with about 0.2 pF;
+    here it lands between VSS and VDD instead."""
+    return stripe("MVSS", "pfet", to_nm(0.42), to_nm(0.5), [("MVSS_dummy", "VDD")], ["VSS", "VSS"], "VDD")
 
 
 def _folded_mirror(output):
@@ -90,5 +106,7 @@ def _folded_mirror(output):
     supplies = []
     for row in range(output["rows"]):
         pair = [parts[0][row], parts[1][row]] if row % 2 == 0 else [parts[1][row], parts[0][row]]
+        if row == 0:
+            pair = pair + [_tap_sink()]
         supplies.append(group(f"supply{row}", pair, body="VDD", tap="ntap"))
     return supplies

@@ -1,8 +1,8 @@
-"""Layout primitives: well pair, degeneration pair, mirror and guard ring."""
+"""Layout primitives: well pair, degeneration pair, mirror, guard ring and MIM array."""
 
-from .assembly import _ring, assemble, group, ring_contact
-from .layout import Component, stripe
-from .tech import to_nm
+from .assembly import PAD, STUB, _ring, assemble, group, ring_contact
+from .layout import Capacitor, Component, Terminal, _centred, _count, stripe
+from .tech import RULES, to_nm
 
 
 def abba(fingers):
@@ -164,3 +164,175 @@ def guard_ring(width_um=10.0, height_um=10.0, device_width_um=1.0, device_length
     comp.rect("met1_pin", ring_x - 75, y1 - 200, ring_x + 75, y1 - 50)
     comp.outline = comp.bbox()
     return comp
+
+
+# MIM capacitor array
+
+STRAP = 500  # met4 strap, bus and tab
+PLATE_SPACE = RULES["met4_wide_space"]
+ROW_GAP = 2 * PLATE_SPACE + 2 * STRAP + RULES["met4_space"]  # two straps between unit rows
+SHEET_MARGIN = 500  # met3 sheet beyond the outer capm, room for the dummy via3s
+ISLAND = 500  # met3 island under a bus
+DROP = 600  # island bottom to the component edge
+
+
+def centroid_order(columns, rows):
+    """Letters of the active units, rows from the top alternating A B B A ... and B A A B ..."""
+    first = abba((columns + 1) // 2)[:columns]
+    second = ["B" if letter == "A" else "A" for letter in first]
+    return [first if row % 2 == 0 else second for row in range(rows)]
+
+
+def _moments(order, letter):
+    """Count and the column and row sums of the units of one capacitor."""
+    spots = [(column, row) for row, letters in enumerate(order) for column, mark in enumerate(letters)
+             if mark == letter]
+    return len(spots), sum(column for column, _ in spots), sum(row for _, row in spots)
+
+
+def _cuts(comp, layer, box, cut, space, margin):
+    """An array of cuts centred in a box with at least margin to its edges."""
+    x0, y0, x1, y1 = box
+    pitch = cut + space
+    xs = _centred(x0, x1 - x0, _count(x1 - x0, pitch, cut, margin), pitch, cut)
+    ys = _centred(y0, y1 - y0, _count(y1 - y0, pitch, cut, margin), pitch, cut)
+    for x in xs:
+        for y in ys:
+            comp.rect(layer, x, y, x + cut, y + cut)
+
+
+def _via2(comp, x, y):
+    """A via2 cut centred at (x, y) with its met2 pad."""
+    half, pad = RULES["via2"] // 2, RULES["via2"] // 2 + RULES["via2_enclosure_end"]
+    comp.rect("via2", x - half, y - half, x + half, y + half)
+    comp.rect("met2", x - pad, y - pad, x + pad, y + pad)
+
+
+def _descend(comp, net, x, y_via2, edge):
+    """met2 from a via2 down to a via and a met1 stub that ends on the bottom edge."""
+    pad = RULES["via2"] // 2 + RULES["via2_enclosure_end"]
+    via = RULES["via"] // 2
+    y_via = edge + PAD // 2
+    comp.rect("met2", x - pad, y_via - PAD // 2, x + pad, y_via2)
+    comp.rect("via", x - via, y_via - via, x + via, y_via + via)
+    comp.rect("met1", x - STUB // 2, edge, x + STUB // 2, y_via + PAD // 2)
+    comp.terminals.append(Terminal(net, x, "bottom", edge))
+
+
+def mim_core(name, unit_um, columns, rows, capacitors=1, tops=("T1", "T2"), bottom="B"):
+    """A grid of square MIM units on one met3 bottom plate, ringed by dummy units.
+
+    With two capacitors the active units alternate in common-centroid order.
+    The top plates are joined by met4 straps in the gaps between unit rows,
+    capacitor A above each row and B below it, which meet a bus on the left
+    (A) and on the right (B). Every dummy has its top plate tied to the
+    bottom plate."""
+    unit = to_nm(unit_um)
+    if unit < RULES["capm_width"]:
+        raise ValueError(f"{name}: a {unit} nm unit is below the capm width of {RULES['capm_width']} nm")
+    for count in (columns, rows):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"{name}: columns and rows must be whole numbers of at least 1, not {count!r}")
+    if capacitors not in (1, 2) or len(tops) < capacitors:
+        raise ValueError(f"{name}: one or two capacitors, each with its top net, not {capacitors!r}")
+    if capacitors == 1:
+        order = [["A"] * columns for _ in range(rows)]
+    else:
+        if columns * rows % 2:
+            raise ValueError(f"{name}: two capacitors need an even count of units, not {columns * rows}")
+        order = centroid_order(columns, rows)
+
+        # The order balances only when both counts are even or the columns are a multiple of 4
+        # (3 x 2 and 6 x 1 do not), so we compare the sums rather than trust the count.
+        if _moments(order, "A") != _moments(order, "B"):
+            raise ValueError(f"{name}: {columns} x {rows} units give the two capacitors different centroids")
+
+    comp = Component(name)
+    net = {"A": tops[0], "B": tops[1] if capacitors == 2 else None}
+    pitch_x, pitch_y = unit + RULES["capm_space"], unit + ROW_GAP
+    width = (columns + 1) * pitch_x + unit
+    height = (rows + 1) * pitch_y + unit
+    sheet = (-SHEET_MARGIN, -height - SHEET_MARGIN, width + SHEET_MARGIN, SHEET_MARGIN)
+    comp.rect("met3", *sheet)
+    bus_a = sheet[0] - PLATE_SPACE - STRAP
+    bus_b = sheet[2] + PLATE_SPACE
+    active_x0, active_x1 = pitch_x, columns * pitch_x + unit
+
+    # units
+    cut3 = RULES["via3"]
+    reach = RULES["capm_via3_space"] + cut3 + (STRAP - cut3) // 2  # dummy tab beyond its capm
+    counts = {"A": 0, "B": 0, "dummy": 0}
+    for row in range(rows + 2):
+        for column in range(columns + 2):
+            x0, y1 = column * pitch_x, -row * pitch_y
+            box = (x0, y1 - unit, x0 + unit, y1)
+            comp.rect("capm", *box)
+            comp.rect("met4", *box)
+            _cuts(comp, "via3", box, cut3, RULES["via3_space"], RULES["capm_via3_enclosure"])
+            cx, cy = x0 + unit // 2, y1 - unit // 2
+            if 1 <= row <= rows and 1 <= column <= columns:
+                letter = order[row - 1][column - 1]
+                index = "AB".index(letter)
+                comp.devices.append(Capacitor(f"C{index + 1}_{counts[letter]}", net[letter], bottom, unit, unit))
+                counts[letter] += 1
+                if letter == "A":
+                    comp.rect("met4", cx - STRAP // 2, y1, cx + STRAP // 2, y1 + PLATE_SPACE + STRAP)
+                else:
+                    comp.rect("met4", cx - STRAP // 2, y1 - unit - PLATE_SPACE - STRAP, cx + STRAP // 2, y1 - unit)
+                continue
+
+            # dummy top plate to the sheet, outwards
+            comp.devices.append(Capacitor(f"{name}_dummy_{counts['dummy']}", bottom, bottom, unit, unit))
+            counts["dummy"] += 1
+            if row == 0:
+                vx, vy = cx, y1 + reach - STRAP // 2
+            elif row == rows + 1:
+                vx, vy = cx, y1 - unit - reach + STRAP // 2
+            elif column == 0:
+                vx, vy = x0 - reach + STRAP // 2, cy
+            else:
+                vx, vy = x0 + unit + reach - STRAP // 2, cy
+            comp.rect("met4", min(cx, vx) - STRAP // 2, min(cy, vy) - STRAP // 2, max(cx, vx) + STRAP // 2,
+                      max(cy, vy) + STRAP // 2)
+            comp.rect("via3", vx - cut3 // 2, vy - cut3 // 2, vx + cut3 // 2, vy + cut3 // 2)
+
+    # straps, A in the gap above each row and B in the gap below
+    for row in range(1, rows + 1):
+        y1 = -row * pitch_y
+        comp.rect("met4", bus_a, y1 + PLATE_SPACE, active_x1, y1 + PLATE_SPACE + STRAP)
+        if capacitors == 2:
+            comp.rect("met4", active_x0, y1 - unit - PLATE_SPACE - STRAP, bus_b + STRAP, y1 - unit - PLATE_SPACE)
+
+    # buses down to met3 islands clear of the bottom plate
+    island_top = min(sheet[1] - RULES["bottom_plate_met3_space"], -height - RULES["capm_met3_space"])
+    island_bottom = island_top - 2 * (STRAP // 2 + cut3 // 2) - RULES["via2_space"]
+    edge = island_bottom - DROP
+    buses = [(bus_a, tops[0], -pitch_y + PLATE_SPACE + STRAP)]
+    if capacitors == 2:
+        buses.append((bus_b, tops[1], -pitch_y - unit - PLATE_SPACE))
+    for x0, top_net, bus_top in buses:
+        x = x0 + STRAP // 2
+        via3_y = island_top - STRAP // 2
+        via2_y = island_bottom + STRAP // 2
+        comp.rect("met4", x0, via3_y - STRAP // 2, x0 + STRAP, bus_top)
+        comp.rect("met3", x0, island_bottom, x0 + ISLAND, island_top)
+        comp.rect("via3", x - cut3 // 2, via3_y - cut3 // 2, x + cut3 // 2, via3_y + cut3 // 2)
+        _via2(comp, x, via2_y)
+        _descend(comp, top_net, x, via2_y, edge)
+
+    # bottom plate through a via2 in the sheet margin, under the middle column gap
+    x = (columns + 2) // 2 * pitch_x - RULES["capm_space"] // 2
+    y = -height - RULES["capm_via2_space"] - RULES["via2"] // 2
+    _via2(comp, x, y)
+    _descend(comp, bottom, x, y, edge)
+
+    comp.terminals.sort(key=lambda terminal: terminal.x)
+    right = bus_b + STRAP if capacitors == 2 else sheet[2]
+    comp.outline = (bus_a, edge, right, sheet[3])
+    return comp
+
+
+def mim_array(unit_um=5.4, columns=4, rows=4, capacitors=2, name="mim_array"):
+    ports = ["T1", "T2", "B", "VSS"] if capacitors == 2 else ["T1", "B", "VSS"]
+    core = mim_core("mim", unit_um, columns, rows, capacitors=capacitors)
+    return assemble(name, [[core]], ports)

@@ -20,6 +20,15 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -59,6 +68,32 @@ RULES = {
     "via_enclosure_end": 85,
     "met2_width": 140,
     "met2_space": 140,
+    "via2": 200,
+    "via2_space": 200,
+    "via2_enclosure": 40,
+    "via2_enclosure_end": 85,
+    "met3_via2_enclosure": 65,
+    "met3_width": 300,
+    "met3_space": 300,
+    "met3_wide_space": 400,  # to metal over 3 um wide
+    "met3_min_area": 240000,  # nm^2
+    "via3": 200,
+    "via3_space": 200,
+    "via3_enclosure": 60,
+    "via3_enclosure_end": 90,
+    "met4_via3_enclosure": 65,
+    "met4_width": 300,
+    "met4_space": 300,
+    "met4_wide_space": 400,
+    "met4_min_area": 240000,  # nm^2
+    "capm_width": 1000,
+    "capm_space": 840,
+    "capm_met3_enclosure": 140,
+    "capm_via3_enclosure": 140,
+    "capm_via3_space": 140,
+    "capm_via2_space": 140,  # Magic's capm.8 is 100 nm from the via2 contact, which is the cut plus 40 nm
+    "capm_met3_space": 1340,  # Magic's capm.11, to met3 that is not a bottom plate
+    "bottom_plate_met3_space": 1200,  # capm.2b_a
     "implant_enclosure": 125,
     "implant_width": 380,
     "lvtn_gate_enclosure": 180,
@@ -74,6 +109,7 @@ RULES = {
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet": "sky130_fd_pr__pfet_01v8_lvt",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
 
 

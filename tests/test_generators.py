@@ -8,6 +8,7 @@ import pytest
 
 from poisefilter import primitives
 from poisefilter.build import all_cells, main
+from poisefilter.layout import Capacitor, Device
 from poisefilter.ota import bias_copy, wlr_ota
 from poisefilter.tech import LAYERS, KitError, check_kit
 from poisefilter.views import pins_text, spice_text, write_gds
@@ -27,7 +28,7 @@ def drawn_gates(path):
 
 
 def requested(comp):
-    return Counter((device.width_nm, device.length_nm) for device in comp.devices)
+    return Counter((device.width_nm, device.length_nm) for device in comp.devices if isinstance(device, Device))
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +37,7 @@ def cells():
 
 
 @pytest.mark.parametrize("name", ["well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet", "guard_ring",
-                                  "wlr_ota"])
+                                  "mim_array", "wlr_ota"])
 def test_drawn_gates_equal_devices(cells, tmp_path, name):
     comp, _ = cells[name]
     write_gds(comp, tmp_path / "cell.gds")
@@ -73,14 +74,14 @@ def test_ota_has_no_multiplier_and_fourteen_active_devices(cells):
 
 
 @pytest.mark.parametrize("name", ["well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet", "guard_ring",
-                                  "wlr_ota"])
+                                  "mim_array", "wlr_ota", "follower_integrator"])
 def test_pin_list_names_the_subcircuit_ports(cells, name):
     comp, source = cells[name]
     header = next(line for line in spice_text(comp, source).splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == json.loads(pins_text(comp, source))["ports"]
 
 
-@pytest.mark.parametrize("name", ["well_pair", "wlr_ota"])
+@pytest.mark.parametrize("name", ["well_pair", "mim_array", "wlr_ota", "follower_integrator"])
 def test_every_port_is_labelled_on_metal(cells, tmp_path, name):
     comp, _ = cells[name]
     write_gds(comp, tmp_path / "cell.gds")
@@ -92,6 +93,21 @@ def test_every_port_is_labelled_on_metal(cells, tmp_path, name):
         for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
             texts.add(shape.text.string)
     assert texts == set(comp.ports)
+
+
+def test_follower_integrator_is_the_ota_in_feedback_with_its_load(cells):
+    ota, _ = cells["wlr_ota"]
+    block, _ = cells["follower_integrator"]
+    with open(ROOT / "params" / "follower_integrator.toml", "rb") as handle:
+        load = tomllib.load(handle)["load_capacitor"]
+    netmap = {"INP": "IN", "INN": "OUT"}
+    transistors = [device for device in block.devices if isinstance(device, Device)]
+    assert Counter(transistors) == Counter(device.renamed("", netmap) for device in ota.devices)
+    units = [device for device in block.devices if isinstance(device, Capacitor)]
+    active = [unit for unit in units if (unit.top, unit.bottom) == ("OUT", "VSS")]
+    assert len(active) == load["columns"] * load["rows"]
+    assert all((unit.top, unit.bottom) == ("VSS", "VSS") for unit in units if unit not in active)
+    assert {(unit.width_nm, unit.length_nm) for unit in units} == {(round(load["unit_um"] * 1000),) * 2}
 
 
 def test_made_up_kit_fails(tmp_path):
@@ -145,7 +161,8 @@ def series_form(lines, top="VT", bottom="VDD"):
             {words[4] for words in devices}, sorted(lengths))
 
 
-@pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
+@pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp", "benches/offset.sp", "benches/fi.sp",
+                                  "benches/range.sp"])
 def test_bench_bias_copy_matches_mt(deck):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         bias = tomllib.load(handle)["bias"]
@@ -162,7 +179,8 @@ def test_bias_copy_is_drawn_like_a_stacked_mt():
                                                           for finger in range(2)]
 
 
-@pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp"])
+@pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp", "benches/offset.sp", "benches/fi.sp",
+                                  "benches/range.sp"])
 def test_bench_input_level_matches_params(deck):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         vcm = tomllib.load(handle)["operating_point"]["vcm_v"]
@@ -292,3 +310,113 @@ def test_folded_mirror_takes_one_finger():
     sizes["output_mirror"] = dict(sizes["output_mirror"], fingers=2, rows=2)
     with pytest.raises(ValueError, match="one finger"):
         wlr_ota(sizes)
+
+
+# MIM array
+
+def capm_tops(path):
+    """Top-plate net and centre of every capm rectangle of a GDS, the nets named by their met2 labels."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*LAYERS[name]), name)
+              for name in ("capm", "via3", "met4", "met3", "via2", "met2", "via", "met1")}
+    labels = l2n.make_text_layer(layout.layer(*LAYERS["met2_label"]), "met2_label")
+
+    # A via3 on a capm reaches the top plate, one beside it the met3 below.
+    plate_via = layers["via3"] & layers["capm"]
+    sheet_via = layers["via3"] - layers["capm"]
+    l2n.register(plate_via, "plate_via")
+    l2n.register(sheet_via, "sheet_via")
+    for name in ("capm", "met4", "met3", "met2", "met1"):
+        l2n.connect(layers[name])
+    for lower, upper in ((layers["capm"], plate_via), (plate_via, layers["met4"]), (layers["met4"], sheet_via),
+                         (sheet_via, layers["met3"]), (layers["met3"], layers["via2"]),
+                         (layers["via2"], layers["met2"]), (layers["met2"], layers["via"]),
+                         (layers["via"], layers["met1"]), (layers["met2"], labels)):
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+
+    tops = []
+    for polygon in db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["capm"]))).each():
+        box = polygon.bbox()
+        centre = db.DPoint(box.center().x * layout.dbu, box.center().y * layout.dbu)
+        net = l2n.probe_net(layers["capm"], centre)
+        tops.append((net.expanded_name() if net else None, centre.x, centre.y, box.width(), box.height()))
+    return tops
+
+
+@pytest.mark.parametrize("capacitors", [1, 2])
+def test_drawn_capm_equals_capacitor_records(tmp_path, capacitors):
+    comp = primitives.mim_array(capacitors=capacitors)
+    write_gds(comp, tmp_path / "mim.gds")
+    drawn = Counter((width, height) for _, _, _, width, height in capm_tops(tmp_path / "mim.gds"))
+    records = [device for device in comp.devices if isinstance(device, Capacitor)]
+    assert len(records) == len(comp.devices) == 36
+    assert drawn == Counter((device.width_nm, device.length_nm) for device in records)
+    assert drawn == Counter({(5400, 5400): 36})
+
+
+@pytest.mark.parametrize("capacitors", [1, 2])
+def test_drawn_top_plates_reach_their_ports(tmp_path, capacitors):
+    comp = primitives.mim_array(capacitors=capacitors)
+    write_gds(comp, tmp_path / "mim.gds")
+    drawn = Counter(net for net, *_ in capm_tops(tmp_path / "mim.gds"))
+    assert drawn == Counter(device.top for device in comp.devices)
+
+
+def test_two_capacitors_share_count_and_centroid(tmp_path):
+    comp = primitives.mim_array(capacitors=2)
+    write_gds(comp, tmp_path / "mim.gds")
+    tops = capm_tops(tmp_path / "mim.gds")
+    units = {net: [(x, y) for top, x, y, *_ in tops if top == net] for net in ("T1", "T2")}
+    assert len(units["T1"]) == len(units["T2"]) == 8
+    centroids = {net: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
+                 for net, spots in units.items()}
+    assert centroids["T1"] == pytest.approx(centroids["T2"], abs=1e-6)
+    names = Counter(device.top for device in comp.devices if device.name.startswith("C"))
+    assert names == Counter({"T1": 8, "T2": 8})
+
+
+def test_dummy_units_have_both_plates_on_the_bottom_net():
+    comp = primitives.mim_array(capacitors=2)
+    dummies = [device for device in comp.devices if "dummy" in device.name]
+    assert len(dummies) == 20
+    assert {(device.top, device.bottom) for device in dummies} == {("B", "B")}
+    active = [device for device in comp.devices if "dummy" not in device.name]
+    assert {device.bottom for device in active} == {"B"}
+
+
+@pytest.mark.parametrize("columns, rows", [(3, 3), (5, 1)])
+def test_two_capacitors_need_an_even_unit_count(columns, rows):
+    with pytest.raises(ValueError, match="even count"):
+        primitives.mim_array(columns=columns, rows=rows, capacitors=2)
+
+
+def test_unequal_centroids_are_refused():
+    with pytest.raises(ValueError, match="centroids"):
+        primitives.mim_array(columns=3, rows=2, capacitors=2)
+
+
+def test_mim_unit_below_capm_width_fails():
+    with pytest.raises(ValueError, match="capm width"):
+        primitives.mim_array(unit_um=0.9)
+    primitives.mim_array(unit_um=1.0, columns=2, rows=2)
+
+
+def test_capacitor_line_gives_the_top_plate_first():
+    comp = primitives.mim_array(capacitors=2)
+    lines = spice_text(comp, "params/primitives.toml").splitlines()
+    assert "XC1_0 T1 B sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4" in lines
+    assert "XC2_0 T2 B sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4" in lines
+    assert "Xmim_dummy_0 B B sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4" in lines
+
+
+@pytest.mark.parametrize("capacitors, ports", [(1, ["T1", "B", "VSS"]), (2, ["T1", "T2", "B", "VSS"])])
+def test_mim_pin_list_names_the_ports(capacitors, ports):
+    comp = primitives.mim_array(capacitors=capacitors)
+    assert json.loads(pins_text(comp, "params/primitives.toml"))["ports"] == ports
+    header = next(line for line in spice_text(comp, "params/primitives.toml").splitlines()
+                  if line.startswith(".subckt"))
+    assert header.split()[2:] == ports
