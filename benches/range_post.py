@@ -16,6 +16,9 @@ FREQUENCY_HZ = 1e3
 PERIODS = 2
 LIMIT_PCT = 1.0
 
+# amp_rms is the bench's label of the run, so it must agree with the sine found in v(in)
+AMPLITUDE_TOLERANCE = 0.01
+
 COLUMNS = ("time", "v(in)", "v(out)", "amp_rms", "vn_rms")
 FILE_NAME = re.compile(r"range_(\d+)\.dat")
 
@@ -79,6 +82,12 @@ def read_run(path):
             raise RangeError(f"{path}: {name} changes down the column ({column.min():.6g} to {column.max():.6g} V)")
         if not column[0] > 0:
             raise RangeError(f"{path}: {name} is {column[0]:.6g} V, not positive")
+    try:
+        drive = harmonics(data[:, 0], data[:, 1], FREQUENCY_HZ, PERIODS)[0] / math.sqrt(2)
+    except SpectrumError as error:
+        raise RangeError(f"{path}: v(in): {error}") from None
+    if abs(drive / data[0, 3] - 1) > AMPLITUDE_TOLERANCE:
+        raise RangeError(f"{path}: amp_rms is {millivolts(data[0, 3])}, but v(in) holds {millivolts(drive)}")
     try:
         thd = thd_pct(harmonics(data[:, 0], data[:, 2], FREQUENCY_HZ, PERIODS))
     except SpectrumError as error:

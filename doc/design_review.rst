@@ -8,9 +8,9 @@ The full cases are in "Design review of the fuse filter cells plan". A finding i
 What exists today
 -----------------
 
-Only a few of the covering items have been built. The primitives well_pair, degeneration_pair, mirror and guard_ring are drawn at one parameter set each. The wlr_ota layout goes through DRC, LVS and extraction in the sign-off command, and its dc bench runs with a post script that fits the transfer. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m.
+Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror, guard_ring and mim_array are drawn at one parameter set each. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
 
-The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has the dc bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). Nothing else named in the tables has been run. The follower-integrator, the fuse section, their benches, the faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section, its benches, the faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
 
 Findings on the plan
 --------------------
@@ -54,7 +54,7 @@ Findings on the plan
      - high
      - V_L is aimed at 0.75 V to 0.9 V at 27 C, which is 0.63 V to 0.76 V at -20 C against the 0.4 V limit.
      - ``noise`` row at nine corners, and the ``noise_vs_eq5`` stretch row with its hand calculation
-     - Open (follower-integrator and fi bench). The dc bench gives V_L of 0.890 V at tt, 27 C and 0.82 V (ff_cold) to 1.18 V (ff_hot) over the corners at I_ref of 3 nA (``signoff sim signoff/poisefilter.toml dc``, extracted netlist). The 27 C aim is met, but ff_hot is above the 1.0 V that the noise budget allows at 85 C.
+     - Done for the noise row, which is met at the nine corners with 0.416 mV to 0.561 mV (fi bench, ``signoff run signoff/poisefilter.toml``, extracted netlist), and no longer pending. The noise_vs_eq5 stretch row reads N of 2.0 to 2.2, under the paper's 5 to 6. The follower-integrator note explains the difference (section Noise against eq. (5)), and tests/test_fi_bench.py works eq. (5) by hand from the printed figures.
    * - R6
      - A planted fault must turn a passing item into a failing one. The symmetric fuse ratio and the GM short were to be caught by section rows that will fail at some corner when the section first lands, and the locked pending list cannot take a row for a fault.
      - medium
@@ -84,13 +84,13 @@ Findings on the plan
      - high
      - The budget is 90 core-minutes. One section bench searches its bias once per corner for all of its figures, the short compression form uses three tones near the peak, searches have a fixed length, and a layout fault runs only the check it targets.
      - the CI budget table in the design notes, with each short bench timed on 2 cores (``taskset -c 0,1``) and renewed when a bench is added
-     - Started. The CI budget table holds the dc bench (0.26 core-minutes for nine corners) and the whole CI run (2.9 core-minutes on two cores). It stays open until the section benches are in it.
+     - Started. The CI budget table holds the dc, offset, fi and range benches and the whole CI run (CI_TOTAL core-minutes on two cores). It stays open until the section benches are in it.
    * - R11
      - At W/L 2/2 the three output mirror pairs alone give about 100 mV of offset sigma at V_L0 = 0.8 V against the 15 mV stretch limit. A 1 pF array inside a dummy ring takes about 2,250 um2, not 650 um2, so the section is about 12,000 um2 to 14,000 um2 rather than 6,000 um2.
      - medium
      - Mirror sizes come from the Pelgrom budget in the plan, section Operating point and budgets, and the area budget is redone there.
      - ``offset_sigma`` and ``area`` stretch rows
-     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each) and gives 28.5 mV of sigma on the extracted netlist (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs about three times that gate area and brings the internal poles to about 15 degrees of excess phase (finding M2), so the stretch row stays unmet. The OTA takes 7,174 um2. Open: the offset bench and the section layout.
+     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over the same seeds. 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. Open: the section layout and its area row.
    * - R12
      - At ff, 85 C a 2/2 pfet_01v8_lvt leaks 1.3 nA at V_SG = 0, while the 100 Hz corner needs I_B of about 0.8 nA (about 0.27 nA per arm). MP1 sits at 9 mV and copies with a gain of 5.8, the follower puts OUT 792 mV above INP, and ``tuning_low`` fails. The fuse current copies 12% to 23% high through MP1 and MP2 and moves V1 by 190 mV to 350 mV.
      - high
@@ -158,11 +158,11 @@ Found in the operating-point work
      - Covered by
      - Status
    * - P1
-     - Magic's extraction of wlr_ota lumps every p+ tap of the VSS net (122 um2, 841 um of perimeter) onto one dummy of MB2, whose diffusions are on VSS and whose body is INN. Every extracted bench then sees a 42 pA reverse-biased junction from INN to VSS at ff, 85 C, where the drawn one leaks about 1.6 pA. A follower has INN on OUT, and at the 0.8 nA bias of the 100 Hz end the lump moved its offset from 106 mV to 64 mV in the V_CM study on the extracted netlist.
+     - Magic's extraction of wlr_ota lumps every p+ tap of the VSS net (122 um2, 841 um of perimeter) onto one dummy of MB2, whose diffusions are on VSS and whose body is INN. Every extracted bench then sees a 42 pA reverse-biased junction from INN to VSS at ff, 85 C, where the drawn one leaks about 1.6 pA. A follower has INN on OUT, and at the 0.8 nA bias of the 100 Hz end the lump moved its offset from 106 mV to 64 mV in the V_CM study on the extracted netlist. In the follower-integrator the lump (183 um2) adds about 0.2 pF to OUT, which lowered the extracted noise and THD (1.077 % against 1.142 % at ss_cold).
      - medium
-     - None yet. The extracted benches of the follower-integrator and the section will carry this current at ff_hot. Ways out are a layout in which no pfet on VSS sits in an input well (MB2's drain reaches VSS through another device), or a sign-off tool row if the lumping is the extractor's fault.
-     - the V_CM study on the extracted netlist, with and without the lump (OTA note, section V_CM)
-     - Open. Found, not fixed. It is still there at the matching sizes, where the lumped area is 155 um2 with 1,070 um of perimeter (``signoff extract signoff/poisefilter.toml wlr_ota``).
+     - Magic gives the whole p+ area of a net to the first pfet terminal on that net that its netlister visits, and MB2's drain must be on VSS. A shorted pfet MVSS with both diffusions on VSS, off, now sits in the top VDD well of the OTA, and in the drawn layouts the lump lands on it, between VSS and VDD, where it does no harm. The visiting order is not spatial, and other sizes moved the lump back onto MB2 (attempt 2 of the follower-integrator note's distortion work), so a test holds it.
+     - tests/test_fi_bench.py, which runs ``signoff extract`` on wlr_ota and follower_integrator and fails when a transistor with more than 20 um2 of source or drain area has a body other than VDD
+     - Fixed for the drawn layouts. A layout change that moves the lump fails that test and has to move MVSS.
    * - P2
      - The ff, 85 C dc fit runs close to its 5 % rms limit. Wider MS diodes (4/2 um) or a V_CM of 0.55 V and below make it refuse the sweep on the extracted netlist, which would fail the linear_range row at ff_hot.
      - medium
@@ -195,3 +195,30 @@ Found in the matching work
      - The gate areas are shared out for about 5 degrees of excess phase instead, with the offset-against-phase rule of the OTA note. The offset stays at 28.5 mV of sigma on the extracted netlist, unmet against the 15 mV stretch row.
      - ``python benches/studies/follower_phase.py`` (5.3 degrees drawn), ``python benches/studies/mismatch_share.py`` and the attempts table of the OTA note
      - Open. The offset_sigma stretch row is unmet. A larger integrating capacitance or an offset trim are the ways out, for the follower-integrator and section work.
+
+Found in the follower-integrator work
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - The follower-integrator's THD at 100 mV rms is 1.142 % at ss_cold, 1.063 % at tt_cold and 1.000 % at ff_cold on the extracted netlist, almost all second harmonic. The well coefficient 1 - kappa of MW falls as the input common mode rises (d ln g_m / dV_CM of -0.49 /V at ss, -20 C), and the follower moves the common mode with the signal. The plan's V_CM window (0.5 V to 0.8 V) gives at best 1.074 % at ss_cold.
+     - high
+     - None drawn. MG and MN at 10.5/1.0 x 3 meet the row (0.957 % at ss_cold) through the drain dependence of MN1, which is also the OTA's output conductance, and they cost 0.6 dB more of the follower's DC gain (finding F2). A V_CM near 0.95 V meets it with the V1 swing of the section cut to about 0.4 V above its DC level. The choice goes with the section work, which has to settle the DC gain first.
+     - ``thd`` row at nine corners, and the attempts in the follower-integrator note (section Distortion)
+     - Open. The thd row is pending with 1.142 % at ss_cold.
+   * - F2
+     - The follower's DC gain is -0.71 dB at tt (schematic), because the OTA's output conductance is 8.5 % of its g_m. A section of two followers then loses 1.42 dB at DC, more than the 1 dB within which the tuning bench counts a corner frequency, so tuning_low and tuning_high would fail at every corner, and a cascade loses that much in every section.
+     - high
+     - The section work raises the OTA's output resistance (a cascode on MN1 and MN2 with a bias from the section, or longer MN and MG) and measures the section's DC gain before the tuning bench. That removes the cancellation that attempt 3 of F1 relies on, so F1 and F2 are settled together.
+     - ``tuning_low`` and ``tuning_high`` rows (tuning bench), and the follower's DC gain measured there
+     - Open (section work).
+

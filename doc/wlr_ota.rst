@@ -206,8 +206,9 @@ gives one dummy of MB2 (diffusions on VSS, body INN) a source area of 122 um2 an
 every p+ tap of the VSS net lumped onto the one pfet on VSS, where the drawn p+ of MB2's VSS column is about 0.3 um2.
 With that one area set to 0.145 um2 in a copy of the extracted netlist, the same study gives 1.6 pA on both inputs and
 follower offsets within 2 mV of the schematic ones. The extracted run also refuses 0.50 V and 0.55 V at ff, 85 C (0.058 and 0.054 I_B rms), and it misses
-by 0.042 I_B rms at 0.70 V. Note that the lump also loads OUT of a follower through INN in every extracted bench,
-which moved the ff, 85 C follower offset at 0.70 V from 106 mV to 64 mV in that run.
+by 0.042 I_B rms at 0.70 V. Note that the lump also loaded OUT of a follower through INN in every extracted bench,
+which moved the ff, 85 C follower offset at 0.70 V from 106 mV to 64 mV in that run. Those runs were made before the
+VSS sink described under Layout, which now takes the lump off INN.
 
 The follower at the 100 Hz bias sat 107 mV above its input at ff, 85 C with the small mirrors (the plan's finding R12).
 That was the output mirror copying high, not leakage. With the longer mirrors it sits 49 mV above its input.
@@ -344,12 +345,14 @@ about a degree lower than the drawn one), the rule gave MW about 15 um2, MP abou
 60 um2 and MG and MN about 100 um2 each, and 26 mV of sigma at 5 degrees. That is attempt 4. MS costs no phase, so the
 drawn MS is twice the area of attempt 3, and MT moved into the input row to keep the cell narrow.
 
-The drawn OTA gives 28.5 mV of vos_mv sigma on the extracted netlist (``signoff sim signoff/poisefilter.toml dc
+The drawn OTA gave 28.5 mV of vos_mv sigma on the extracted netlist (``signoff sim signoff/poisefilter.toml dc
 --corner tt --samples 40``, from -63.7 mV to +50.8 mV, 25.6 mV from the zero crossings of the same runs), against
-the 15 mV aim of the offset_sigma row. By the rule above, 15 mV at this bias and capacitance needs about three times
+the 15 mV aim of the offset_sigma row. The same command gives 22.3 mV since the VSS sink was added, because the
+mismatch draws follow the order of the instances in the netlist, and the offset bench of the follower-integrator
+note gives 18.7 mV. By the rule above, 15 mV at this bias and capacitance needs about three times
 the gate area of the drawn mirrors and input devices and about 15 degrees of excess phase. Attempts 2 and 3 also show
 about 10,500 um2 per OTA for 15 mV, which would put the section about a third over its 20,000 um2 stretch row. The drawn OTA takes
-7,174 um2 (``signoff run signoff/poisefilter.toml``). Ways to more matching at the same phase are a larger
+7,174 um2 (``signoff run signoff/poisefilter.toml`` at the matching work, 7,231 um2 with the VSS sink). Ways to more matching at the same phase are a larger
 capacitance in the follower-integrator (the corner and noise scale with it) or an offset trim.
 
 MT sets the time constants of both OTAs of a section from one VT, so their ratio matters more than MT's own share of
@@ -415,10 +418,17 @@ along its diffusion, which keeps every diffusion within 15 um of a tap.
 
 Nets are routed in horizontal met2 tracks in the channels between the rows, reached by met1 stubs, and a net that
 appears in more than one channel is carried by a met1 feed on the right of the cell. Two stubs of one net closer
-than 0.4 um share a via. The cell takes 7,174 um2 (the area figure of ``signoff run signoff/poisefilter.toml``),
-about 102 um by 71 um (the outline that the generator draws), and much of its height is routing channels. The channel
+than 0.4 um share a via. The cell takes 7,231 um2 (the area figure of ``signoff run signoff/poisefilter.toml``),
+about 103 um by 71 um (the outline that the generator draws), and much of its height is routing channels. The channel
 router takes no doglegs, so some finger counts give a cyclic stub order and the build stops with a RoutingError (MS
 at 14/7 x 2 with the drawn MW and MG, for one).
 
 The end dummies of the long devices are 2 um long, because they only have to give the end fingers the same diffusion
 edge as the inner ones. Every dummy has both diffusions on one net and its gate on a net that keeps it off.
+
+The top VDD well also holds MVSS, a 0.42/0.5 um pfet with both diffusions on VSS and its gate on VDD. It does
+nothing in the circuit. Magic's netlist gives the whole p+ tap area of a net to the first pfet terminal on that net
+that it visits, and on VSS that was MB2, whose well is INN, so every extracted follower had about 0.2 pF and a
+junction leak of the VSS rings on its output. In the drawn layout the lump lands on MVSS, between VSS and VDD. The
+visiting order is not spatial, and some other sizes put it back on MB2, so tests/test_fi_bench.py runs ``signoff
+extract`` on the OTA and the follower-integrator and fails when the lump sits on any body but VDD.

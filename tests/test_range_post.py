@@ -92,6 +92,12 @@ def test_bad_folder_fails(name, message):
         measure(name)
 
 
+def test_amplitude_label_must_match_the_input_sine():
+    assert post.read_run(CASES / "range_label_0p9pct" / "range_0.dat").amp_rms_v == 0.1009
+    with pytest.raises(RangeError, match="amp_rms is 101.1 mV rms, but v[(]in[)] holds 99.98 mV rms"):
+        post.read_run(CASES / "range_label_1p1pct" / "range_0.dat")
+
+
 def test_folder_without_files_fails(tmp_path):
     with pytest.raises(RangeError, match="no range_<k>.dat file"):
         post.measure(tmp_path)

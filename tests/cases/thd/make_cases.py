@@ -155,6 +155,14 @@ def range_cases():
     data[29, 3] *= 1.01
     write_rows(folder / "range_0.dat", data, RANGE_COLUMNS)
 
+    # amp_rms labels against the 100 mV rms sine in v(in)
+    for name, label in (("range_label_0p9pct", 0.1009), ("range_label_1p1pct", 0.1011)):
+        folder = FOLDER / name
+        shutil.rmtree(folder, ignore_errors=True)
+        data = range_rows(0.1, 0.1)
+        data[:, 3] = label
+        write_rows(folder / "range_0.dat", data, RANGE_COLUMNS)
+
     folder = FOLDER / "range_garbled"
     shutil.rmtree(folder, ignore_errors=True)
     lines = [format_row(row) for row in range_rows(0.1, 0.1)]

@@ -1,9 +1,9 @@
 # poisefilter-cells
 
 SKY130 layout primitives drawn in Python with klayout.db, and the blocks built from them: the wide-linear-range
-subthreshold OTA and, in later work, the fuse second-order gm-C section of the cochlea paper ("An Analog VLSI
-Cochlea with New Transconductance Amplifiers and Nonlinear Gain Control"), at 1.5 V on nfet_01v8_lvt and
-pfet_01v8_lvt.
+subthreshold OTA, the follower-integrator with its 1 pF MIM array and, in later work, the fuse second-order gm-C
+section of the cochlea paper ("An Analog VLSI Cochlea with New Transconductance Amplifiers and Nonlinear Gain
+Control"), at 1.5 V on nfet_01v8_lvt and pfet_01v8_lvt.
 
 ## Commands
 

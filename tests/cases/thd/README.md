@@ -50,6 +50,8 @@ the output noise is 0.25 mV rms in every file.
 | range_gap | 100 (range_0), 200 (range_2) | 0.111, 0.444 | refused, range_1.dat missing |
 | range_same_amplitude | 100, 100 | 0.1, 0.2 | refused |
 | range_amp_varies | 100 | 0.1 | refused, amp_rms 1 % higher on file line 31 |
+| range_label_0p9pct | 100 in v(in), labelled 100.9 | 0.1 | read, the label is within 1 % of the sine |
+| range_label_1p1pct | 100 in v(in), labelled 101.1 | 0.1 | refused, the label is 1.1 % off the sine |
 | range_garbled | 100 | 0.1 | refused, a value on file line 31 is not a number |
 | range_old_header | 100 | 0.1 | refused, header without vn_rms |
 
