@@ -4,20 +4,13 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from poisefilter.spectrum import SpectrumError, harmonics, thd_pct
+from poisefilter.spectrum import SpectrumError, figure, harmonics, thd_pct
 from poisefilter.spice import read_wrdata
 
 FREQUENCY_HZ = 1e3
 PERIODS = 2
 
 COLUMNS = ("time", "v(in)", "v(out)")
-
-
-def figure(value):
-    """Four significant digits, never in exponent form."""
-    return np.format_float_positional(value, precision=4, unique=False, fractional=False, trim="-")
 
 
 def measure(path):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from poisefilter.spectrum import SpectrumError, harmonics, thd_pct
+from poisefilter.spectrum import SpectrumError, figure, harmonics, thd_pct
 from poisefilter.spice import read_wrdata
 
 FREQUENCY_HZ = 1e3
@@ -44,11 +44,6 @@ class Range:
     @property
     def dr_db(self):
         return 20 * math.log10(self.amp_1pct_v / self.vn_rms_v)
-
-
-def figure(value):
-    """Four significant digits, never in exponent form."""
-    return np.format_float_positional(value, precision=4, unique=False, fractional=False, trim="-")
 
 
 def millivolts(value):

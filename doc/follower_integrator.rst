@@ -32,11 +32,13 @@ plates on the sheet. The kit's model that the sign-off runs use gives 61.6 fF a 
 fF/um2), so the 16 units make 0.986 pF at tt. The high MIM parameters of the ss corners (2.23 fF/um2 and 0.245 um)
 give 1.14 pF, and the low ones of the ff corners give 0.85 pF.
 
-The extracted netlist adds 0.17 pF of wiring on OUT at tt, most of it (0.11 pF) the met4 straps over the met3 sheet,
-and the OTA adds about 0.03 pF of junctions and gates. The fi bench reads the whole load from the admittance of OUT
+The extracted netlist of ``signoff run`` adds 0.17 pF of wiring capacitance on OUT, most of it (0.11 pF to VSS) the
+met4 straps over the met3 sheet, and the OTA's junctions and gates make the remaining 0.04 pF at tt. The fi bench reads the whole load from the admittance of OUT
 (``c_pf``): 1.198 pF at tt, 1.35 pF to 1.36 pF at the ss corners and 1.04 pF to 1.06 pF at the ff corners.
 
-The array sits above the OTA's rows in one cell, 12,220 um2 in all, and the channel router ties INN to OUT.
+The array takes a row of its own above the OTA's rows, and the channel router ties INN to OUT. The cell is 12,220
+um2 in all, and about a fifth of it is the empty room beside the array, where the section can place its second
+array.
 
 The fi bench
 ------------

@@ -102,3 +102,8 @@ def thd_pct(amplitudes):
     if not amplitudes[0] > 0:
         raise SpectrumError(f"fundamental amplitude is {amplitudes[0]:.3g}, THD needs a positive one")
     return float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+def figure(value):
+    """A printed figure: four significant digits, never in exponent form, so no unit prefix seems missing."""
+    return np.format_float_positional(value, precision=4, unique=False, fractional=False, trim="-")
