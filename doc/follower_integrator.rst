@@ -82,6 +82,10 @@ The noise row is met at every corner with at least 44 % in hand. The THD row is 
 tt_cold (1.063 %) and sits at its limit at ff_cold (1.000 %). It stays on the pending list, and the section
 Distortion below gives the analysis and the attempts.
 
+The supply matters little. At 1.4 V and 1.6 V (``signoff sim signoff/poisefilter.toml fi --corner tt,ss_cold,ff_hot
+--at vdd=1.4,1.6``) the noise moves by under 1 % and the THD by under 3 %, with 1.169 % at ss_cold and 1.4 V the
+worst.
+
 Noise against eq. (5)
 ---------------------
 

@@ -14,10 +14,8 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 
-def bench_deck(bench, cells, process="tt", temp_c=27):
-    """The bench as the sign-off runs it: title, kit header, the cells, then the rest with {vdd} filled in."""
-    title, *body = (ROOT / "benches" / bench).read_text().replace("{vdd}", "1.5").splitlines()
-    return "\n".join([title, spice.header(process, temp_c), *(Path(cell).read_text() for cell in cells), *body])
+def bench_deck(bench, cells):
+    return spice.bench_deck((ROOT / "benches" / bench).read_text(), cells, "tt", 27)
 
 
 def figures(folder):

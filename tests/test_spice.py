@@ -28,3 +28,20 @@ def test_bad_seed_is_refused(seed):
 def test_unknown_process_is_refused(seed):
     with pytest.raises(spice.SpiceError, match="unknown process corner 'nokit'"):
         spice.header("nokit", 27, seed=seed)
+
+
+def test_bench_deck_keeps_the_title_first_and_sets_vdd(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt dut A B\nR1 A B 1k\n.ends dut\n")
+    deck = spice.bench_deck("* a bench\nVDD VDD 0 {vdd}\nxdut VDD 0 dut\n.end\n", [cell], "ss", -20, vdd_v=1.4)
+    lines = deck.splitlines()
+    assert lines[0] == "* a bench"
+    assert ".temp -20" in lines
+    assert lines.index(".subckt dut A B") > lines.index(".temp -20")
+    assert "VDD VDD 0 1.4" in lines and "{vdd}" not in deck
+    assert lines[-1] == ".end"
+
+
+def test_bench_deck_refuses_a_missing_cell(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        spice.bench_deck("* a bench\n.end\n", [tmp_path / "none.spice"], "tt", 27)

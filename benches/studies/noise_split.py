@@ -213,7 +213,7 @@ def shares(groups, figures):
 
 def fi_deck(process, temp_c):
     """The fi bench as sign-off assembles it, with the noise summary printed and the transient left out."""
-    title, *body = BENCH.read_text().replace("{vdd}", f"{VDD_V:g}").splitlines()
+    body = BENCH.read_text().splitlines()
     noise = [number for number, line in enumerate(body) if line.strip() == BENCH_NOISE]
     transient = [number for number, line in enumerate(body) if line.split()[:1] in (["tran"], ["wrdata"])]
     if len(noise) != 1 or len(transient) != 2:
@@ -227,7 +227,7 @@ def fi_deck(process, temp_c):
             lines += [f"{indent}{BENCH_NOISE} 1", f"{indent}print all > {SUMMARY}"]
         else:
             lines.append(line)
-    return "\n".join([title, spice.header(process, temp_c), *(cell.read_text() for cell in CELLS), *lines]) + "\n"
+    return spice.bench_deck("\n".join(lines), CELLS, process, temp_c, VDD_V)
 
 
 def run_split(corner_name, folder):
