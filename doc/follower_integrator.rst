@@ -33,8 +33,9 @@ fF/um2), so the 16 units make 0.986 pF at tt. The high MIM parameters of the ss 
 give 1.14 pF, and the low ones of the ff corners give 0.85 pF.
 
 The extracted netlist of ``signoff run`` adds 0.17 pF of wiring capacitance on OUT, most of it (0.11 pF to VSS) the
-met4 straps over the met3 sheet, and the OTA's junctions and gates make the remaining 0.04 pF at tt. The fi bench reads the whole load from the admittance of OUT
-(``c_pf``): 1.198 pF at tt, 1.35 pF to 1.36 pF at the ss corners and 1.04 pF to 1.06 pF at the ff corners.
+met4 straps over the met3 sheet, and the OTA's junctions and gates make the remaining 0.04 pF at tt. The fi bench
+reads the whole load from the admittance of OUT (``c_pf``): 1.198 pF at tt, 1.35 pF to 1.36 pF at the ss corners and
+1.04 pF to 1.06 pF at the ff corners.
 
 The array takes a row of its own above the OTA's rows, and the channel router ties INN to OUT. The cell is 12,220
 um2 in all, and about a fifth of it is the empty room beside the array, where the section can place its second
@@ -48,9 +49,10 @@ on a log scale between 0.3 nA and 100 nA, in 24 steps, for -45 degrees of VOUT/V
 than half a degree off prints no figure. Then it runs four analyses at that bias:
 
 1. The admittance of OUT at 1 kHz with IN at DC, from a test current. Its real part is the loop's g_m and its
-   imaginary part over 2 pi 1 kHz is the whole capacitance at OUT. V_L = I_ref / g_m (``vl_v``). The plan took C
-   as g_m / (2 pi f_c), which reads 19 % high here (1.43 pF against 1.198 pF at tt), because the OTA's internal
-   poles add about 5 degrees at the corner and the search stops at -45 degrees in all.
+   imaginary part over 2 pi 1 kHz is the whole capacitance at OUT. V_L = I_ref / g_m (``vl_v``). "Fuse filter cells:
+   architecture", section Testbenches, takes C as g_m / (2 pi f_c), which reads 19 % high here (1.43 pF against 1.198
+   pF at tt), because the OTA's internal poles add about 5 degrees at the corner and the search stops at -45 degrees
+   in all.
 2. ``.noise`` at OUT from 1 Hz to 1 MHz. ngspice integrates it in V rms (``vn_rms_mv``).
 3. n_eff = v_n^2 C / (q V_L), eq. (5) of the cochlea paper solved for N, with C and V_L from the same run.
 4. A 100 mV rms sine at 1 kHz for 6 ms with 1 us steps. The post script (benches/fi_post.py) takes the last two
@@ -144,34 +146,35 @@ dependence), so the follower sees about -0.32 /V at tt. For a follower at its co
 141 mV peak, against the 0.90 % simulated. The grid and that estimate come from a scratch script, which is not
 committed. The cold corners are worst because G1 sits higher there and the gate-to-well voltage is smaller.
 
-The coefficient does not depend on V_L or on the capacitor, only on the amplitude, so the usual lever (a wider V_L)
-does not help. We tried four others, each with the committed tools on the extracted netlist. A changed size means a
-copy of params/wlr_ota.toml with that section changed, built, and run with ``signoff sim signoff/poisefilter.toml fi
---corner ss_cold,tt_cold,ff_cold,tt``.
+In this first-order picture the second harmonic depends on k and the amplitude but not on V_L or the capacitor, so the
+usual lever (a wider V_L) does not help. We tried four others, each with the committed tools on the extracted netlist.
+A changed size means a copy of params/wlr_ota.toml with that section changed, built, and run with ``signoff sim
+signoff/poisefilter.toml fi --corner ss_cold,tt_cold,ff_cold,tt``.
 
 1. A higher V_CM raises the gate-to-well voltage. ``signoff sim signoff/poisefilter.toml fi --corner ss_cold --at
    vcm=0.6,0.7,0.8,0.9,1.0`` gives 1.215 %, 1.142 %, 1.074 %, 1.016 % and 0.968 % at ss_cold, and 1.134 % to 0.905 %
-   at tt_cold. The row needs V_CM near 0.95 V, outside the 0.5 V to 0.8 V that the plan allows, and it would leave
-   the section's V1 only about 0.4 V of swing above its DC level.
+   at tt_cold. The row needs V_CM near 0.95 V, outside the 0.5 V to 0.8 V that the architecture allows (section
+   Operating point and budgets), and it would leave the section's V1 only about 0.4 V of swing above its DC level.
 2. MW at a larger W/L and the same area, 6/1 x 3, gives 1.048 % at ss_cold, 0.962 % at tt_cold and 0.882 % at
    ff_cold. 9/1.5 x 2 gives 1.101 %, 1.022 % and 0.954 %. Both layouts put Magic's lumped VSS tap area on INN (see
    Layout in the OTA note), so they compare with the drawn OTA with the lump on INN, which gave 1.077 %, 0.992 % and
    0.923 %. MW's W/L is not a lever.
-3. MG and MN at 10.5/1.0 x 3, four times the W/L at a quarter of the gate area, give 0.957 % at ss_cold, 0.879 % at tt_cold,
-   0.820 % at ff_cold and 0.721 % at tt, which meets the row. The gain comes from MN1's shorter channel, whose drain
-   dependence on OUT cancels more of the input's. The same drain dependence is the OTA's output conductance, and the
-   follower's DC gain falls from -0.71 dB to -1.31 dB at tt (schematic, an ac point at 1 Hz added to the fi deck in a
-   scratch copy). V_L falls to 0.735 V at tt, under the 0.75 V to 0.9 V aim, and a quarter of the gate area in MN and MG would about double their share of the offset.
+3. MG and MN at 10.5/1.0 x 3, four times the W/L at a quarter of the gate area, give 0.957 % at ss_cold, 0.879 % at
+   tt_cold, 0.820 % at ff_cold and 0.721 % at tt, which meets the row. The gain comes from MN1's shorter channel,
+   whose drain dependence on OUT cancels more of the input's. The same drain dependence is the OTA's output
+   conductance, and the follower's DC gain falls from -0.71 dB to -1.31 dB at tt (schematic, an ac point at 1 Hz added
+   to the fi deck in a scratch copy). V_L falls to 0.735 V at tt, under the 0.75 V to 0.9 V aim, and a quarter of the
+   gate area in MN and MG would about double their share of the offset.
 4. Other MG/MN and MS sizes between these (10.5/2.0 x 3, 21/1.98 x 3, 14/1.98 x 3) could not be built, because the
    channel router found a cyclic stub order.
 
 Attempt 3 shows that the row can be met by trading the follower's DC gain for distortion. We have not drawn it. Two
 drawn followers already lose 1.42 dB at DC, more than the 1 dB that the tuning bench of the section allows, and a
-cascade of sections loses that in every section. The section work has to raise the OTA's output resistance (a
-cascode on MN1 and MN2, or longer mirrors), and that removes the cancellation. With no drain dependence at OUT, the
-estimate above gives at least 1.2 % at ss_cold (it read 11 % low against the simulation at tt). Meeting both needs a higher gate-to-well voltage or a smaller common
-mode coefficient of the well input, which is why the row stays open with 1.142 % at ss_cold as its figure. Finding F1
-of the design review keeps this trade.
+cascade of sections loses that in every section. The section work has to raise the OTA's output resistance (a cascode
+on MN1 and MN2, or longer mirrors), and that removes the cancellation. With no drain dependence at OUT, the estimate
+above gives at least 1.2 % at ss_cold (it read 11 % low against the simulation at tt). Meeting both needs a higher
+gate-to-well voltage or a smaller common mode coefficient of the well input, which is why the row stays open with
+1.142 % at ss_cold as its figure. Finding F1 of the design review keeps this trade.
 
 Dynamic range
 -------------

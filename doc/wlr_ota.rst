@@ -200,15 +200,15 @@ benches show how much of the V1 swing and of MT's headroom at the top of the tun
 
 The schematic has no junction areas, so its leakage is only what is left of gmin (set to 1e-15 S in the study). The
 same study on the extracted netlist (``signoff extract signoff/poisefilter.toml wlr_ota``, then ``vcm_study.py
---netlist build/extracted/wlr_ota.spice``) gives 1.6 pA into INP at ff, 85 C at every V_CM, within the 8 pA limit.
-Its INN reading is 42 pA, and that run refuses every V_CM for it. The whole of it comes from Magic's extraction, which
-gives one dummy of MB2 (diffusions on VSS, body INN) a source area of 122 um2 and a perimeter of 841 um. That is
-every p+ tap of the VSS net lumped onto the one pfet on VSS, where the drawn p+ of MB2's VSS column is about 0.3 um2.
-With that one area set to 0.145 um2 in a copy of the extracted netlist, the same study gives 1.6 pA on both inputs and
-follower offsets within 2 mV of the schematic ones. The extracted run also refuses 0.50 V and 0.55 V at ff, 85 C (0.058 and 0.054 I_B rms), and it misses
-by 0.042 I_B rms at 0.70 V. Note that the lump also loaded OUT of a follower through INN in every extracted bench,
-which moved the ff, 85 C follower offset at 0.70 V from 106 mV to 64 mV in that run. Those runs were made before the
-VSS sink described under Layout, which now takes the lump off INN.
+--netlist build/extracted/wlr_ota.spice``) gives 1.6 pA into INP at ff, 85 C at every V_CM, within the 8 pA limit. Its
+INN reading is 42 pA, and that run refuses every V_CM for it. The whole of it comes from Magic's extraction, which
+gives one dummy of MB2 (diffusions on VSS, body INN) a source area of 122 um2 and a perimeter of 841 um. That is every
+p+ tap of the VSS net lumped onto the one pfet on VSS, where the drawn p+ of MB2's VSS column is about 0.3 um2. With
+that one area set to 0.145 um2 in a copy of the extracted netlist, the same study gives 1.6 pA on both inputs and
+follower offsets within 2 mV of the schematic ones. The extracted run also refuses 0.50 V and 0.55 V at ff, 85 C
+(0.058 and 0.054 I_B rms), and it misses by 0.042 I_B rms at 0.70 V. Note that the lump also loaded OUT of a follower
+through INN in every extracted bench, which moved the ff, 85 C follower offset at 0.70 V from 106 mV to 64 mV in that
+run. Those runs were made before the VSS sink described under Layout, which now takes the lump off INN.
 
 The follower at the 100 Hz bias sat 107 mV above its input at ff, 85 C with the small mirrors (the plan's finding R12).
 That was the output mirror copying high, not leakage. With the longer mirrors it sits 49 mV above its input.
@@ -346,14 +346,15 @@ about a degree lower than the drawn one), the rule gave MW about 15 um2, MP abou
 drawn MS is twice the area of attempt 3, and MT moved into the input row to keep the cell narrow.
 
 The drawn OTA gave 28.5 mV of vos_mv sigma on the extracted netlist (``signoff sim signoff/poisefilter.toml dc
---corner tt --samples 40``, from -63.7 mV to +50.8 mV, 25.6 mV from the zero crossings of the same runs), against
-the 15 mV aim of the offset_sigma row. The same command gives 22.3 mV since the VSS sink was added, because the
-mismatch draws follow the order of the instances in the netlist, and the offset bench of the follower-integrator
-note gives 18.7 mV. By the rule above, 15 mV at this bias and capacitance needs about three times
-the gate area of the drawn mirrors and input devices and about 15 degrees of excess phase. Attempts 2 and 3 also show
-about 10,500 um2 per OTA for 15 mV, which would put the section about a third over its 20,000 um2 stretch row. The drawn OTA takes
-7,174 um2 (``signoff run signoff/poisefilter.toml`` at the matching work, 7,231 um2 with the VSS sink). Ways to more matching at the same phase are a larger
-capacitance in the follower-integrator (the corner and noise scale with it) or an offset trim.
+--corner tt --samples 40``, from -63.7 mV to +50.8 mV, 25.6 mV from the zero crossings of the same runs), against the
+15 mV aim of the offset_sigma row. The same command gives 22.3 mV since the VSS sink was added, because the mismatch
+draws follow the order of the instances in the netlist, and the offset bench of the follower-integrator note gives
+18.7 mV. By the rule above, 15 mV at this bias and capacitance needs about three times the gate area of the drawn
+mirrors and input devices and about 15 degrees of excess phase. Attempts 2 and 3 also show about 10,500 um2 per OTA
+for 15 mV, which would put the section about a third over its 20,000 um2 stretch row. The drawn OTA takes 7,174 um2
+(``signoff run signoff/poisefilter.toml`` at the matching work, 7,231 um2 with the VSS sink). Ways to more matching at
+the same phase are a larger capacitance in the follower-integrator (the corner and noise scale with it) or an offset
+trim.
 
 MT sets the time constants of both OTAs of a section from one VT, so their ratio matters more than MT's own share of
 the offset. At 2.7/25.6 um the kit's coefficient gives 1.31 mV of threshold sigma per device, 1.85 mV between two
