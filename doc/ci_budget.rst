@@ -22,11 +22,11 @@ whole ``.ci/run`` in a fresh clone, empty HOME  149          5.0
 The benches run alone with ``signoff sim signoff/poisefilter.toml BENCH`` (``--samples 40`` for the offset bench), and
 each of them is also part of ``signoff run``, whose spec check took 54 s of the whole run on two cores. The whole run
 takes 5.0 of the 90 core-minutes. Most of ``.ci/run`` outside the rows above is the Python environment that ``make``
-installs. The studies among the bench studies are not run by CI, only their unit tests. Sixteen test functions run
+installs. The studies among the bench studies are not run by CI, only their unit tests. Seventeen test functions run
 ngspice, and one runs ``signoff extract``: the dc fit against a probe of MT, the widening against eq. (4), the mirror
 copy against the dc sweep, one V_CM point, the MP share of the mismatch study against a gate step (20 seeds, and 20
-more for the listed miss against the weak-inversion hand value), the follower phase measurement against an RC low-
-pass, the fi bench against an RC and against eq. (5) by hand with its corner checked by an ac sweep, the THD post
+more for the listed miss against the weak-inversion hand value), the follower phase measurement against an RC
+low-pass, the fi bench against an RC and against eq. (5) by hand with its corner checked by an ac sweep, the THD post
 script on an RC with a known cubic, the noise split against the fi bench and against a resistor, the offset bench
 against the open-loop crossing, and the place of Magic's lumped tap area in the extracted OTA and follower-integrator.
 
