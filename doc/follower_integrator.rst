@@ -92,9 +92,10 @@ Noise against eq. (5)
 ---------------------
 
 The paper gives v_n^2 = N q V_L / C with N between 5 and 6. We measure N = 2.0 to 2.2 at the nine corners, so our
-follower-integrator is about 1.6 times quieter in rms than eq. (5) with N = 5.5 predicts (0.79 mV at tt instead of
-0.50 mV). The noise split study (``python benches/studies/noise_split.py``, schematic, tt) takes the .noise
-contribution of every device and gives each group's share of N. The corner names are the specification's.
+follower-integrator is about 1.6 times quieter in rms than eq. (5) predicts. With the tt figures (C of 1.198 pF, V_L
+of 0.878 V) eq. (5) gives 0.77 mV to 0.84 mV for N from 5 to 6, against 0.498 mV measured. The noise split study
+(``python benches/studies/noise_split.py --corner tt``, and the same with ss_cold and ff_hot, on the schematic) takes
+the .noise contribution of every device and gives each group's share of N.
 
 =================== ========= ========= =========
 Group               tt        ss_cold   ff_hot
