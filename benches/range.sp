@@ -10,9 +10,6 @@ XMR_0_1 mr_0_n0 VT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.7 l=12.8
 IREF VT VSS 3n
 
 VIN IN 0 dc {vcm} ac 1 sin({vcm} {amplitude * sqrt(2)} 1k)
-* test current into OUT, switched on for the admittance run only
-IOUT 0 OUT dc 0 ac 0
-
 xdut VDD VSS IN OUT VT follower_integrator
 
 .control
@@ -51,7 +48,6 @@ let phase_deg = $phase
 if abs(phase_deg + 45) > 0.5
   echo "range: no 1 kHz corner between 0.3 nA and 100 nA of I_ref, phase at 1 kHz $&phase_deg degrees"
 else
-  alter @vin[acmag] = 1
   noise v(out) vin dec 20 1 1meg
   set noise = "$&onoise_total"
 

@@ -61,6 +61,31 @@ def test_admittance_reads_the_rc(rc_run):
     assert rc_run["phase_deg"] == pytest.approx(-45, abs=0.01)
 
 
+def bias_search(bench):
+    """The deck lines from the title to the end of the I_ref search, with the bench's name in its message."""
+    text = (ROOT / "benches" / bench).read_text()
+    search = text[text.index("\n"):text.index("\nelse\n")]
+    return search.replace(f"{bench.split('.')[0]}: no 1 kHz corner", "BENCH: no 1 kHz corner")
+
+
+def test_range_bench_biases_like_the_fi_bench():
+    fi, range_ = bias_search("fi.sp"), bias_search("range.sp")
+    assert "BENCH: no 1 kHz corner" in fi
+    # range has no admittance run, so it has no test current on OUT
+    test_current = "* test current into OUT, switched on for the admittance run only\nIOUT 0 OUT dc 0 ac 0\n\n"
+    assert test_current in fi
+    assert range_ == fi.replace(test_current, "")
+
+
+@pytest.mark.simulation
+def test_a_search_that_misses_prints_no_figure(tmp_path):
+    spice.run(tmp_path, bench_deck("fi.sp", [CASES / "rc_follower_10khz.spice"]), [])
+    log = (tmp_path / "deck.log").read_text()
+    assert "fi: no 1 kHz corner between 0.3 nA and 100 nA of I_ref" in log
+    assert not figures(tmp_path)
+    assert not (tmp_path / "fi_tran.dat").exists()
+
+
 # hand evaluation of eq. (5) from what the bench printed
 
 @pytest.mark.simulation
