@@ -66,7 +66,7 @@ def header(process, temp_c, seed=None):
 
 
 def bench_deck(text, cells, process, temp_c, vdd_v=1.5):
-    """A bench deck in the form the sign-off runs it: title, kit header, the cell files, then the rest with {vdd} set."""
+    """A bench deck as the sign-off runs it: title, kit header, the cell files, then the rest with {vdd} set."""
     title, *body = text.replace("{vdd}", f"{vdd_v:g}").splitlines()
     return "\n".join([title, header(process, temp_c), *(Path(cell).read_text() for cell in cells), *body]) + "\n"
 
