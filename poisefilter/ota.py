@@ -37,7 +37,7 @@ def wlr_ota_rows(sizes):
         mp = paired_stripe("MP", "pfet", output["width_um"], output["length_um"], output["fingers"],
                            ("MP1", "MP2"), ("PM", "OUT"), ("PM", "PM"), "VDD", "VDD", dummy_gate="VDD",
                            dummy_length_um=output["dummy_length_um"], stack=output.get("stack", 1))
-        supplies = [group("supply", [mt, mp], body="VDD", tap="ntap")]
+        supplies = [group("supply", [mt, mp, _tap_sink()], body="VDD", tap="ntap")]
     else:
         supplies = _folded_mirror(output)
 
