@@ -10,18 +10,18 @@ core-minutes are its wall time times two, which is what it would take on a 2-cor
 Step                                            Wall (s)     Core-minutes
 =============================================== ============ ==============
 ``python -m poisefilter.build`` (every cell)    0.8          0.03
-``pytest`` (533 tests, the studies' tests too)  59           2.0
+``pytest`` (538 tests, the studies' tests too)  61           2.0
 dc bench alone, nine corners, extracted         10.5         0.35
 offset bench alone, 40 samples at tt            8.7          0.29
 fi bench alone, nine corners, extracted         15.4         0.51
 range bench alone, tt, extracted                19.9         0.66
 ``signoff run signoff/poisefilter.toml``        61           2.0
-whole ``.ci/run`` in a fresh clone, empty HOME  149          5.0
+whole ``.ci/run`` in a fresh clone, empty HOME  160          5.3
 =============================================== ============ ==============
 
 The benches run alone with ``signoff sim signoff/poisefilter.toml BENCH`` (``--samples 40`` for the offset bench), and
 each of them is also part of ``signoff run``, whose spec check took 54 s of the whole run on two cores. The whole run
-takes 5.0 of the 90 core-minutes. Most of ``.ci/run`` outside the rows above is the Python environment that ``make``
+takes 5.3 of the 90 core-minutes. Most of ``.ci/run`` outside the rows above is the Python environment that ``make``
 installs. The studies among the bench studies are not run by CI, only their unit tests. Seventeen test functions run
 ngspice, and one runs ``signoff extract``: the dc fit against a probe of MT, the widening against eq. (4), the mirror
 copy against the dc sweep, one V_CM point, the MP share of the mismatch study against a gate step (20 seeds, and 20

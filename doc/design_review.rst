@@ -84,13 +84,13 @@ Findings on the plan
      - high
      - The budget is 90 core-minutes. One section bench searches its bias once per corner for all of its figures, the short compression form uses three tones near the peak, searches have a fixed length, and a layout fault runs only the check it targets.
      - the CI budget table in the design notes, with each short bench timed on 2 cores (``taskset -c 0,1``) and renewed when a bench is added
-     - Started. The CI budget table holds the dc, offset, fi and range benches and the whole CI run (5.0 core-minutes on two cores). It stays open until the section benches are in it.
+     - Started. The CI budget table holds the dc, offset, fi and range benches and the whole CI run (5.3 core-minutes on two cores). It stays open until the section benches are in it.
    * - R11
      - At W/L 2/2 the three output mirror pairs alone give about 100 mV of offset sigma at V_L0 = 0.8 V against the 15 mV stretch limit. A 1 pF array inside a dummy ring takes about 2,250 um2, not 650 um2, so the section is about 12,000 um2 to 14,000 um2 rather than 6,000 um2.
      - medium
      - Mirror sizes come from the Pelgrom budget in the plan, section Operating point and budgets, and the area budget is redone there.
      - ``offset_sigma`` and ``area`` stretch rows
-     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over the same seeds. 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. Open: the section layout and its area row.
+     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over its 40 samples (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. Open: the section layout and its area row.
    * - R12
      - At ff, 85 C a 2/2 pfet_01v8_lvt leaks 1.3 nA at V_SG = 0, while the 100 Hz corner needs I_B of about 0.8 nA (about 0.27 nA per arm). MP1 sits at 9 mV and copies with a gain of 5.8, the follower puts OUT 792 mV above INP, and ``tuning_low`` fails. The fuse current copies 12% to 23% high through MP1 and MP2 and moves V1 by 190 mV to 350 mV.
      - high

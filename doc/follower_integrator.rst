@@ -198,7 +198,7 @@ from the Pelgrom budget as far as the excess phase allows, which the OTA note ex
 of the design review records. By Pelgrom's law 15 mV needs (18.7 / 15)^2 = 1.6 times the gate area of the devices
 that make the offset, and that area adds excess phase, which M2 limits. An offset trim is the other way.
 
-The dc bench's vos_mv sigma over the same 40 seeds is 22.3 mV (``signoff sim signoff/poisefilter.toml dc --corner tt
+The dc bench's vos_mv sigma over its 40 samples is 22.3 mV (``signoff sim signoff/poisefilter.toml dc --corner tt
 --samples 40``). It is a fit parameter over the whole tanh window, where the follower reads the single point at which
 the output current is zero with OUT on INN. A sigma from 40 samples also carries about 11 % of sampling error, and
 the draws follow the order of the instances in the netlist, so a layout change moves it. The layout before the VSS
