@@ -20,6 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from poisefilter import spice
+from poisefilter.build import load
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "benches" / "fi.sp"
@@ -44,7 +45,8 @@ DEVICE = re.compile(r"^([a-z]+\d*)(_\d+){1,2}$")
 LINE = re.compile(r"^(\S+) = (\S+)$")
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
-SIZES_UM = {"nfet": (10.5, 3.95), "pfet": (1.41, 13.4)}
+# default devices: one finger of MN and one segment of MP, from the OTA's sizes
+SIZE_SECTIONS = {"nfet": "gate_degeneration", "pfet": "output_mirror"}
 DRAIN_V = 0.7
 GATE_RANGE_V = 1.2
 SEARCH_STEPS = 30
@@ -376,7 +378,8 @@ def main(argv=None):
             print_split(args.corner, figures, groups, parts)
             return 0
 
-        width, length = SIZES_UM[args.device]
+        section = load("wlr_ota")[SIZE_SECTIONS[args.device]]
+        width, length = section["width_um"], section["length_um"]
         width = args.width or width
         length = args.length or length
         current = args.current or 1e-9
