@@ -124,10 +124,10 @@ def group(name, parts, body=None, tap=None, ring=None):
     return comp
 
 
-def renamed(comp, netmap):
-    """A copy of a group with the nets of its devices and terminals renamed."""
+def renamed(comp, netmap, prefix=""):
+    """A copy of a group with the nets of its devices and terminals renamed, and its devices prefixed."""
     copy = Component(comp.name)
-    copy.terminals = copy.place(comp, netmap=netmap)
+    copy.terminals = copy.place(comp, netmap=netmap, prefix=prefix)
     copy.outline = comp.outline
     return copy
 

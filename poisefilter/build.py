@@ -28,11 +28,14 @@ def primitive_cells():
 
 def block_cells():
     from .follower_integrator import follower_integrator
+    from .fuse_section import fuse_section
     from .ota import wlr_ota
     ota = load("wlr_ota")
     return {"wlr_ota": (wlr_ota(ota), "params/wlr_ota.toml"),
             "follower_integrator": (follower_integrator(ota, load("follower_integrator")),
-                                    "params/wlr_ota.toml and params/follower_integrator.toml")}
+                                    "params/wlr_ota.toml and params/follower_integrator.toml"),
+            "fuse_section": (fuse_section(ota, load("fuse_section")),
+                             "params/wlr_ota.toml and params/fuse_section.toml")}
 
 
 def all_cells():

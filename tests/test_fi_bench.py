@@ -120,32 +120,38 @@ def test_searched_bias_puts_the_corner_at_1khz(ota_run, tmp_path):
 
 # where Magic puts the VSS tap area
 
+SUPPLIES = {"VDD", "VSS"}
+
+
 def large_junctions(netlist, limit_um2=20.0):
-    """(body, line) of every transistor that carries a source or drain area above the limit."""
+    """(net, body, line) of every transistor terminal that carries a source or drain area above the limit."""
     found = []
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words or not words[0].startswith("X") or "fet" not in line:
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        areas = [float(values[key]) for key in ("ad", "as") if key in values]
-        if any(area > limit_um2 for area in areas):
-            found.append((words[4], line))
+        for key, net in (("ad", words[1]), ("as", words[3])):
+            if key in values and float(values[key]) > limit_um2:
+                found.append((net, words[4], line))
     return found
 
 
 @pytest.mark.simulation
-@pytest.mark.parametrize("cell", ["wlr_ota", "follower_integrator"])
+@pytest.mark.parametrize("cell", ["wlr_ota", "follower_integrator", "fuse_section"])
 def test_tap_area_is_lumped_between_the_supplies(cell):
-    """Magic gives the whole p+ tap area of VSS to one pfet terminal. It must be the VDD-well sink, never MB2."""
+    """Magic gives the p+ tap area of VSS to one transistor terminal. Its body must be a supply (the VDD-well
+    sink of the OTA, or a VSS dummy of the fuse stripes), never a signal well such as MB2's. The fuse stripes'
+    drains are lumped the same way onto their own nets, which is their true area."""
     if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
         pytest.fail(f"build/gds/{cell}.gds is missing; run make first")
     result = subprocess.run(["signoff", "extract", "signoff/poisefilter.toml", cell], cwd=ROOT, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    lumps = large_junctions(ROOT / "build" / "extracted" / f"{cell}.spice")
+    lumps = [(body, line) for net, body, line in large_junctions(ROOT / "build" / "extracted" / f"{cell}.spice")
+             if net == "VSS"]
     assert lumps, "no lumped tap area found, so the extraction has changed"
-    assert all(body == "VDD" for body, _ in lumps), lumps
+    assert all(body in SUPPLIES for body, _ in lumps), lumps
 
 
 def test_large_junction_finder_reads_bodies(tmp_path):
@@ -156,4 +162,4 @@ def test_large_junction_finder_reads_bodies(tmp_path):
         "X3 a b c VSS sky130_fd_pr__nfet_01v8_lvt ad=20 as=19.9 w=1 l=1",
         "C1 OUT VSS 1f",
     ]))
-    assert [body for body, _ in large_junctions(netlist)] == ["OUT", "VDD"]
+    assert [(net, body) for net, body, _ in large_junctions(netlist)] == [("VSS", "OUT"), ("VSS", "VDD")]

@@ -37,7 +37,7 @@ def cells():
 
 
 @pytest.mark.parametrize("name", ["well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet", "guard_ring",
-                                  "mim_array", "wlr_ota"])
+                                  "mim_array", "wlr_ota", "fuse_section"])
 def test_drawn_gates_equal_devices(cells, tmp_path, name):
     comp, _ = cells[name]
     write_gds(comp, tmp_path / "cell.gds")
@@ -74,14 +74,14 @@ def test_ota_has_no_multiplier_and_fourteen_active_devices(cells):
 
 
 @pytest.mark.parametrize("name", ["well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet", "guard_ring",
-                                  "mim_array", "wlr_ota", "follower_integrator"])
+                                  "mim_array", "wlr_ota", "follower_integrator", "fuse_section"])
 def test_pin_list_names_the_subcircuit_ports(cells, name):
     comp, source = cells[name]
     header = next(line for line in spice_text(comp, source).splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == json.loads(pins_text(comp, source))["ports"]
 
 
-@pytest.mark.parametrize("name", ["well_pair", "mim_array", "wlr_ota", "follower_integrator"])
+@pytest.mark.parametrize("name", ["well_pair", "mim_array", "wlr_ota", "follower_integrator", "fuse_section"])
 def test_every_port_is_labelled_on_metal(cells, tmp_path, name):
     comp, _ = cells[name]
     write_gds(comp, tmp_path / "cell.gds")
@@ -108,6 +108,55 @@ def test_follower_integrator_is_the_ota_in_feedback_with_its_load(cells):
     assert len(active) == load["columns"] * load["rows"]
     assert all((unit.top, unit.bottom) == ("VSS", "VSS") for unit in units if unit not in active)
     assert {(unit.width_nm, unit.length_nm) for unit in units} == {(round(load["unit_um"] * 1000),) * 2}
+
+
+def section_params():
+    with open(ROOT / "params" / "fuse_section.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_fuse_section_holds_two_otas_wired_in_cascade(cells):
+    ota, _ = cells["wlr_ota"]
+    block, _ = cells["fuse_section"]
+    transistors = Counter(device for device in block.devices if isinstance(device, Device))
+    for prefix, pins in (("O1", {"INP": "VIN", "INN": "V1", "OUT": "V1"}),
+                         ("O2", {"INP": "V1", "INN": "VOUT", "OUT": "VOUT"})):
+        inner = {net: f"{prefix.lower()}_{net}" for device in ota.devices
+                 for net in (device.drain, device.gate, device.source, device.body)}
+        netmap = {**inner, "VDD": "VDD", "VSS": "VSS", "VT": "VT", **pins}
+        copies = Counter(device.renamed(prefix, netmap) for device in ota.devices)
+        assert copies <= transistors, prefix
+        transistors -= copies
+    assert {device.name.split("_")[0] for device in transistors} == {"MF1", "MF2", "MF3", "MF4"}
+
+
+def test_fuse_devices_follow_the_table_and_the_parameter_file(cells):
+    block, _ = cells["fuse_section"]
+    fuse = section_params()["fuse"]
+    table = {"MF1": ("o1_PM", "o2_G1", "f1", "fingers_w2"), "MF2": ("f1", "o2_G2", "VA", "fingers_w1"),
+             "MF3": ("V1", "o2_G2", "f2", "fingers_w2"), "MF4": ("f2", "o2_G1", "VA", "fingers_w1")}
+    for name, (drain, gate, source, fingers) in table.items():
+        active = [device for device in block.devices if device.name.startswith(f"{name}_") and "dummy" not in device.name]
+        assert len(active) == fuse[fingers], name
+        # fingers alternate their drain and source columns
+        assert {frozenset((device.drain, device.source)) for device in active} == {frozenset((drain, source))}, name
+        assert {(device.gate, device.body, device.kind) for device in active} == {(gate, "VSS", "nfet")}, name
+        assert {(device.width_nm, device.length_nm) for device in active} == {
+            (round(fuse["width_um"] * 1000), round(fuse["length_um"] * 1000))}, name
+
+
+def test_fuse_section_capacitors_hold_v1_and_vout(cells):
+    block, _ = cells["fuse_section"]
+    load = section_params()["capacitor"]
+    units = [device for device in block.devices if isinstance(device, Capacitor)]
+    for net in ("V1", "VOUT"):
+        assert sum((unit.top, unit.bottom) == (net, "VSS") for unit in units) == load["columns"] * load["rows"]
+    assert all((unit.top, unit.bottom) == ("VSS", "VSS") for unit in units if unit.top not in ("V1", "VOUT"))
+    assert {(unit.width_nm, unit.length_nm) for unit in units} == {(round(load["unit_um"] * 1000),) * 2}
+
+
+def test_fuse_source_level_is_not_negative():
+    assert section_params()["operating_point"]["va0_v"] >= 0
 
 
 def test_made_up_kit_fails(tmp_path):
@@ -179,8 +228,23 @@ def test_bias_copy_is_drawn_like_a_stacked_mt():
                                                           for finger in range(2)]
 
 
+@pytest.mark.parametrize("deck", ["benches/section.sp", "benches/tuning.sp", "benches/startup.sp"])
+def test_section_bench_bias_copy_matches_mt(deck):
+    """The section benches feed their bias copy from VDDB, so that VDD carries only the section."""
+    with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+        bias = tomllib.load(handle)["bias"]
+    lines = [line.replace(" VDDB", " VDD") for line in (ROOT / deck).read_text().splitlines()
+             if line.startswith("XMR")]
+    assert series_form(lines) == series_form(bias_copy("MR", "VT", bias))
+
+
+@pytest.mark.parametrize("deck", ["benches/section.sp", "benches/tuning.sp", "benches/startup.sp"])
+def test_section_bench_fuse_source_matches_params(deck):
+    assert float(deck_values(deck, ".param ")["va0"]) == section_params()["operating_point"]["va0_v"]
+
+
 @pytest.mark.parametrize("deck", ["benches/dc.sp", "tests/cases/dc/compare.sp", "benches/offset.sp", "benches/fi.sp",
-                                  "benches/range.sp"])
+                                  "benches/range.sp", "benches/section.sp", "benches/tuning.sp", "benches/startup.sp"])
 def test_bench_input_level_matches_params(deck):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         vcm = tomllib.load(handle)["operating_point"]["vcm_v"]

@@ -1,0 +1,49 @@
+"""The fuse second-order section: two follower-integrators in cascade with the fuse stacks feeding V1."""
+
+from .assembly import assemble, group, renamed
+from .ota import wlr_ota_rows
+from .primitives import mim_core, single_stripe
+
+PORTS = ["VDD", "VSS", "VIN", "VOUT", "V1", "VT", "VA"]
+
+SHARED = ("VDD", "VSS", "VT")
+
+
+def ota_netmap(comp, prefix, inp, inn, out):
+    """Every net of an OTA group renamed for the section: supplies and VT kept, pins wired, the rest prefixed."""
+    wired = {"INP": inp, "INN": inn, "OUT": out}
+    nets = {t.net for t in comp.terminals}
+    for device in comp.devices:
+        nets |= {device.drain, device.gate, device.source, device.body}
+    return {net: wired.get(net, net if net in SHARED else f"{prefix}_{net}") for net in nets}
+
+
+def fuse_arms(sizes):
+    """MF1 to MF4 as two groups, one a fuse arm, each on its own p+ tap to VSS."""
+    fuse = sizes["fuse"]
+    stripes = {}
+    for name, fingers, drain, gate, source in (("MF1", "fingers_w2", "o1_PM", "o2_G1", "f1"),
+                                               ("MF2", "fingers_w1", "f1", "o2_G2", "VA"),
+                                               ("MF3", "fingers_w2", "V1", "o2_G2", "f2"),
+                                               ("MF4", "fingers_w1", "f2", "o2_G1", "VA")):
+        stripes[name] = single_stripe(name, "nfet", fuse["width_um"], fuse["length_um"], fuse[fingers], drain, gate,
+                                      source, "VSS", dummy_gate="VSS", dummy_length_um=fuse["dummy_length_um"])
+    return [group("fuse_positive", [stripes["MF1"], stripes["MF2"]], body="VSS", tap="ptap"),
+            group("fuse_negative", [stripes["MF4"], stripes["MF3"]], body="VSS", tap="ptap")]
+
+
+def fuse_section(ota_sizes, sizes, name="fuse_section"):
+    load = sizes["capacitor"]
+    capacitors = [renamed(mim_core(f"C{index}", load["unit_um"], load["columns"], load["rows"], capacitors=1,
+                                   tops=(net,), bottom="VSS"), {}, prefix=f"C{index}_")
+                  for index, net in ((1, "V1"), (2, "VOUT"))]
+
+    # OTA1 follows VIN onto V1, OTA2 follows V1 onto VOUT
+    first, second = wlr_ota_rows(ota_sizes), wlr_ota_rows(ota_sizes)
+    rows = [capacitors]
+    for upper, lower in zip(first, second):
+        row = [renamed(g, ota_netmap(g, "o1", "VIN", "V1", "V1"), prefix="O1") for g in upper]
+        row += [renamed(g, ota_netmap(g, "o2", "V1", "VOUT", "VOUT"), prefix="O2") for g in lower]
+        rows.append(row)
+    rows += [[arm] for arm in fuse_arms(sizes)]
+    return assemble(name, rows, PORTS)
