@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from poisefilter.spectrum import SpectrumError, figure, harmonics, thd_pct
-from poisefilter.spice import read_wrdata
+from poisefilter.spice import numbered_files, read_wrdata
 
 FREQUENCY_HZ = 1e3
 PERIODS = 2
@@ -20,7 +19,6 @@ LIMIT_PCT = 1.0
 AMPLITUDE_TOLERANCE = 0.01
 
 COLUMNS = ("time", "v(in)", "v(out)", "amp_rms", "vn_rms")
-FILE_NAME = re.compile(r"range_(\d+)\.dat")
 
 
 class RangeError(ValueError):
@@ -51,23 +49,7 @@ def millivolts(value):
 
 
 def run_files(folder):
-    """The range_<k>.dat files of a run folder in order of k, which must count up from 0 without a gap."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise RangeError(f"{folder}: no such folder")
-    numbered = {}
-    for path in folder.glob("range_*.dat"):
-        match = FILE_NAME.fullmatch(path.name)
-        if not match or str(int(match[1])) != match[1]:
-            raise RangeError(f"{path}: name is not range_<k>.dat with k a plain whole number")
-        numbered[int(match[1])] = path
-    if not numbered:
-        raise RangeError(f"{folder}: no range_<k>.dat file")
-    last = max(numbered)
-    missing = [k for k in range(last + 1) if k not in numbered]
-    if missing:
-        raise RangeError(f"{folder}: range_{missing[0]}.dat is missing, but range_{last}.dat is there")
-    return [numbered[k] for k in range(last + 1)]
+    return numbered_files(folder, "range", RangeError)
 
 
 def read_run(path):

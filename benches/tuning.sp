@@ -1,6 +1,9 @@
 * fuse_section corner frequency range over I_ref
 .param vcm=0.7 va0=0.030
 
+* ngspice puts GMIN across every junction, and its default of 1 pS is as large as g_m at the 100 Hz bias
+.option gmin=1e-15
+
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,14 +9,16 @@ from pathlib import Path
 import numpy as np
 
 from poisefilter.spectrum import figure
-from poisefilter.spice import read_wrdata
+from poisefilter.spice import numbered_files, read_wrdata
 
 CROSSING_DEG = -90.0
 GAIN_LIMIT_DB = 1.0
 Q_LIMIT = 5.0
 
+# the corner that the section benches bias for, which the range must hold
+REFERENCE_HZ = 1e3
+
 COLUMNS = ("frequency", "mag", "ph", "iref", "vt")
-FILE_NAME = re.compile(r"tuning_(\d+)\.dat")
 
 
 class TuningError(ValueError):
@@ -75,23 +76,7 @@ def supply(text):
 
 
 def run_files(folder):
-    """The tuning_<k>.dat files of a run folder in order of k, which must count up from 0 without a gap."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise TuningError(f"{folder}: no such folder")
-    numbered = {}
-    for path in folder.glob("tuning_*.dat"):
-        match = FILE_NAME.fullmatch(path.name)
-        if not match or str(int(match[1])) != match[1]:
-            raise TuningError(f"{path}: name is not tuning_<k>.dat with k a plain whole number")
-        numbered[int(match[1])] = path
-    if not numbered:
-        raise TuningError(f"{folder}: no tuning_<k>.dat file")
-    last = max(numbered)
-    missing = [k for k in range(last + 1) if k not in numbered]
-    if missing:
-        raise TuningError(f"{folder}: tuning_{missing[0]}.dat is missing, but tuning_{last}.dat is there")
-    return [numbered[k] for k in range(last + 1)]
+    return numbered_files(folder, "tuning", TuningError)
 
 
 def crossing(frequency, magnitude, phase):
@@ -140,15 +125,31 @@ def read_point(path):
 
 
 def summarize(points, supply_v):
-    """Lowest and highest f_c over the points that count, which may come in any order of I_ref."""
+    """Lowest and highest f_c over one unbroken run of counted points, which may come in any order of I_ref.
+
+    A corner frequency range must be reachable all the way through, so the points are taken in order of
+    I_ref, and the range is the run of consecutive counted points that holds the counted point nearest
+    REFERENCE_HZ in log frequency. Counted points beyond an uncounted one are left out."""
     if not points:
         raise TuningError("no points to summarize")
-    counted = [point for point in points if not point.faults(supply_v)]
-    if not counted:
+    points = sorted(points, key=lambda point: point.iref_a)
+    for before, after in zip(points, points[1:]):
+        if after.iref_a == before.iref_a:
+            raise TuningError(f"{before.path.name} and {after.path.name} have the same I_ref, {after.iref_a:.6g} A")
+    counts = [not point.faults(supply_v) for point in points]
+    if not any(counts):
         lines = "\n".join(f"  {point.describe(supply_v)}" for point in points)
         raise TuningError(f"no point counts, so there is no corner frequency range:\n{lines}")
-    corners = [point.fc_hz for point in counted]
-    return Tuning(fc_min_hz=min(corners), fc_max_hz=max(corners), counted=len(counted))
+
+    centre = min((index for index, counted in enumerate(counts) if counted),
+                 key=lambda index: abs(math.log(points[index].fc_hz / REFERENCE_HZ)))
+    first = last = centre
+    while first > 0 and counts[first - 1]:
+        first -= 1
+    while last < len(points) - 1 and counts[last + 1]:
+        last += 1
+    corners = [point.fc_hz for point in points[first:last + 1]]
+    return Tuning(fc_min_hz=min(corners), fc_max_hz=max(corners), counted=len(corners))
 
 
 def measure(folder, supply_v):

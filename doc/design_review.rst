@@ -10,7 +10,7 @@ What exists today
 
 Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror, guard_ring and mim_array are drawn at one parameter set each. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
 
-The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section, its benches, the faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
 
 Findings on the plan
 --------------------
@@ -30,25 +30,25 @@ Findings on the plan
      - high
      - The budget is now I_section = 2 (I_B + 2a) + 2 I_F, about 6 I_B, closed at ss_hot with high MIM and parasitics. I_B must stay below 4.2 nA there and C V_L at 85 C below 0.66 pF V, so V_L is aimed at 0.75 V to 0.9 V at 27 C and each section capacitor at about 0.5 pF.
      - ``supply_current`` row at nine corners, and a hand calculation of the formula against the section bench at tt
-     - Open (section bench). The dc bench gives V_L of 0.890 V at tt, 27 C (``signoff sim signoff/poisefilter.toml dc``, extracted netlist), inside the aim.
+     - Partly done. The formula holds: tests/test_section_bench.py probes I_B and a in OTA2 on the schematic at tt, 27 C, and 2.424 nA, 1.324 nA and an I_F of 2.029 nA give 14.20 nA by hand against the bench's 14.20 nA. The row itself is missed at tt_hot, ss, ss_hot and ff_hot on the extracted netlist (32.2 nA at ss_hot, ``signoff run signoff/poisefilter.toml``), because a is 0.55 I_B with the weak bump branch and the wiring, the MF3 drains and two well inputs hold about 0.45 pF on V1 (fuse section note, Supply current). Open for the sizing study.
    * - R2
      - At the paper's fuse sizes (w2 1.6, w1 0.625, relative to MG) g is 0.2 at V_A = 0, so Q is 0.55 and there is no peak. Q of 2 to 4 wants V_A at -50 mV to -80 mV, which the chip cannot make, while an ideal bench source would let the rows pass.
      - high
      - The fuse devices are 20 to 100 times MG's W/L, which puts the working V_A at +30 mV to +80 mV. V_A0 stays at 0 V or above, and the section bench prints ``va_v``.
      - unit test that V_A0 in the section's parameter file is not negative, and the section bench at nine corners
-     - Open (section parameters with their unit test, section bench)
+     - Done for the parameters, with one shortfall. V_A0 is 30 mV in params/fuse_section.toml, and tests/test_generators.py holds it at 0 or above. w2 is 39 times MG's W/L, but w1 is 10.5 times, below the 20 of the fix, because every step in g costs fuse current and the supply row is open. The section bench prints ``va_v`` (25.3 mV to 35.8 mV over the corners).
    * - R3
      - The magnitude of an .ac response is the same for Q and -Q. For a 12 dB target the two roots (g 1.75 and 2.25) are 6.5 mV apart in V_A. In the behavioural model the unstable root oscillates at 727 mV peak to peak and shows 20.7 dB of compression, more than the stable 6.5 dB, so a broken section would pass.
      - high
      - V_A is not searched. Q is read at the -90 degree crossing, where the gain equals Q and which an unstable section does not have. The binding stability row keeps Q at 5 or below at every corner, and the startup row catches a section that never settles.
      - ``stability`` and ``startup`` rows, and one run with V_A0 in the unstable range that must fail the stability row
-     - Open (section and startup benches)
+     - Done, with a correction to the fix. The stability row is met at the nine corners (Q 0.94 to 1.19) and the startup row too (1.25 ms to 1.56 ms). The fix assumed that an unstable section never reaches -90 degrees. On the drawn section V_A0 = 0 (g near 3) leads by 118 degrees and then falls through -90 degrees at 1 kHz with a gain of 7e-4. The section bench now refuses a phase lead above 45 degrees below 1 kHz and a gain below -3 dB at 1 Hz, and tests/test_section_bench.py runs V_A0 = 0 and two stand-ins on either side of the -3 dB limit.
    * - R4
      - g follows exp(-V_A/U_T). A V_A fixed for g = 1.75 at tt, 27 C gives about 0.95 at -20 C (no peak) and about 3 at 85 C (oscillation). Twelve mismatch samples of the fuse stack show 10% sigma of current, so about 8% of sections oscillate and V1 and VOUT carry about 100 mV sigma of DC offset.
      - high
      - VA is PTAT in every bench (V_A0 T/300.15 K, one V_A0 for all corners). The compression study looks for a smaller V_L0 so that the 6 dB drop comes at a lower Q. Fuse and GM devices are sized for a few percent of current mismatch.
      - ``stability`` row at nine corners, the 10-sample ``section_mismatch`` stretch row, and 40 section samples in the crossing runs
-     - Open (section bench, section mismatch and crossing runs)
+     - Partly done. VA is PTAT in the three section benches, and the stability row is met at the nine corners with Q of 0.94 to 1.19 at V_A0 of 30 mV. The 10-sample section_mismatch stretch row reads 0.98 to 1.06 at tt. Open: the 40 samples of the crossing runs, and the higher Q that compression needs.
    * - R5
      - With N = 5.5, eq. (5) gives 1.03 mV at tt, 27 C with 1 pF and 1.19 mV at ff_hot (0.87 pF, V_L 1.43 V), over the 1.0 mV limit. The probe's 0.60 mV and 0.69 mV correspond to N of about 3 and had no bump pair.
      - high
@@ -72,13 +72,13 @@ Findings on the plan
      - medium
      - The load section has its own VDD source, and only the DUT's source is measured.
      - the hand calculation of R1 against the section bench
-     - Open (section bench)
+     - Done. The load section has its own VDDL, and the hand calculation of R1 from the bench's printed currents matches ``idd_na`` within 0.1 %.
    * - R9
      - The 13-device OTA cannot balance its mirror drains (MG near 0.3 V, OUT near V_CM, PM near 1.15 V). The probe follower sat 61 mV high with 8 um mirrors and 125 mV with 2 um mirrors, and both OTAs shift the same way. VOUT then never comes within 10 mV of V_CM, which fails start-up for an unrelated reason, and each section in a cascade lifts the DC level of the next.
      - medium
      - The startup bench compares the settled state with a .op at the same bias. The section's VOUT - VIN becomes a stretch row, and the OTA study chooses between long mirrors, drain-matching devices and an offset trim pin.
      - ``startup`` row and ``section_offset`` stretch row
-     - Open (startup and section benches, OTA offset work). The dc bench puts the OTA's V_os at -15 mV (ss_cold) to -141 mV (ff_hot) at I_ref of 3 nA (``signoff sim signoff/poisefilter.toml dc``, extracted netlist). The mirror copy study puts it on MN2, whose drain sits at PM: the arm 2 path copies 11 % higher than the arm 1 path at tt. Longer mirrors remove about a third of that, and the rest needs a drain-matching device or a trim.
+     - Done for start-up, which is compared with the .op at the same bias and met at the nine corners (1.25 ms to 1.56 ms). The section_offset stretch row reads 15.7 mV to 46.1 mV, unmet. Open: the OTA offset work. The dc bench puts the OTA's V_os at -15 mV (ss_cold) to -141 mV (ff_hot) at I_ref of 3 nA (``signoff sim signoff/poisefilter.toml dc``, extracted netlist). The mirror copy study puts it on MN2, whose drain sits at PM: the arm 2 path copies 11 % higher than the arm 1 path at tt. Longer mirrors remove about a third of that, and the rest needs a drain-matching device or a trim.
    * - R10
      - 40 minutes on 8 cores is about 320 core-minutes, or about 160 minutes on a 2-core machine, against the 60-minute limit. The section benches searched their bias for every row, each compression tone at Q = 4 needs about 6 ms to settle, and the faults reran whole rows.
      - high
@@ -90,13 +90,13 @@ Findings on the plan
      - medium
      - Mirror sizes come from the Pelgrom budget in the plan, section Operating point and budgets, and the area budget is redone there.
      - ``offset_sigma`` and ``area`` stretch rows
-     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over its 40 samples (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. Open: the section layout and its area row.
+     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over its 40 samples (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. The section takes 28,086 um2 against the 20,000 um2 stretch row (fuse section note). Open: the area row.
    * - R12
      - At ff, 85 C a 2/2 pfet_01v8_lvt leaks 1.3 nA at V_SG = 0, while the 100 Hz corner needs I_B of about 0.8 nA (about 0.27 nA per arm). MP1 sits at 9 mV and copies with a gain of 5.8, the follower puts OUT 792 mV above INP, and ``tuning_low`` fails. The fuse current copies 12% to 23% high through MP1 and MP2 and moves V1 by 190 mV to 350 mV.
      - high
      - MP1, MP2 and MS are sized for current density, and MP1's drain is matched to MP2's where headroom allows. The first OTA study runs the follower at ff, 85 C and 0.8 nA.
      - ``tuning_low`` row at ff_hot, and the dc bench's ``vos_mv`` at ff_hot and the 100 Hz bias in the OTA study
-     - Partly done. MP1 and MP2 are 1.41/53.6 um and MT is 2.7/25.6 um, the W/L of the 0.42/16 and 0.42/4 devices of the tuning budget. MS1 and MS2 are diodes, which carry no current at zero bias. With the longer mirrors of the matching work the V_CM study puts the follower at ff, 85 C and 0.8 nA 49 mV above its input at V_CM 0.70 V (schematic), where it was 107 mV. Open: the ``tuning_low`` row (tuning bench) and that offset.
+     - Partly done. MP1 and MP2 are 1.41/53.6 um and MT is 2.7/25.6 um, the W/L of the 0.42/16 and 0.42/4 devices of the tuning budget. MS1 and MS2 are diodes, which carry no current at zero bias. With the longer mirrors of the matching work the V_CM study puts the follower at ff, 85 C and 0.8 nA 49 mV above its input at V_CM 0.70 V (schematic), where it was 107 mV. The tuning bench reaches 499.9 Hz at ff_hot at the lowest, because the section's DC gain and junction leakage leave no counted point below it. Open: the ``tuning_low`` row and that offset.
    * - R13
      - With MG1's drain shorted to VSS the output current never changes sign (0.66 nA to 1.54 nA over the sweep). With I_B held at 7.5 nA the fit reads the slope as a V_L of about 4 V, which passes the 0.4 V limit.
      - medium
@@ -124,13 +124,13 @@ A later reading of the plan found four more cases. S3 was settled by simulation 
      - high
      - The section bench takes the 200 mV rms peak as the largest gain over tones from 0.3 f_c to 1.1 f_c, with at least one low tone among them. The extra tone counts against the CI budget of R10.
      - ``compression`` row (section bench)
-     - Open (section bench). The rule is recorded in the pending reason of the compression row.
+     - Done in the section bench, whose tones are 300 Hz (0.3 f_c), the small-signal peak and the point halfway between. The compression row is open (0.18 dB at tt_cold).
    * - S2
      - When MG leaves weak inversion at the 10 kHz bias, Q rises as V_T tunes the section up. With MG at W/L 0.4, g of 1.6 at 1 kHz (Q 2.5) becomes 1.92 at 10 kHz (Q 12.5), and the tuning rows would still count that corner.
      - high
      - The tuning bench counts a corner frequency only where its small-signal Q is 5 or below, and MG is sized to stay in weak inversion at the 10 kHz bias.
      - ``tuning_low`` and ``tuning_high`` rows (tuning bench)
-     - Open (tuning bench). The rule is recorded in the pending reasons of both tuning rows. MG is 4/2 um today (two fingers of 2/2), wider than the case assumed. A hand estimate with a specific current of about 0.9 uA for that size (2 n mu C_ox U_T^2 W/L with mu C_ox near 250 uA/V2) puts the 14 nA arm current of the 10 kHz bias at an inversion coefficient of about 0.02, so MG stays in weak inversion there. No simulation has checked this yet.
+     - Done in the tuning bench, which counts a point only at Q of 5 or below. Its linear read of Q between sweep points is 13 % low at Q = 5 halfway between two points, a listed miss in tests/test_tuning_post.py. On the drawn section Q rises from 1.0 at 1 kHz to 1.57 at 300 nA at tt. MG is 4/2 um today (two fingers of 2/2), wider than the case assumed. A hand estimate with a specific current of about 0.9 uA for that size (2 n mu C_ox U_T^2 W/L with mu C_ox near 250 uA/V2) puts the 14 nA arm current of the 10 kHz bias at an inversion coefficient of about 0.02, so MG stays in weak inversion there. No simulation has checked this yet.
    * - S3
      - Neither bump-pair connection in the plan (section The wide-linear-range OTA) gives the 3/2 widening. In the bump candidate deck (tt, 27 C, I_ref 3 nA), candidate 1 (pair from vc to VSS) takes 99.2% of I_MT at balance, and in the earlier dc sweep the output swings only 2% of I_B. Candidate 2 (pair across a1 and a2) takes nothing at balance, and in the earlier dc sweep it narrows V_L by a factor of 0.73.
      - high
@@ -161,7 +161,7 @@ Found in the operating-point work
      - Magic's extraction of wlr_ota lumps every p+ tap of the VSS net (122 um2, 841 um of perimeter) onto one dummy of MB2, whose diffusions are on VSS and whose body is INN. Every extracted bench then sees a 42 pA reverse-biased junction from INN to VSS at ff, 85 C, where the drawn one leaks about 1.6 pA. A follower has INN on OUT, and at the 0.8 nA bias of the 100 Hz end the lump moved its offset from 106 mV to 64 mV in the V_CM study on the extracted netlist. In the follower-integrator the lump (183 um2) adds about 0.2 pF to OUT, which lowered the extracted noise and THD (1.077 % against 1.142 % at ss_cold).
      - medium
      - Magic gives the whole p+ area of a net to the first pfet terminal on that net that its netlister visits, and MB2's drain must be on VSS. A shorted pfet MVSS with both diffusions on VSS, off, now sits in the top VDD well of the OTA, and in the drawn layouts the lump lands on it, between VSS and VDD, where it does no harm. The visiting order is not spatial, and other sizes moved the lump back onto MB2 (attempt 2 of the follower-integrator note's distortion work), so a test holds it.
-     - tests/test_fi_bench.py, which runs ``signoff extract`` on wlr_ota and follower_integrator and fails when a transistor with more than 20 um2 of source or drain area has a body other than VDD
+     - tests/test_fi_bench.py, which runs ``signoff extract`` on wlr_ota, follower_integrator and fuse_section and fails when a transistor terminal on VSS with more than 20 um2 of area has a body other than a supply. In fuse_section the lump lands on a VSS dummy of the fuse stripes, and MF1's and MF3's drains are lumped the same way onto their own nets.
      - Fixed for the drawn layouts. A layout change that moves the lump fails that test and has to move MVSS.
    * - P2
      - The ff, 85 C dc fit runs close to its 5 % rms limit. Wider MS diodes (4/2 um) or a V_CM of 0.55 V and below make it refuse the sweep on the extracted netlist, which would fail the linear_range row at ff_hot.
@@ -220,5 +220,5 @@ Found in the follower-integrator work
      - high
      - The section work raises the OTA's output resistance (a cascode on MN1 and MN2 with a bias from the section, or longer MN and MG) and measures the section's DC gain before the tuning bench. That removes the cancellation that attempt 3 of F1 relies on, so F1 and F2 are settled together.
      - ``tuning_low`` and ``tuning_high`` rows (tuning bench), and the follower's DC gain measured there
-     - Open (section work).
+     - Open, and measured. With GMIN lowered the section's DC gain is -0.94 dB to -1.12 dB at the 1 kHz bias on the extracted netlist at the nine corners (section bench), and the tuning bench counts no point at tt, tt_hot and ss_hot (fuse section note, Tuning).
 

@@ -33,17 +33,22 @@ def fuse_arms(sizes):
 
 
 def fuse_section(ota_sizes, sizes, name="fuse_section"):
-    load = sizes["capacitor"]
-    capacitors = [renamed(mim_core(f"C{index}", load["unit_um"], load["columns"], load["rows"], capacitors=1,
-                                   tops=(net,), bottom="VSS"), {}, prefix=f"C{index}_")
-                  for index, net in ((1, "V1"), (2, "VOUT"))]
+    capacitors = []
+    for index, net in ((1, "V1"), (2, "VOUT")):
+        load = sizes[f"c{index}"]
+        array = mim_core(f"C{index}", load["unit_um"], load["columns"], load["rows"], capacitors=1, tops=(net,),
+                         bottom="VSS")
+        capacitors.append(renamed(array, {}, prefix=f"C{index}_"))
 
     # OTA1 follows VIN onto V1, OTA2 follows V1 onto VOUT
     first, second = wlr_ota_rows(ota_sizes), wlr_ota_rows(ota_sizes)
-    rows = [capacitors]
+    rows = []
     for upper, lower in zip(first, second):
         row = [renamed(g, ota_netmap(g, "o1", "VIN", "V1", "V1"), prefix="O1") for g in upper]
         row += [renamed(g, ota_netmap(g, "o2", "V1", "VOUT", "VOUT"), prefix="O2") for g in lower]
         rows.append(row)
+    # the capacitors fill the end of the shortest OTA row, next to the fuse rows
+    shortest = min(range(len(rows)), key=lambda index: sum(g.outline[2] - g.outline[0] for g in rows[index]))
+    rows[shortest] += capacitors
     rows += [[arm] for arm in fuse_arms(sizes)]
     return assemble(name, rows, PORTS)

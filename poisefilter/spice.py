@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -131,3 +132,24 @@ def read_wrdata(path, columns, error=SpiceError):
     if not rows:
         raise error(f"{path}: header but no data")
     return np.array(rows)
+
+
+def numbered_files(folder, stem, error=SpiceError):
+    """The <stem>_<k>.dat files of a run folder in order of k, which must count up from 0 without a gap."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise error(f"{folder}: no such folder")
+    pattern = re.compile(rf"{re.escape(stem)}_(\d+)\.dat")
+    numbered = {}
+    for path in folder.glob(f"{stem}_*.dat"):
+        match = pattern.fullmatch(path.name)
+        if not match or str(int(match[1])) != match[1]:
+            raise error(f"{path}: name is not {stem}_<k>.dat with k a plain whole number")
+        numbered[int(match[1])] = path
+    if not numbered:
+        raise error(f"{folder}: no {stem}_<k>.dat file")
+    last = max(numbered)
+    missing = [k for k in range(last + 1) if k not in numbered]
+    if missing:
+        raise error(f"{folder}: {stem}_{missing[0]}.dat is missing, but {stem}_{last}.dat is there")
+    return [numbered[k] for k in range(last + 1)]

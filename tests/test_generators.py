@@ -147,12 +147,13 @@ def test_fuse_devices_follow_the_table_and_the_parameter_file(cells):
 
 def test_fuse_section_capacitors_hold_v1_and_vout(cells):
     block, _ = cells["fuse_section"]
-    load = section_params()["capacitor"]
+    params = section_params()
     units = [device for device in block.devices if isinstance(device, Capacitor)]
-    for net in ("V1", "VOUT"):
-        assert sum((unit.top, unit.bottom) == (net, "VSS") for unit in units) == load["columns"] * load["rows"]
+    for net, key in (("V1", "c1"), ("VOUT", "c2")):
+        active = [unit for unit in units if (unit.top, unit.bottom) == (net, "VSS")]
+        assert len(active) == params[key]["columns"] * params[key]["rows"], net
+        assert {(unit.width_nm, unit.length_nm) for unit in active} == {(round(params[key]["unit_um"] * 1000),) * 2}
     assert all((unit.top, unit.bottom) == ("VSS", "VSS") for unit in units if unit.top not in ("V1", "VOUT"))
-    assert {(unit.width_nm, unit.length_nm) for unit in units} == {(round(load["unit_um"] * 1000),) * 2}
 
 
 def test_fuse_source_level_is_not_negative():

@@ -24,8 +24,8 @@ def figures(folder):
 
 def without_tones(text):
     """The section bench up to its operating point: the sine runs are cut, which these tests do not read."""
-    start = text.index("  * three tones")
-    return text[:start] + text[text.index("end\n.endc", start):]
+    start = text.index("    * three tones")
+    return text[:start] + text[text.index("  end\nend\n.endc", start):]
 
 
 def section_deck(text):
@@ -42,7 +42,8 @@ def test_fuse_source_at_zero_gives_no_crossing(tmp_path):
     assert unstable != text
     spice.run(tmp_path, section_deck(unstable), [])
     log = (tmp_path / "deck.log").read_text()
-    assert "section: no -90 degree crossing at 1 kHz" in log
+    # its phase rises to about +110 degrees on the way, and then falls through -90 degrees at a gain of 1e-3
+    assert "section: the phase leads by" in log
     assert "q_ss" not in figures(tmp_path)
     assert not list(tmp_path.glob("section_*.dat"))
 
@@ -79,3 +80,39 @@ def test_supply_follows_the_budget(tmp_path):
     assert printed["idd_na"] == pytest.approx(hand, rel=0.1)
     # and the fuse current is not lost in the sum: half of it would miss by more than the tolerance
     assert abs(printed["idd_na"] - (hand - printed["ifuse_na"])) > 0.1 * printed["idd_na"]
+
+
+# the latch check of the section bench, just inside and just past its -3 dB
+
+@pytest.mark.simulation
+@pytest.mark.parametrize("case, passes", [("buffered_rc_m2p9db", True), ("buffered_rc_m3p1db", False)])
+def test_dc_gain_below_3db_is_refused(tmp_path, case, passes):
+    text = without_tones((ROOT / "benches" / "section.sp").read_text())
+    deck = spice.bench_deck(text, [ROOT / "tests" / "cases" / "section" / f"{case}.spice"], "tt", 27)
+    spice.run(tmp_path, deck, [])
+    printed = figures(tmp_path)
+    log = (tmp_path / "deck.log").read_text()
+    assert ("section: VOUT does not follow VIN at the searched bias" in log) == (not passes)
+    if passes:
+        assert printed["q_ss"] == pytest.approx(10 ** (-2.9 / 20) / 2, rel=0.01)
+        assert printed["dc_gain_db"] == pytest.approx(-2.9, abs=0.01)
+    else:
+        assert "q_ss" not in printed
+
+
+# why the section benches lower GMIN: its default is as large as g_m at the 100 Hz bias
+
+@pytest.mark.simulation
+def test_default_gmin_loads_a_follower_at_30pa_but_not_at_3na(tmp_path):
+    text = (ROOT / "tests" / "cases" / "section" / "follower_30pa.sp").read_text()
+    cells = [ROOT / "views" / "wlr_ota.spice", ROOT / "views" / "follower_integrator.spice"]
+    gains = {}
+    for current in ("30p", "3n"):
+        biased = text.replace("IREF VT VSS 30p", f"IREF VT VSS {current}", 1)
+        for name, deck in (("default", biased), ("lowered", biased.replace("\nVDD VDD", "\n.option gmin=1e-15\nVDD VDD", 1))):
+            folder = tmp_path / f"{current}_{name}"
+            spice.run(folder, spice.bench_deck(deck, cells, "tt", 27), [])
+            gains[current, name] = figures(folder)["gain_db"]
+    assert gains["30p", "default"] < -3.0
+    assert -1.0 < gains["30p", "lowered"] < -0.3
+    assert abs(gains["3n", "default"] - gains["3n", "lowered"]) < 0.1

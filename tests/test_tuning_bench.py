@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 POINTS = 17
 SUPPLY_V = 1.5
 
-# I_ref for a 1 kHz corner that the section bench finds at tt, 27 C
-SECTION_IREF_A = 3.7e-9
+# I_ref for a 1 kHz corner that the section bench finds at tt, 27 C on the schematic (tests/test_section_bench.py)
+SECTION_IREF_A = 2.38e-9
 
 _spec = importlib.util.spec_from_file_location("tuning_post", ROOT / "benches" / "tuning_post.py")
 post = importlib.util.module_from_spec(_spec)
@@ -66,8 +66,8 @@ def test_sweep_reaches_a_1khz_corner_near_the_section_bias(tt_run):
 
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=False, reason="the section's DC gain is -1.14 dB at best at tt, 27 C, so no point lies "
-                                        "within 1 dB of unity and none counts")
+@pytest.mark.xfail(strict=False, reason="the section's DC gain is -1.004 dB at best at tt, 27 C on the schematic, "
+                                        "so no point lies within 1 dB of unity and none counts")
 def test_counted_corners_rise_with_iref_around_1khz(tt_run):
     points = [post.read_point(path) for path in post.run_files(tt_run)]
     counted = [point for point in points if not point.faults(SUPPLY_V)]

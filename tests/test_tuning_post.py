@@ -137,6 +137,27 @@ def test_falling_order_reads_the_same_points():
     assert [p.fc_hz for p in rising] == sorted(p.fc_hz for p in rising)
 
 
+def test_range_stops_at_an_uncounted_point():
+    # counted at 50 Hz, 900 Hz, 4 kHz and 40 kHz, but 300 Hz and 12 kHz are not
+    result = measure("split_sweep")
+    assert result.fc_min_hz == pytest.approx(900, rel=1e-3)
+    assert result.fc_max_hz == pytest.approx(4e3, rel=1e-3)
+    assert result.counted == 2
+
+
+def test_range_takes_the_run_nearest_1khz_in_either_order():
+    points = [point("split_sweep", k) for k in range(6)]
+    for order in (points, points[::-1]):
+        result = post.summarize(order, SUPPLY_V)
+        assert (result.fc_min_hz, result.fc_max_hz) == pytest.approx((900, 4e3), rel=1e-3)
+
+
+def test_points_with_the_same_iref_fail():
+    twice = [point("sweep_rising", 2), point("sweep_rising", 2)]
+    with pytest.raises(TuningError, match="the same I_ref"):
+        post.summarize(twice, SUPPLY_V)
+
+
 def test_summary_of_nothing_fails():
     with pytest.raises(TuningError, match="no points"):
         post.summarize([], SUPPLY_V)

@@ -84,7 +84,13 @@ def sweep_cases():
     rows = [low_pass(f0, q, gain, iref, vt) for (f0, q, gain, vt), iref in zip(points, currents)]
     write_folder("sweep_rising", rows)
     write_folder("sweep_falling", rows[::-1])
-    write_folder("none_counted", [low_pass(f0, 1.0, gain_db=-1.2) for f0 in (500, 1e3, 2e3)])
+    write_folder("none_counted", [low_pass(f0, 1.0, gain_db=-1.2, iref_a=f0 * 3e-12) for f0 in (500, 1e3, 2e3)])
+
+    # an uncounted point at 300 Hz splits the counted ones, so the range stops above it
+    points = [(50, 1.0, -0.5), (300, 1.0, -1.5), (900, 1.0, -0.5), (4e3, 1.0, -0.5), (12e3, 1.0, -1.2),
+              (40e3, 1.0, -0.5)]
+    currents = 30e-12 * 10 ** (np.arange(len(points)) / 2)
+    write_folder("split_sweep", [low_pass(f0, q, gain, iref) for (f0, q, gain), iref in zip(points, currents)])
 
 
 def broken_cases():

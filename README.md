@@ -1,9 +1,10 @@
 # poisefilter-cells
 
 SKY130 layout primitives drawn in Python with klayout.db, and the blocks built from them: the wide-linear-range
-subthreshold OTA, the follower-integrator with its 1 pF MIM array and, in later work, the fuse second-order gm-C
-section of the cochlea paper ("An Analog VLSI Cochlea with New Transconductance Amplifiers and Nonlinear Gain
-Control"), at 1.5 V on nfet_01v8_lvt and pfet_01v8_lvt.
+subthreshold OTA, the follower-integrator with its 1 pF MIM array and the fuse second-order gm-C section of the
+cochlea paper ("An Analog VLSI Cochlea with New Transconductance Amplifiers and Nonlinear Gain Control"), at 1.5 V
+on nfet_01v8_lvt and pfet_01v8_lvt. The bias tilt line, the band-gap current source and the eight-section tile come
+later.
 
 ## Commands
 
@@ -24,8 +25,8 @@ their own names, so no substitute is used.
 |---|---|
 | poisefilter/ | technology table, device code, primitives, blocks, view writer, dc fit |
 | params/ | sizes of the primitives and of each block |
-| benches/ | ngspice decks and post scripts |
+| benches/ | ngspice decks and post scripts, and benches/studies/ for the studies outside sign-off |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | views/ | committed SPICE subcircuits and pin lists, written by `poisefilter.build` |
 | tests/ | unit tests, tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere |
-| doc/ | design notes and the design review table |
+| doc/ | design notes for the OTA, the follower-integrator and the fuse section, the design review table and the CI budget |

@@ -13,3 +13,15 @@ output lags the drive by 0.7 rad. tests/test_section_post.py reads them and make
 | falling | 300, 605, 910 Hz | 7, 3, 0 dB | 0.8, 0.5, 0 dB | the same figures, peaks on the first tone |
 
 The THD record is 100 mV rms at 910 Hz with a second harmonic of 2% of the fundamental at the output.
+
+The hand-written stand-ins for the fuse_section subcircuit go through benches/section.sp in
+tests/test_section_bench.py. Two buffered RC poles at 1 kHz put -90 degrees at 1 kHz at any I_ref, with |H| of half
+the DC gain there.
+
+| File | Circuit | Expected |
+|---|---|---|
+| buffered_rc_m2p9db.spice | two 1 kHz RC poles with a buffer of gain 0.716 (-2.9 dB) between them and a unity buffer on VOUT | figures printed, q_ss 0.358 |
+| buffered_rc_m3p1db.spice | the same with a buffer of gain 0.700 (-3.1 dB) | refused as a latched operating point, no figure |
+
+follower_30pa.sp runs the follower-integrator at 30 pA of I_ref, where its g_m is about 30 pS, and prints its gain at
+0.01 Hz. tests/test_section_bench.py runs it at 30 pA and at 3 nA, each with ngspice's default GMIN and with 1e-15 S.

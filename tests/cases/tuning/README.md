@@ -10,7 +10,8 @@ and vt are constant down their columns.
 The responses are second-order low-passes H = G / (1 + s/(Q w0) + (s/w0)^2). The phase of H crosses -90 degrees
 exactly at f0, where |H| = G Q. Unless listed otherwise, G is 0 dB, I_ref is 3 nA, VT is 1.1 V and the supply
 is 1.5 V. A point counts when it has a crossing, its DC gain is within 1 dB of unity, Q is 5 at most and VT lies
-between 0 and the supply.
+between 0 and the supply. The range is the run of consecutive counted points, in order of I_ref, around the
+counted point nearest 1 kHz.
 
 | File | Response | Expected |
 |------|----------|----------|
@@ -26,7 +27,8 @@ between 0 and the supply.
 | q_5p5_between_points | f0 1059 Hz, halfway between two sweep points, Q 5.5 | not counted, but Q reads 4.65 (a known miss) |
 | sweep_rising | seven points, f_c rising with k (see below) | f_c from 100 Hz to 10 kHz, 4 points counted |
 | sweep_falling | the files of sweep_rising in reverse order | the same as sweep_rising |
-| none_counted | f0 0.5, 1 and 2 kHz, Q 1, G -1.2 dB | refused, no point counts |
+| split_sweep | six points, f0 50 Hz, 300 Hz, 900 Hz, 4 kHz, 12 kHz and 40 kHz, Q 1, with -1.5 dB at 300 Hz and -1.2 dB at 12 kHz | f_c from 900 Hz to 4 kHz, 2 points in the run around 1 kHz |
+| none_counted | f0 0.5, 1 and 2 kHz, Q 1, G -1.2 dB, I_ref 1.5, 3 and 6 nA | refused, no point counts |
 | gap | tuning_0.dat and tuning_2.dat | refused, tuning_1.dat missing |
 | garbled | a value on file line 31 is not a number | refused |
 | short_row | file line 31 holds 4 columns | refused |
