@@ -29,9 +29,10 @@ VA        source of both fuse stacks, sets Q
 The fuse
 --------
 
-The four devices are wired as in the plan's table. MF1 (w2) runs from OTA1's PM to f1 with its gate on OTA2's G1,
-MF2 (w1) from f1 to VA with its gate on G2, MF3 (w2) from V1 to f2 on G2, and MF4 (w1) from f2 to VA on G1. The
-positive arm is drawn from VDD through OTA1's MP1 and copied into V1 by MP2, and the negative arm sinks from V1.
+The four devices are wired as in the table of "Fuse filter cells: architecture", section The fuse section. MF1 (w2)
+runs from OTA1's PM to f1 with its gate on OTA2's G1, MF2 (w1) from f1 to VA with its gate on G2, MF3 (w2) from V1 to
+f2 on G2, and MF4 (w1) from f2 to VA on G1. The positive arm is drawn from VDD through OTA1's MP1 and copied into V1
+by MP2, and the negative arm sinks from V1.
 
 ========= ================ ====================== ===========================
 Device    Fingers          W/L                    Against MG (31.5/3.95)
@@ -49,16 +50,16 @@ of each length with its gate on MG's gate. Per unit W/L against MG it reads 0.65
 at twice the area. tests/test_fuse_tracking.py holds a finger of MG's own length at 1.00 within 3 %.
 
 VA is PTAT in every bench, V_A = V_A0 T/300.15 K with V_A0 = 30 mV, so exp(-V_A/U_T) and with it g is the same at
-every temperature. The plan's near-balance formula, with w1 and w2 relative to MG and the 0.652 of the tracking
-study, gives
+every temperature. The near-balance formula of the same section, with w1 and w2 relative to MG and the 0.652 of the
+tracking study, gives
 
     g = 0.652 exp(-V_A/U_T) w1 w2 (w2 - w1) / (w1 + w2)^2 = 0.652 x 0.314 x 4.79 = 0.98
 
 at tt. For two equal time constants Q = 1/(2 - g), so Q = 0.98 by hand. The section bench reads 1.014 at tt on
 the extracted netlist and 0.94 to 1.19 over the nine corners.
 
-V_A0 sits at the bottom of the +30 mV to +80 mV range of design review R2. Q is low for compression, which the next
-issue's study has to raise with V_L0, w2/w1, the fuse-to-MG ratio and V_A0 together, but every step in g costs
+V_A0 sits at the bottom of the +30 mV to +80 mV range of design review R2. Q is low for compression, which the
+compression study has to raise with V_L0, w2/w1, the fuse-to-MG ratio and V_A0 together, but every step in g costs
 supply current, and the supply row is already open (below). V_A0 = 0 is the unstable case of design review R3 (g
 near 3 at tt), and tests/test_section_bench.py runs it.
 
@@ -106,29 +107,29 @@ the default and -0.66 dB with 1e-15 S, and at 3 nA, where it reads -0.716 dB and
 benches therefore set ``.option gmin=1e-15``. The dc, offset, fi and range benches keep the default, since they run
 near the 1 kHz bias.
 
-Section bench (benches/section.sp). I_ref is bisected on a log scale from 0.1 nA to 100 nA in 24 steps for -90
-degrees of VOUT/VIN at 1 kHz, with the phase unwrapped from 1 Hz. That crossing is the corner whatever the Q, and
-|VOUT/VIN| there is Q (``q_ss``). A search that ends more than half a degree off prints no figure. The plan expected
-an unstable section never to reach -90 degrees, but at V_A0 = 0 the phase rises to +118 degrees and then falls
-through -90 degrees at 1 kHz with a gain of 7e-4, carried by the OTAs' high-frequency paths. The bench therefore
-refuses a sweep whose unwrapped phase leads by more than 45 degrees below 1 kHz, and also one whose gain at 1 Hz is
-below -3 dB, which is what a latched operating point gives. tests/test_section_bench.py runs the V_A0 = 0 case on
-the drawn section, and two stand-ins with a DC gain of -2.9 dB and -3.1 dB on either side of the latch limit. At
-the searched bias it prints the DUT's supply current (``idd_na``), half the current of the VA source
-(``ifuse_na``), ``offset_abs_mv``, ``va_v``, the gain at 1 Hz of VOUT and of V1 (``dc_gain_db``, ``v1_gain_db``)
-and the small-signal peak between 300 Hz and 1.1 kHz. Then
-it runs sines of 10 mV and 200 mV rms at 300 Hz, at the peak and halfway between, each for 8 ms and two periods
-more, and 100 mV rms at the peak for THD. benches/section_post.py takes the gain of the fundamental in the last two
-periods of each, the largest at each level, their difference (``gain_drop_db``) and the THD.
+Section bench (benches/section.sp). I_ref is bisected on a log scale from 0.1 nA to 100 nA in 24 steps for -90 degrees
+of VOUT/VIN at 1 kHz, with the phase unwrapped from 1 Hz. That crossing is the corner whatever the Q, and the
+magnitude of VOUT/VIN there is Q (``q_ss``). A search that ends more than half a degree off prints no figure. The
+architecture expects an unstable section never to reach -90 degrees, but at V_A0 = 0 the phase rises to +118 degrees
+and then falls through -90 degrees at 1 kHz with a gain of 7e-4, carried by the OTAs' high-frequency paths. The bench
+therefore refuses a sweep whose unwrapped phase leads by more than 45 degrees below 1 kHz, and also one whose gain at
+1 Hz is below -3 dB, which is what a latched operating point gives. tests/test_section_bench.py runs the V_A0 = 0 case
+on the drawn section, and stand-ins on either side of both limits (43 and 47 degrees of lead, -2.9 dB and -3.1 dB). At
+the searched bias it prints the DUT's supply current (``idd_na``), half the current of the VA source (``ifuse_na``),
+``offset_abs_mv``, ``va_v``, the gain at 1 Hz of VOUT and of V1 (``dc_gain_db``, ``v1_gain_db``) and the small-signal
+peak between 300 Hz and 1.1 kHz. Then it runs sines of 10 mV and 200 mV rms at 300 Hz, at the peak and halfway
+between, each for 8 ms and two periods more, and 100 mV rms at the peak for THD. benches/section_post.py takes the
+gain of the fundamental in the last two periods of each, the largest at each level, their difference
+(``gain_drop_db``) and the THD.
 
-Tuning bench (benches/tuning.sp). I_ref steps from 30 pA to 300 nA at four points a decade. At each point an ac
-sweep from 0.1 Hz to 1 MHz gives the -90 degree crossing and Q there, the gain at 0.1 Hz gives the DC gain, and
-an .op gives VT. benches/tuning_post.py counts a point when it has a crossing, its DC gain is within 1 dB of unity,
-Q is 5 at most (second review S2) and VT lies between 0 and the supply. The range is the run of consecutive counted
-points, in order of I_ref, around the counted point nearest 1 kHz, so a range with a hole in it is not reported
-whole. Q is read by linear interpolation between points 12 % apart, which reads 13 % low for a Q of 5 halfway
-between two points. tests/test_tuning_post.py keeps that case as a listed miss. Our sections sit near Q = 1, where
-the error is under 0.5 %.
+Tuning bench (benches/tuning.sp). I_ref steps from 30 pA to 300 nA at four points a decade. At each point an ac sweep
+from 0.1 Hz to 1 MHz gives the -90 degree crossing and Q there, the gain at 0.1 Hz gives the DC gain, and an .op gives
+VT. benches/tuning_post.py counts a point when it has a crossing, its DC gain is within 1 dB of unity, Q is 5 at most
+(second review S2) and VT lies between 0 and the supply. The range is the run of consecutive counted points, in order
+of I_ref, around the counted point nearest 1 kHz, so a range with a hole in it is not reported whole. Q is read by
+linear interpolation between points 12 % apart, which reads 13 % low for a Q of 5 halfway between two points.
+tests/test_tuning_post.py keeps that case as a listed miss. The drawn section reads Q of 0.9 to 1.6 in the sweep,
+where the error stays below 2.4 %.
 
 Startup bench (benches/startup.sp). After the search and an .op at the searched bias, VDD, VDDB, VDDL and I_ref ramp
 from 0 in 10 us with every node at 0 V (``uic``), and the run lasts 30 ms. benches/startup_post.py gives the time
@@ -139,15 +140,15 @@ and a stand-in of two gm-C stages settles within 3 % of its hand value (tests/te
 Supply current
 --------------
 
-The plan's budget, design review R1, is
+The budget of design review R1 is
 
     I_section = 2 (I_B + 2 a) + 2 I_F
 
 with I_B through each MT, the arm current a copied twice in each OTA and I_F the standing current of one fuse arm.
-tests/test_section_bench.py runs the section bench on the schematic at tt, 27 C and probes I_B and a in OTA2,
-which carries no fuse current: I_B 2.424 nA, a 1.324 nA and I_F 2.029 nA give 14.20 nA by hand, and the bench's
-``idd_na`` is 14.20 nA. The test holds them within 10 % and checks that dropping one I_F would miss by more. Note
-that a is 0.55 I_B, not the I_B/3 of the plan: the bump branch of the drawn OTA takes only 4 % of I_MT, so each OTA
+tests/test_section_bench.py runs the section bench on the schematic at tt, 27 C and probes I_B and a in OTA2, which
+carries no fuse current: I_B 2.424 nA, a 1.324 nA and I_F 2.029 nA give 14.20 nA by hand, and the bench's ``idd_na``
+is 14.20 nA. The test holds them within 10 % and checks that dropping one I_F would miss by more. Note that a is 0.55
+I_B, not the I_B/3 of the architecture's budget: the bump branch of the drawn OTA takes only 4 % of I_MT, so each OTA
 draws 2.1 I_B. I_F is 0.84 I_B at this g.
 
 On the extracted netlist the row is missed at the hot corners and at ss:
@@ -167,21 +168,35 @@ ff_hot    3.86      25.59     3.67      1.187     -0.94
 ========= ========= ========= ========= ========= =========
 
 The hot corners need more I_B because V_L grows with temperature and the high MIM corner adds capacitance at ss.
-Closing the row needs the bump pair at full strength (a = I_B/3 takes each OTA from 2.1 I_B to 1.67 I_B), less
-wiring on V1 and VOUT, and a larger w2/w1 for less I_F at the same g. These are variables of the sizing study,
-which runs next on this section.
+Three layouts of the section were run against the row:
+
+=== ============================================================ =========== ========================================
+No. Section                                                      ss_hot      Run
+=== ============================================================ =========== ========================================
+1   three MIM units on each node, the arrays in a row of their    40.69 nA    ``signoff run`` of the first layout
+    own above the OTAs
+2   one unit on V1 and four on VOUT, at the end of the shortest   32.22 nA    ``signoff run`` of this note
+    OTA row
+3   as 2, with w1 of 10 fingers (w2/w1 = 5.2)                     29.85 nA    ``signoff sim signoff/poisefilter.toml
+                                                                              section --corner ss_hot`` on that build
+=== ============================================================ =========== ========================================
+
+The third lowers Q to 0.90 at ss_hot and moves the arm peak x_p from 0.33 to 0.41 of V_L0, which the compression
+row would pay for, so it was not kept. Closing the row needs the bump pair at full strength (a = I_B/3 takes each
+OTA from 2.1 I_B to 1.67 I_B) and less wiring on V1 and VOUT, besides w2/w1. These are variables of the sizing
+study, which runs next on this section.
 
 Tuning
 ------
 
-The tuning bench counts few points. With GMIN lowered the section's DC gain is -1.0 dB to -1.2 dB from 100 pA to
-30 nA at tt, just outside the 1 dB rule. The section bench prints the gain at 1 Hz of V1 and of VOUT. At tt they
-are -0.36 dB and -1.04 dB, so OTA2 alone, a plain follower, loses 0.68 dB (0.58 dB to 0.70 dB over the corners),
-and the fuse's positive feedback gives OTA1 back about half of the same loss. This is finding F2 of the design
-review, the OTA's output conductance, and it is for the OTA to mend. At 85 C the DC
-gain falls further below 1 nA of I_ref, to -2.6 dB at 300 pA at ss_hot on the extracted netlist against -1.19 dB on
-the schematic (``signoff sim signoff/poisefilter.toml tuning --schematic --corner ss_hot``), which has no drain
-areas, so the junction leakage of the drawn diffusions takes it there.
+The tuning bench counts few points. With GMIN lowered the section's DC gain is -1.0 dB to -1.2 dB from 100 pA to 30 nA
+at tt, just outside the 1 dB rule. The section bench prints the gain at 1 Hz of V1 and of VOUT. At tt they are -0.36
+dB and -1.04 dB, so OTA2 alone, a plain follower, loses 0.68 dB (0.58 dB to 0.70 dB over the corners), and the fuse's
+positive feedback gives OTA1 back about half of the same loss. This is finding F2 of the design review, the OTA's
+output conductance, and it is for the OTA to mend. At 85 C the DC gain falls further below 1 nA of I_ref, to -2.6 dB
+at 300 pA at ss_hot on the extracted netlist against -1.19 dB on the schematic (``signoff sim signoff/poisefilter.toml
+tuning --schematic --corner ss_hot``), which has no drain areas, so the junction leakage of the drawn diffusions takes
+it there.
 
 ========= ============ ============ ================
 Corner    fc_min_hz    fc_max_hz    Points in range
@@ -198,8 +213,8 @@ ff_hot    499.9        1291         3
 ========= ============ ============ ================
 
 The crossings themselves span 9.5 Hz to 44 kHz at tt over the sweep, and Q rises from 1.0 at 1 kHz to 1.57 at 300 nA
-of I_ref as MG leaves weak inversion, well inside the limit of 5. Both tuning rows stay open until the DC gain has a
-margin to the 1 dB rule, which the OTA's output conductance decides.
+of I_ref, the rise that second review S2 expects as MG leaves weak inversion, well inside the limit of 5. Both tuning
+rows stay open until the DC gain has a margin to the 1 dB rule, which the OTA's output conductance decides.
 
 Start-up
 --------
@@ -223,18 +238,19 @@ stay far below these currents in that deck, since its default adds 2.8 pA at thi
 Results
 -------
 
-========================= ===================================== ========= ========= ========= =================
-Figure                    Condition                             Least     tt        Greatest  Limit
-========================= ===================================== ========= ========= ========= =================
-idd_na (nA)               1 kHz corner, nine corners            19.93     24.63     32.22     at most 25
-q_ss                      1 kHz corner, nine corners            0.936     1.014     1.187     at most 5
-settle_ms (ms)            10 us ramp from 0 V, nine corners     1.251     1.333     1.557     at most 20
-gain_drop_db (dB)         10 mV against 200 mV rms              0.18      0.22      0.44      at least 6
-fc_min_hz, fc_max_hz      tuning bench                          see Tuning                    100 Hz, 10 kHz
-thd_pct (%)               100 mV rms at the peak                1.59      2.21      2.75      at most 1 (stretch)
-offset_abs_mv (mV)        VOUT - VIN at DC                      15.7      34.4      46.1      at most 20 (stretch)
-q_ss, 10 samples          mismatch at tt                        0.977               1.056     at most 5 (stretch)
-area_um2                  bounding box                                    28,086              at most 20,000 (stretch)
-========================= ===================================== ========= ========= ========= =================
+==================== ================================== ========= ========= ========= ==========================
+Figure               Condition                          Least     tt        Greatest  Limit
+==================== ================================== ========= ========= ========= ==========================
+idd_na (nA)          1 kHz corner, nine corners         19.93     24.63     32.22     at most 25
+q_ss                 1 kHz corner, nine corners         0.936     1.014     1.187     at most 5
+settle_ms (ms)       10 us ramp from 0 V, nine corners  1.251     1.333     1.557     at most 20
+gain_drop_db (dB)    10 mV against 200 mV rms           0.18      0.22      0.44      at least 6
+fc_min_hz (Hz)       six corners with a range           9.715     none      499.9     at most 100
+fc_max_hz (Hz)       six corners with a range           32.94     none      1291      at least 10,000
+thd_pct (%)          100 mV rms at the peak             1.59      2.21      2.75      at most 1 (stretch)
+offset_abs_mv (mV)   VOUT - VIN at DC                   15.7      34.4      46.1      at most 20 (stretch)
+q_ss, 10 samples     mismatch at tt                     0.977               1.056     at most 5 (stretch)
+area_um2             bounding box                                 28,086              at most 20,000 (stretch)
+==================== ================================== ========= ========= ========= ==========================
 
 The section is 200.5 um by 140.1 um.

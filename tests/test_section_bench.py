@@ -116,3 +116,16 @@ def test_default_gmin_loads_a_follower_at_30pa_but_not_at_3na(tmp_path):
     assert gains["30p", "default"] < -3.0
     assert -1.0 < gains["30p", "lowered"] < -0.3
     assert abs(gains["3n", "default"] - gains["3n", "lowered"]) < 0.1
+
+
+# the phase-lead check of the section bench, on either side of its 45 degrees
+
+@pytest.mark.simulation
+@pytest.mark.parametrize("case, passes", [("phase_lead_43deg", True), ("phase_lead_47deg", False)])
+def test_phase_lead_above_45_degrees_is_refused(tmp_path, case, passes):
+    text = without_tones((ROOT / "benches" / "section.sp").read_text())
+    deck = spice.bench_deck(text, [ROOT / "tests" / "cases" / "section" / f"{case}.spice"], "tt", 27)
+    spice.run(tmp_path, deck, [])
+    log = (tmp_path / "deck.log").read_text()
+    assert ("section: the phase leads by" in log) == (not passes)
+    assert ("q_ss" in figures(tmp_path)) == passes

@@ -22,6 +22,8 @@ the DC gain there.
 |---|---|---|
 | buffered_rc_m2p9db.spice | two 1 kHz RC poles with a buffer of gain 0.716 (-2.9 dB) between them and a unity buffer on VOUT | figures printed, q_ss 0.358 |
 | buffered_rc_m3p1db.spice | the same with a buffer of gain 0.700 (-3.1 dB) | refused as a latched operating point, no figure |
+| phase_lead_43deg.spice | a lead network (zero at 1 Hz, pole at 5.29 Hz, its loss made up by a buffer) before the two poles | figures printed, 43 degrees of lead at most |
+| phase_lead_47deg.spice | the same with its pole at 6.44 Hz | refused as unstable, no figure |
 
 follower_30pa.sp runs the follower-integrator at 30 pA of I_ref, where its g_m is about 30 pS, and prints its gain at
 0.01 Hz. tests/test_section_bench.py runs it at 30 pA and at 3 nA, each with ngspice's default GMIN and with 1e-15 S.
