@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 
 * I_ref for -90 degrees at 1 kHz, bisected on a log scale in a fixed number of steps. The phase is unwrapped
-* from 1 Hz, so an unstable section, which turns to +90 degrees, never reads as a crossing.
+* from 1 Hz, so a phase that has turned up to +270 degrees is not read as -90 degrees.
 let low = ln(0.1e-9)
 let high = ln(100e-9)
 let middle = 0

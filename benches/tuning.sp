@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 
 * I_ref from 30 pA to 300 nA at 4 points a decade, one file a point. The phase is unwrapped from 0.1 Hz,
-* so an unstable section, which turns to +90 degrees, never reaches -90 degrees.
+* so a phase that has turned up to +270 degrees is not read as -90 degrees. The post script refuses a lead.
 let k = 0
 repeat 17
   setplot const

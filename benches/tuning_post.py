@@ -15,6 +15,9 @@ CROSSING_DEG = -90.0
 GAIN_LIMIT_DB = 1.0
 Q_LIMIT = 5.0
 
+# a section with right half-plane poles leads in phase before it falls through -90 degrees, as the section bench checks
+LEAD_LIMIT_DEG = 45.0
+
 # the corner that the section benches bias for, which the range must hold
 REFERENCE_HZ = 1e3
 
@@ -33,14 +36,18 @@ class Point:
     dc_gain_db: float
     fc_hz: float | None
     q: float | None
+    lead_deg: float = 0.0
 
     def faults(self, supply_v):
         """Why the point does not count, empty when it does."""
         found = []
         if self.fc_hz is None:
             found.append("no -90 degree crossing")
-        elif self.q > Q_LIMIT:
-            found.append(f"Q above {Q_LIMIT:g}")
+        else:
+            if self.lead_deg > LEAD_LIMIT_DEG:
+                found.append(f"phase lead above {LEAD_LIMIT_DEG:g} degrees")
+            if self.q > Q_LIMIT:
+                found.append(f"Q above {Q_LIMIT:g}")
         if abs(self.dc_gain_db) > GAIN_LIMIT_DB:
             found.append(f"DC gain beyond {GAIN_LIMIT_DB:g} dB")
         if not 0 <= self.vt_v <= supply_v:
@@ -120,8 +127,9 @@ def read_point(path):
 
     found = crossing(frequency, magnitude, phase)
     fc_hz, q = found if found else (None, None)
+    lead = float(np.max(phase[frequency < fc_hz])) if found else 0.0
     return Point(path=path, iref_a=float(iref[0]), vt_v=float(vt[0]),
-                 dc_gain_db=float(20 * math.log10(magnitude[0])), fc_hz=fc_hz, q=q)
+                 dc_gain_db=float(20 * math.log10(magnitude[0])), fc_hz=fc_hz, q=q, lead_deg=lead)
 
 
 def summarize(points, supply_v):

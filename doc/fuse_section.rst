@@ -125,11 +125,12 @@ gain of the fundamental in the last two periods of each, the largest at each lev
 Tuning bench (benches/tuning.sp). I_ref steps from 30 pA to 300 nA at four points a decade. At each point an ac sweep
 from 0.1 Hz to 1 MHz gives the -90 degree crossing and Q there, the gain at 0.1 Hz gives the DC gain, and an .op gives
 VT. benches/tuning_post.py counts a point when it has a crossing, its DC gain is within 1 dB of unity, Q is 5 at most
-(second review S2) and VT lies between 0 and the supply. The range is the run of consecutive counted points, in order
-of I_ref, around the counted point nearest 1 kHz, so a range with a hole in it is not reported whole. Q is read by
-linear interpolation between points 12 % apart, which reads 13 % low for a Q of 5 halfway between two points.
-tests/test_tuning_post.py keeps that case as a listed miss. The drawn section reads Q of 0.9 to 1.6 in the sweep,
-where the error stays below 2.4 %.
+(second review S2), its phase leads by no more than 45 degrees below the crossing, as in the section bench, and VT
+lies between 0 and the supply. The range is the run of consecutive counted points, in order of I_ref, around the
+counted point nearest 1 kHz, so a range with a hole in it is not reported whole. Q is read by linear interpolation
+between points 12 % apart, which reads 13 % low for a Q of 5 halfway between two points. tests/test_tuning_post.py
+keeps that case as a listed miss. The drawn section reads Q of 0.9 to 1.6 in the sweep, where the error stays below
+2.4 %.
 
 Startup bench (benches/startup.sp). After the search and an .op at the searched bias, VDD, VDDB, VDDL and I_ref ramp
 from 0 in 10 us with every node at 0 V (``uic``), and the run lasts 30 ms. benches/startup_post.py gives the time

@@ -84,6 +84,9 @@ def test_first_of_two_crossings_is_taken():
     ("vt_below_zero", False, "VT outside 0 to 1.5 V"),
     ("vt_above_supply", False, "VT outside 0 to 1.5 V"),
     ("unstable", False, "no -90 degree crossing"),
+    ("unstable_falling", False, "phase lead above 45 degrees"),
+    ("lead_43deg", True, None),
+    ("lead_47deg", False, "phase lead above 45 degrees"),
 ])
 def test_counting_rule(name, counts, fault):
     faults = point(name).faults(SUPPLY_V)
@@ -106,6 +109,18 @@ def test_vt_limits_are_inclusive(vt, counts):
 def test_gain_and_q_limits_are_inclusive(gain, q, counts):
     found = post.Point(path=Path("tuning_0.dat"), iref_a=1e-9, vt_v=1.0, dc_gain_db=gain, fc_hz=1e3, q=q)
     assert (not found.faults(SUPPLY_V)) == counts
+
+
+@pytest.mark.parametrize("name, lead", [("lead_43deg", 43.0), ("lead_47deg", 47.0)])
+def test_lead_is_read_below_the_crossing(name, lead):
+    # the sampled peak of the lead lies within a few tenths of a degree of its analytic value
+    assert point(name).lead_deg == pytest.approx(lead, abs=0.5)
+
+
+def test_unstable_falling_response_crosses_after_its_lead():
+    found = point("unstable_falling")
+    assert found.fc_hz is not None
+    assert found.lead_deg > 140
 
 
 def test_unstable_response_rises_towards_plus_180():

@@ -27,11 +27,20 @@ def write(path, lines, columns=COLUMNS):
     print(f"wrote {path.relative_to(FOLDER)}")
 
 
-def low_pass(f0_hz, q, gain_db=0.0, iref_a=IREF_A, vt_v=VT_V, unstable=False):
-    """Rows of a second-order low-pass, with its poles in the right half-plane when unstable."""
+def low_pass(f0_hz, q, gain_db=0.0, iref_a=IREF_A, vt_v=VT_V, unstable=False, lead_deg=0.0, poles_hz=()):
+    """Rows of a second-order low-pass, with its poles in the right half-plane when unstable.
+
+    lead_deg puts a lead network of that much phase at its peak between 1 Hz and a few Hz, with unity gain at DC,
+    and poles_hz adds real poles."""
     s = 1j * FREQUENCY / f0_hz
     damping = -s / q if unstable else s / q
     transfer = 10 ** (gain_db / 20) / (1 + damping + s * s)
+    if lead_deg:
+        sine = np.sin(np.radians(lead_deg))
+        ratio = (1 + sine) / (1 - sine)
+        transfer = transfer * (1 + 1j * FREQUENCY) / (1 + 1j * FREQUENCY / ratio)
+    for pole in poles_hz:
+        transfer = transfer / (1 + 1j * FREQUENCY / pole)
     count = len(FREQUENCY)
     return np.column_stack([FREQUENCY, np.abs(transfer), np.degrees(np.unwrap(np.angle(transfer))),
                             np.full(count, iref_a), np.full(count, vt_v)])
@@ -64,6 +73,10 @@ def counting_cases():
     write_folder("vt_below_zero", [low_pass(1e3, 1.0, vt_v=-0.001)])
     write_folder("vt_above_supply", [low_pass(1e3, 1.0, vt_v=1.501)])
     write_folder("unstable", [low_pass(1e3, 2.0, unstable=True)])
+    # right half-plane poles at 1 kHz and four poles at 30 kHz, which bring the phase down through -90 degrees
+    write_folder("unstable_falling", [low_pass(1e3, 2.0, unstable=True, poles_hz=(30e3,) * 4)])
+    write_folder("lead_43deg", [low_pass(1e3, 0.5, lead_deg=43)])
+    write_folder("lead_47deg", [low_pass(1e3, 0.5, lead_deg=47)])
 
     # halfway between two sweep points in log f, where a linear read of |H| is lowest
     write_folder("q_5p5_between_points", [low_pass(10 ** 3.025, 5.5)])

@@ -9,8 +9,8 @@ and vt are constant down their columns.
 
 The responses are second-order low-passes H = G / (1 + s/(Q w0) + (s/w0)^2). The phase of H crosses -90 degrees
 exactly at f0, where |H| = G Q. Unless listed otherwise, G is 0 dB, I_ref is 3 nA, VT is 1.1 V and the supply
-is 1.5 V. A point counts when it has a crossing, its DC gain is within 1 dB of unity, Q is 5 at most and VT lies
-between 0 and the supply. The range is the run of consecutive counted points, in order of I_ref, around the
+is 1.5 V. A point counts when it has a crossing, its DC gain is within 1 dB of unity, Q is 5 at most, the phase leads by no more than 45 degrees
+below the crossing and VT lies between 0 and the supply. The range is the run of consecutive counted points, in order of I_ref, around the
 counted point nearest 1 kHz.
 
 | File | Response | Expected |
@@ -24,6 +24,9 @@ counted point nearest 1 kHz.
 | vt_below_zero | f0 1 kHz, Q 1, VT -1 mV | not counted |
 | vt_above_supply | f0 1 kHz, Q 1, VT 1.501 V | not counted |
 | unstable | poles at 1 kHz in the right half-plane, Q 2, phase rising to +180 degrees | not counted, no crossing |
+| unstable_falling | the unstable response with four more poles at 30 kHz, so that its phase leads by 148 degrees and then falls through -90 degrees at 72 kHz | not counted, phase lead above 45 degrees |
+| lead_43deg | f0 1 kHz, Q 0.5, with a lead network of 43 degrees at its peak (zero at 1 Hz, pole at 5.29 Hz) | counts |
+| lead_47deg | the same with 47 degrees (pole at 6.44 Hz) | not counted, phase lead above 45 degrees |
 | q_5p5_between_points | f0 1059 Hz, halfway between two sweep points, Q 5.5 | not counted, but Q reads 4.65 (a known miss) |
 | sweep_rising | seven points, f_c rising with k (see below) | f_c from 100 Hz to 10 kHz, 4 points counted |
 | sweep_falling | the files of sweep_rising in reverse order | the same as sweep_rising |
