@@ -85,7 +85,7 @@ else
   let v1_gain_db = 20 * log10($low1)
   let broken = 0
   if lead_deg > 45
-    echo "section: the phase leads by $&lead_deg degrees below 1 kHz, so the section is unstable"
+    echo "section: the phase leads by $&lead_deg degrees below 1 kHz and its crossing has a gain of $&q, so the section is unstable"
     let broken = 1
   end
   if dc_gain_db < -3

@@ -42,7 +42,7 @@ Findings on the plan
      - high
      - V_A is not searched. Q is read at the -90 degree crossing, where the gain equals Q and which an unstable section does not have. The binding stability row keeps Q at 5 or below at every corner, and the startup row catches a section that never settles.
      - ``stability`` and ``startup`` rows, and one run with V_A0 in the unstable range that must fail the stability row
-     - Done, with a correction to the fix. The stability row is met at the nine corners (Q 0.94 to 1.19) and the startup row too (1.25 ms to 1.56 ms). The fix assumed that an unstable section never reaches -90 degrees. On the drawn section V_A0 = 0 (g near 3) leads by 118 degrees and then falls through -90 degrees at 1 kHz with a gain of 7e-4. The section bench now refuses a phase lead above 45 degrees below 1 kHz and a gain below -3 dB at 1 Hz, and tests/test_section_bench.py runs V_A0 = 0 and two stand-ins on either side of the -3 dB limit.
+     - Done, with a correction to the fix. The stability row is met at the nine corners (Q 0.94 to 1.19) and the startup row too (1.25 ms to 1.56 ms). The fix assumed that an unstable section never reaches -90 degrees. On the drawn section V_A0 = 0 (g near 3) leads by 118 degrees and then falls through -90 degrees at 1 kHz with a gain of 7e-4 (the section bench on the schematic at tt in tests/test_section_bench.py). The section bench now refuses a phase lead above 45 degrees below 1 kHz and a gain below -3 dB at 1 Hz, and tests/test_section_bench.py runs V_A0 = 0 and stand-ins on either side of both limits. The tuning post script refuses the same lead.
    * - R4
      - g follows exp(-V_A/U_T). A V_A fixed for g = 1.75 at tt, 27 C gives about 0.95 at -20 C (no peak) and about 3 at 85 C (oscillation). Twelve mismatch samples of the fuse stack show 10% sigma of current, so about 8% of sections oscillate and V1 and VOUT carry about 100 mV sigma of DC offset.
      - high

@@ -61,7 +61,7 @@ the extracted netlist and 0.94 to 1.19 over the nine corners.
 V_A0 sits at the bottom of the +30 mV to +80 mV range of design review R2. Q is low for compression, which the
 compression study has to raise with V_L0, w2/w1, the fuse-to-MG ratio and V_A0 together, but every step in g costs
 supply current, and the supply row is already open (below). V_A0 = 0 is the unstable case of design review R3 (g
-near 3 at tt), and tests/test_section_bench.py runs it.
+near 3 at tt by the same formula), and tests/test_section_bench.py runs it.
 
 Capacitors and node load
 ------------------------
@@ -111,16 +111,16 @@ Section bench (benches/section.sp). I_ref is bisected on a log scale from 0.1 nA
 of VOUT/VIN at 1 kHz, with the phase unwrapped from 1 Hz. That crossing is the corner whatever the Q, and the
 magnitude of VOUT/VIN there is Q (``q_ss``). A search that ends more than half a degree off prints no figure. The
 architecture expects an unstable section never to reach -90 degrees, but at V_A0 = 0 the phase rises to +118 degrees
-and then falls through -90 degrees at 1 kHz with a gain of 7e-4, carried by the OTAs' high-frequency paths. The bench
-therefore refuses a sweep whose unwrapped phase leads by more than 45 degrees below 1 kHz, and also one whose gain at
-1 Hz is below -3 dB, which is what a latched operating point gives. tests/test_section_bench.py runs the V_A0 = 0 case
-on the drawn section, and stand-ins on either side of both limits (43 and 47 degrees of lead, -2.9 dB and -3.1 dB). At
-the searched bias it prints the DUT's supply current (``idd_na``), half the current of the VA source (``ifuse_na``),
-``offset_abs_mv``, ``va_v``, the gain at 1 Hz of VOUT and of V1 (``dc_gain_db``, ``v1_gain_db``) and the small-signal
-peak between 300 Hz and 1.1 kHz. Then it runs sines of 10 mV and 200 mV rms at 300 Hz, at the peak and halfway
-between, each for 8 ms and two periods more, and 100 mV rms at the peak for THD. benches/section_post.py takes the
-gain of the fundamental in the last two periods of each, the largest at each level, their difference
-(``gain_drop_db``) and the THD.
+and then falls through -90 degrees at 1 kHz with a gain of 7e-4 (the bench on the schematic at tt in
+tests/test_section_bench.py, which prints both in its refusal). The bench therefore refuses a sweep whose unwrapped
+phase leads by more than 45 degrees below 1 kHz, and also one whose gain at 1 Hz is below -3 dB, which is what a
+latched operating point gives. tests/test_section_bench.py runs the V_A0 = 0 case on the drawn section, and stand-ins
+on either side of both limits (43 and 47 degrees of lead, -2.9 dB and -3.1 dB). At the searched bias it prints the
+DUT's supply current (``idd_na``), half the current of the VA source (``ifuse_na``), ``offset_abs_mv``, ``va_v``, the
+gain at 1 Hz of VOUT and of V1 (``dc_gain_db``, ``v1_gain_db``) and the small-signal peak between 300 Hz and 1.1 kHz.
+Then it runs sines of 10 mV and 200 mV rms at 300 Hz, at the peak and halfway between, each for 8 ms and two periods
+more, and 100 mV rms at the peak for THD. benches/section_post.py takes the gain of the fundamental in the last two
+periods of each, the largest at each level, their difference (``gain_drop_db``) and the THD.
 
 Tuning bench (benches/tuning.sp). I_ref steps from 30 pA to 300 nA at four points a decade. At each point an ac sweep
 from 0.1 Hz to 1 MHz gives the -90 degree crossing and Q there, the gain at 0.1 Hz gives the DC gain, and an .op gives

@@ -6,6 +6,8 @@ import pytest
 
 from poisefilter import spice
 
+from decklog import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "fi"
 
@@ -16,15 +18,6 @@ KELVIN = 273.15
 
 def bench_deck(bench, cells):
     return spice.bench_deck((ROOT / "benches" / bench).read_text(), cells, "tt", 27)
-
-
-def figures(folder):
-    printed = {}
-    for line in (Path(folder) / "deck.log").read_text().splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.isidentifier():
-            printed[name] = float(value)
-    return printed
 
 
 @pytest.fixture(scope="module")

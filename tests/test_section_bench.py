@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -5,21 +6,14 @@ import pytest
 
 from poisefilter import spice
 
+from decklog import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = [ROOT / "views" / "fuse_section.spice"]
 PFET = "msky130_fd_pr__pfet_01v8_lvt"
 
 with open(ROOT / "params" / "fuse_section.toml", "rb") as handle:
     VA0 = tomllib.load(handle)["operating_point"]["va0_v"]
-
-
-def figures(folder):
-    printed = {}
-    for line in (Path(folder) / "deck.log").read_text().splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.isidentifier():
-            printed[name] = float(value)
-    return printed
 
 
 def without_tones(text):
@@ -42,8 +36,11 @@ def test_fuse_source_at_zero_gives_no_crossing(tmp_path):
     assert unstable != text
     spice.run(tmp_path, section_deck(unstable), [])
     log = (tmp_path / "deck.log").read_text()
-    # its phase rises to about +110 degrees on the way, and then falls through -90 degrees at a gain of 1e-3
-    assert "section: the phase leads by" in log
+    # its phase leads on the way and then falls through -90 degrees at 1 kHz, at a gain far below any Q
+    lead = re.search(r"section: the phase leads by (\S+) degrees below 1 kHz and its crossing has a gain of (\S+),", log)
+    assert lead, log
+    assert float(lead[1]) > 90
+    assert float(lead[2]) < 1e-2
     assert "q_ss" not in figures(tmp_path)
     assert not list(tmp_path.glob("section_*.dat"))
 

@@ -9,6 +9,8 @@ from scipy.optimize import brentq
 
 from poisefilter import spice
 
+from decklog import figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "startup"
 POST = ROOT / "benches" / "startup_post.py"
@@ -19,15 +21,6 @@ MESSAGE = "no -90 degree crossing at 1 kHz"
 
 def bench_deck(cells, process="tt", temp_c=27):
     return spice.bench_deck((ROOT / "benches" / "startup.sp").read_text(), cells, process, temp_c)
-
-
-def figures(folder):
-    printed = {}
-    for line in (Path(folder) / "deck.log").read_text().splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.isidentifier():
-            printed[name] = float(value)
-    return printed
 
 
 def post(folder):
