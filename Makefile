@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all views test clean
+.PHONY: all views rings test clean
 
 all: views
 
@@ -14,9 +14,17 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(PY) -m poisefilter.build --out build
 
-# pytest exits 5 when it collects nothing, which is not a failure here
-test: views
-	$(PY) -m pytest -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ]
+# every input device alone in its n-well and p+ ring, and each block in one more ring
+RINGS := $(PY) -m poisefilter.rings
+rings: views
+	$(RINGS) build/gds/well_pair.gds build/spice/well_pair.spice M1 M2
+	$(RINGS) build/gds/wlr_ota.gds build/spice/wlr_ota.spice MW1 MB1 MB2 MW2
+	$(RINGS) build/gds/follower_integrator.gds build/spice/follower_integrator.spice MW1 MB1 MB2 MW2
+	$(RINGS) build/gds/fuse_section.gds build/spice/fuse_section.spice O1MW1 O1MB1 O1MB2 O1MW2 O2MW1 O2MB1 O2MB2 O2MW2
+
+# pytest's exit status 5 (nothing collected) fails like any other
+test: views rings
+	$(PY) -m pytest -q
 	status=0; signoff run signoff/poisefilter.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
