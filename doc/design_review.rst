@@ -8,7 +8,7 @@ The full cases are in "Design review of the fuse filter cells plan". A finding i
 What exists today
 -----------------
 
-Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror, guard_ring and mim_array are drawn at one parameter set each. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
+Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror (nfet and pfet, 1:1 and 1:n), guard_ring (a p+ ring to VSS and an n+ ring in n-well to VDD) and mim_array are drawn at three parameter sets each from params/primitives.toml, and their 21 cells go through DRC, LVS and extraction in the sign-off command. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
 
 The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
 

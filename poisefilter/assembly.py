@@ -32,14 +32,14 @@ def _extend(comp, terminal, y_to):
     return Terminal(terminal.net, terminal.x, terminal.side, y_to)
 
 
-def _ring(comp, box, net):
-    """A closed p+ tap ring around a box, with its own stub at the top-left corner."""
+def _ring(comp, box, net, implant="psdm"):
+    """A closed tap ring around a box, p+ (psdm) or n+ (nsdm), with its own stub at the top-left corner."""
     x0, y0, x1, y1 = box[0] - RING, box[1] - RING, box[2] + RING, box[3] + RING
     inner = (box[0], box[1], box[2], box[3])
     sides = [(x0, inner[3], x1, y1), (x0, y0, x1, inner[1]), (x0, y0, inner[0], y1), (inner[2], y0, x1, y1)]
     for side in sides:
         comp.rect("tap", *side)
-        comp.rect("psdm", side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
+        comp.rect(implant, side[0] - IMPLANT, side[1] - IMPLANT, side[2] + IMPLANT, side[3] + IMPLANT)
     half = RING // 2
     cut = RULES["contact"]
     li = RULES["li_width"] // 2

@@ -17,12 +17,22 @@ def load(name):
         return tomllib.load(handle)
 
 
+MAKERS = {"mirror_nfet": primitives.mirror, "mirror_pfet": primitives.mirror,
+          "guard_ring_vss": primitives.guard_ring, "guard_ring_vdd": primitives.guard_ring}
+
+
 def primitive_cells():
-    sets = load("primitives")
+    """One cell PRIMITIVE_LETTER for each set [PRIMITIVE.LETTER], with the primitive's own keys added."""
     cells = {}
-    for name, values in sets.items():
-        maker = getattr(primitives, name.split("_")[0] if name.startswith("mirror") else name)
-        cells[name] = (maker(name=name, **values), "params/primitives.toml")
+    for primitive, table in load("primitives").items():
+        maker = MAKERS.get(primitive) or getattr(primitives, primitive)
+        common = {key: value for key, value in table.items() if not isinstance(value, dict)}
+        sets = {letter: values for letter, values in table.items() if isinstance(values, dict)}
+        if not sets:
+            raise ValueError(f"params/primitives.toml: {primitive} has no parameter set")
+        for letter, values in sets.items():
+            name = f"{primitive}_{letter}"
+            cells[name] = (maker(name=name, **common, **values), "params/primitives.toml")
     return cells
 
 

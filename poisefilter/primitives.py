@@ -53,9 +53,23 @@ def paired_stripe(name, kind, width_um, length_um, fingers, names, drains, gates
     both diffusions on its neighbour's column, so it is shorted, and its
     gate on a net that keeps it off. With stack > 1 each finger is that many
     gates in series, the one nearest its drain first."""
-    order = abba(fingers)
+    return ordered_stripe(name, kind, width_um, length_um, abba(fingers), names, drains, gates, source, body,
+                          dummy_gate, dummy_length_um=dummy_length_um, stack=stack)
+
+
+def ordered_stripe(name, kind, width_um, length_um, order, names, drains, gates, source, body, dummy_gate,
+                   dummy_length_um=None, stack=1):
+    """Two devices with a common source on one diffusion, their fingers in the given order of A and B.
+
+    The fingers alternate direction from a drain column on the left, so
+    every inner drain column belongs to two neighbouring fingers, which
+    must then be of one device."""
+    for position in range(1, len(order) - 1, 2):
+        if order[position] != order[position + 1]:
+            raise ValueError(f"{name}: fingers {position} and {position + 1} share a drain column but are "
+                             f"{order[position]} and {order[position + 1]}")
     index = {"A": 0, "B": 1}
-    columns = [drains[0]]
+    columns = [drains[index[order[0]]]]
     count = {"A": 0, "B": 0}
     gate_list, inner = [], []
     for letter in order:
@@ -117,39 +131,92 @@ def input_device(name, width_um, length_um, fingers, drain, gate, source, well, 
     return group(f"{name}_well", [part], body=well, tap="ntap", ring=ring)
 
 
-def well_pair(width_um=2.0, length_um=1.0, fingers=1, name="well_pair"):
+def well_pair(width_um=2.0, length_um=1.0, fingers=1, dummy_length_um=None, stack=1, name="well_pair"):
     ports = ["D1", "G1", "S1", "WELL1", "D2", "G2", "S2", "WELL2", "VSS"]
-    first = input_device("M1", width_um, length_um, fingers, "D1", "G1", "S1", "WELL1")
-    second = input_device("M2", width_um, length_um, fingers, "D2", "G2", "S2", "WELL2")
+    first = input_device("M1", width_um, length_um, fingers, "D1", "G1", "S1", "WELL1",
+                         dummy_length_um=dummy_length_um, stack=stack)
+    second = input_device("M2", width_um, length_um, fingers, "D2", "G2", "S2", "WELL2",
+                          dummy_length_um=dummy_length_um, stack=stack)
     return assemble(name, [[first, second]], ports)
 
 
-def degeneration_pair(width_um=1.0, length_um=2.0, fingers=2, name="degeneration_pair"):
+def degeneration_pair(width_um=1.0, length_um=2.0, fingers=2, dummy_length_um=None, stack=1,
+                      name="degeneration_pair"):
     ports = ["A", "B", "S", "VSS"]
     part = paired_stripe("MS", "pfet", width_um, length_um, fingers, ("MS1", "MS2"), ("A", "B"), ("A", "B"),
-                         "S", "S", dummy_gate="S")
+                         "S", "S", dummy_gate="S", dummy_length_um=dummy_length_um, stack=stack)
     body = group("degeneration", [part], body="S", tap="ntap")
     return assemble(name, [[body]], ports)
 
 
-def mirror(kind="nfet", width_um=1.0, length_um=2.0, fingers=2, name=None):
+def _spread(counts):
+    """counts[letter] of each letter spread evenly, the commoner letter first on a tie."""
+    slots = [((k + 0.5) / count, -count, letter) for letter, count in counts.items() for k in range(count)]
+    return [letter for _, _, letter in sorted(slots)]
+
+
+def ratio_order(fingers, ratio, name="mirror"):
+    """Fingers of MIN (A) and of MOUT (B, ratio times as many) on one stripe, in common-centroid order.
+
+    A ratio of 1 is the A B B A order of paired_stripe. Otherwise the order is
+    a palindrome of one end letter and pairs of letters between the ends,
+    since every inner drain column is shared by two fingers of one device."""
+    for count, what in ((fingers, "fingers"), (ratio, "ratio")):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"{name}: {what} must be a whole number of at least 1, not {count!r}")
+    if ratio == 1:
+        return abba(fingers)
+
+    counts = {"A": fingers, "B": ratio * fingers}
+    for end, other in (("A", "B"), ("B", "A")):
+        if counts[end] < 2 or counts[end] % 2 or counts[other] % 2:
+            continue
+        pairs = {end: counts[end] // 2 - 1, other: counts[other] // 2}
+        middle = [letter for letter in (other, end) if pairs[letter] % 2]
+        if len(middle) > 1:
+            continue
+        half = [letter for letter in _spread({other: pairs[other] // 2, end: pairs[end] // 2})
+                for _ in range(2)]
+        order = [end] + half + 2 * middle + half[::-1] + [end]
+        break
+    else:
+        raise ValueError(f"{name}: no common-centroid order of {fingers} MIN and {ratio * fingers} MOUT fingers "
+                         f"on one stripe; a ratio above 1 needs an even finger count")
+
+    # the palindrome should balance, but we compare the sums rather than trust it
+    (count_a, sum_a, _), (count_b, sum_b, _) = _moments([order], "A"), _moments([order], "B")
+    if (count_a, count_b) != (counts["A"], counts["B"]) or sum_a * count_b != sum_b * count_a:
+        raise ValueError(f"{name}: {fingers} MIN and {ratio * fingers} MOUT fingers give the two devices different "
+                         f"centroids")
+    return order
+
+
+def mirror(kind="nfet", width_um=1.0, length_um=2.0, fingers=2, ratio=1, stack=1, dummy_length_um=None,
+           name=None):
+    """A current mirror of MIN and MOUT, with MOUT ratio times as wide, on one stripe in a well or on the substrate."""
     name = name or f"mirror_{kind}"
     rail = "VSS" if kind == "nfet" else "VDD"
     ports = ["IN", "OUT", rail] if kind == "nfet" else ["IN", "OUT", "VDD", "VSS"]
-    part = paired_stripe("MM", kind, width_um, length_um, fingers, ("MIN", "MOUT"), ("IN", "OUT"), ("IN", "IN"),
-                         rail, rail, dummy_gate=rail)
+    order = ratio_order(fingers, ratio, name)
+    part = ordered_stripe("MM", kind, width_um, length_um, order, ("MIN", "MOUT"), ("IN", "OUT"), ("IN", "IN"),
+                          rail, rail, dummy_gate=rail, dummy_length_um=dummy_length_um, stack=stack)
     body = group("mirror", [part], body=rail, tap="ptap" if kind == "nfet" else "ntap")
     return assemble(name, [[body]], ports)
 
 
-def guard_ring(width_um=10.0, height_um=10.0, device_width_um=1.0, device_length_um=1.0, name="guard_ring"):
-    """A closed p+ ring to VSS around a box of the given inner size.
+def guard_ring(width_um=10.0, height_um=10.0, device_width_um=1.0, device_length_um=1.0, rail="VSS",
+               name="guard_ring"):
+    """A closed tap ring around a box of the given inner size, holding one device.
 
-    The box holds one nfet, so that the ring is the only substrate contact of
-    a real device and LVS has something to hold it to."""
-    comp = Component(name, ports=["D", "G", "S", "VSS"])
+    On VSS the ring is p+ on the substrate around an nfet. On VDD it is n+ in
+    an n-well that also covers the box, and the well is the body of a pfet.
+    The device gives LVS a body to hold the ring to."""
+    if rail not in ("VSS", "VDD"):
+        raise ValueError(f"{name}: the ring goes to VSS or VDD, not {rail!r}")
+    kind, implant = ("nfet", "psdm") if rail == "VSS" else ("pfet", "nsdm")
+    comp = Component(name, ports=["D", "G", "S", rail])
     inner = (0, 0, to_nm(width_um), to_nm(height_um))
-    part = stripe("M1", "nfet", to_nm(device_width_um), to_nm(device_length_um), [("M1", "G")], ["D", "S"], "VSS")
+    part = stripe("M1", kind, to_nm(device_width_um), to_nm(device_length_um), [("M1", "G")], ["D", "S"], rail)
     x0, y0, x1, y1 = part.outline
     if x1 - x0 > inner[2] or y1 - y0 > inner[3]:
         raise ValueError(f"{name}: the box is smaller than its device")
@@ -158,10 +225,13 @@ def guard_ring(width_um=10.0, height_um=10.0, device_width_um=1.0, device_length
         comp.label("met1_label", terminal.x, terminal.y, terminal.net)
         comp.rect("met1_pin", terminal.x - 75, terminal.y - 150 if terminal.side == "top" else terminal.y,
                   terminal.x + 75, terminal.y if terminal.side == "top" else terminal.y + 150)
-    (x0, y0, x1, y1), ring_x = _ring(comp, inner, "VSS")
+    (x0, y0, x1, y1), ring_x = _ring(comp, inner, rail, implant=implant)
     ring_contact(comp, ring_x, y1, y1)
-    comp.label("met1_label", ring_x, y1 - 120, "VSS")
+    comp.label("met1_label", ring_x, y1 - 120, rail)
     comp.rect("met1_pin", ring_x - 75, y1 - 200, ring_x + 75, y1 - 50)
+    if rail == "VDD":
+        enclosure = RULES["nwell_diff_enclosure"]
+        comp.rect("nwell", x0 - enclosure, y0 - enclosure, x1 + enclosure, y1 + enclosure)
     comp.outline = comp.bbox()
     return comp
 

@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 from poisefilter import primitives
+from poisefilter.assembly import assemble, group
 from poisefilter.build import all_cells, main
 from poisefilter.layout import Capacitor, Device
 from poisefilter.ota import bias_copy, wlr_ota
@@ -14,6 +15,10 @@ from poisefilter.tech import LAYERS, KitError, check_kit
 from poisefilter.views import pins_text, spice_text, write_gds
 
 ROOT = Path(__file__).resolve().parent.parent
+
+with open(ROOT / "params" / "primitives.toml", "rb") as handle:
+    PRIMITIVES = [f"{primitive}_{letter}" for primitive, table in tomllib.load(handle).items()
+                  for letter, values in table.items() if isinstance(values, dict)]
 
 
 def drawn_gates(path):
@@ -36,8 +41,7 @@ def cells():
     return all_cells()
 
 
-@pytest.mark.parametrize("name", ["well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet", "guard_ring",
-                                  "mim_array", "wlr_ota", "fuse_section"])
+@pytest.mark.parametrize("name", PRIMITIVES + ["wlr_ota", "fuse_section"])
 def test_drawn_gates_equal_devices(cells, tmp_path, name):
     comp, _ = cells[name]
     write_gds(comp, tmp_path / "cell.gds")
@@ -73,15 +77,14 @@ def test_ota_has_no_multiplier_and_fourteen_active_devices(cells):
                       "MP1", "MP2"}
 
 
-@pytest.mark.parametrize("name", ["well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet", "guard_ring",
-                                  "mim_array", "wlr_ota", "follower_integrator", "fuse_section"])
+@pytest.mark.parametrize("name", PRIMITIVES + ["wlr_ota", "follower_integrator", "fuse_section"])
 def test_pin_list_names_the_subcircuit_ports(cells, name):
     comp, source = cells[name]
     header = next(line for line in spice_text(comp, source).splitlines() if line.startswith(".subckt"))
     assert header.split()[2:] == json.loads(pins_text(comp, source))["ports"]
 
 
-@pytest.mark.parametrize("name", ["well_pair", "mim_array", "wlr_ota", "follower_integrator", "fuse_section"])
+@pytest.mark.parametrize("name", PRIMITIVES + ["wlr_ota", "follower_integrator", "fuse_section"])
 def test_every_port_is_labelled_on_metal(cells, tmp_path, name):
     comp, _ = cells[name]
     write_gds(comp, tmp_path / "cell.gds")
@@ -167,7 +170,18 @@ def test_made_up_kit_fails(tmp_path):
     with pytest.raises(KitError):
         write_gds(comp, tmp_path / "ring.gds", kit="nokit")
     assert not (tmp_path / "ring.gds").exists()
-    assert main(["--out", str(tmp_path), "--kit", "nokit", "guard_ring"]) == 2
+    assert main(["--out", str(tmp_path), "--kit", "nokit", "guard_ring_vss_a"]) == 2
+
+
+def test_every_primitive_has_three_sets_and_signoff_lists_every_cell(cells):
+    assert Counter(name.rsplit("_", 1)[0] for name in PRIMITIVES) == Counter(
+        {primitive: 3 for primitive in ("well_pair", "degeneration_pair", "mirror_nfet", "mirror_pfet",
+                                        "guard_ring_vss", "guard_ring_vdd", "mim_array")})
+    with open(ROOT / "signoff" / "poisefilter.toml", "rb") as handle:
+        listed = tomllib.load(handle)["library"]["cells"]
+    assert sorted(listed) == sorted(cells)
+    for name in listed:
+        assert (ROOT / "views" / f"{name}.spice").exists() and (ROOT / "views" / f"{name}.json").exists()
 
 
 def test_device_below_model_bins_fails():
@@ -337,6 +351,104 @@ def test_stacked_ota_draws_and_routes(tmp_path):
     text = spice_text(comp, "params/wlr_ota.toml")
     assert " m=" not in text
     assert "XMP2_0_0 " in text and "mp2_0_n0" in text
+
+
+# mirror ratio
+
+def mirror_letters(comp):
+    """A for MIN and B for MOUT of each finger, left to right, one letter per finger however deep the stack."""
+    letters = []
+    for device in comp.devices:
+        finger = device.name.split("_")[:2]
+        if finger[0] in ("MIN", "MOUT") and (not letters or letters[-1][1] != finger):
+            letters.append(("A" if finger[0] == "MIN" else "B", finger))
+    return [letter for letter, _ in letters]
+
+
+@pytest.mark.parametrize("fingers, ratio, stack", [(2, 2, 1), (2, 3, 1), (4, 2, 1), (6, 3, 2), (2, 4, 2)])
+def test_ratio_mirror_has_equal_centroids(fingers, ratio, stack):
+    comp = primitives.mirror(kind="nfet", width_um=1.0, length_um=1.0, fingers=fingers, ratio=ratio, stack=stack)
+    letters = mirror_letters(comp)
+    assert letters == primitives.ratio_order(fingers, ratio)
+    spots = {letter: [index for index, mark in enumerate(letters) if mark == letter] for letter in "AB"}
+    assert len(spots["A"]) == fingers and len(spots["B"]) == ratio * fingers
+    assert sum(spots["A"]) / fingers == sum(spots["B"]) / (ratio * fingers)
+
+    # every inner drain column lies between two fingers of one device
+    assert all(letters[index] == letters[index + 1] for index in range(1, len(letters) - 1, 2))
+    if stack == 1:
+        for device in comp.devices:
+            if "dummy" not in device.name:
+                drain = "IN" if device.name.startswith("MIN") else "OUT"
+                assert {device.drain, device.source} == {drain, "VSS"}, device.name
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_ratio_of_one_keeps_abba(fingers):
+    assert primitives.ratio_order(fingers, 1) == primitives.abba(fingers)
+    comp = primitives.mirror(kind="pfet", fingers=fingers, ratio=1)
+
+    # the mirror as it was drawn before it had a ratio
+    part = primitives.paired_stripe("MM", "pfet", 1.0, 2.0, fingers, ("MIN", "MOUT"), ("IN", "OUT"), ("IN", "IN"),
+                                    "VDD", "VDD", dummy_gate="VDD")
+    body = group("mirror", [part], body="VDD", tap="ntap")
+    old = assemble("mirror_pfet", [[body]], ["IN", "OUT", "VDD", "VSS"])
+    assert (comp.shapes, comp.labels, comp.devices, comp.outline) == (old.shapes, old.labels, old.devices,
+                                                                      old.outline)
+
+
+@pytest.mark.parametrize("fingers, ratio", [(1, 2), (3, 2), (3, 4), (5, 3)])
+def test_ratio_without_a_centroid_order_is_refused(fingers, ratio):
+    with pytest.raises(ValueError, match="no common-centroid order"):
+        primitives.mirror(fingers=fingers, ratio=ratio)
+
+
+@pytest.mark.parametrize("ratio", [0, 1.5, 2.0, "2", True])
+def test_ratio_must_be_a_whole_number(ratio):
+    with pytest.raises(ValueError, match="ratio"):
+        primitives.mirror(ratio=ratio)
+
+
+def test_drain_column_shared_by_two_devices_is_refused():
+    with pytest.raises(ValueError, match="share a drain column"):
+        primitives.ordered_stripe("MM", "nfet", 1.0, 1.0, ["A", "B", "A", "B"], ("MA", "MB"), ("DA", "DB"),
+                                  ("GA", "GB"), "S", "B", dummy_gate="B")
+
+
+# guard rings
+
+def region(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def test_vdd_ring_is_n_plus_in_a_well_over_its_pfet(tmp_path):
+    comp = primitives.guard_ring(width_um=4.0, height_um=5.0, device_width_um=0.42, device_length_um=0.5, rail="VDD")
+    assert comp.ports == ["D", "G", "S", "VDD"]
+    assert [(device.kind, device.body) for device in comp.devices] == [("pfet", "VDD")]
+    write_gds(comp, tmp_path / "ring.gds")
+    tap, diff = region(tmp_path / "ring.gds", "tap"), region(tmp_path / "ring.gds", "diff")
+    nwell = region(tmp_path / "ring.gds", "nwell")
+
+    # one closed ring, n+ only, and one well over the ring and the box
+    assert tap.count() == 1 and tap[0].holes() == 1
+    assert (tap & region(tmp_path / "ring.gds", "psdm")).is_empty()
+    assert (tap - region(tmp_path / "ring.gds", "nsdm")).is_empty()
+    assert nwell.count() == 1 and nwell[0].holes() == 0
+    assert ((tap + diff).sized(180) - nwell).is_empty()
+
+
+def test_vss_ring_keeps_its_nfet_and_no_well():
+    comp = primitives.guard_ring()
+    assert comp.ports == ["D", "G", "S", "VSS"]
+    assert [(device.kind, device.body) for device in comp.devices] == [("nfet", "VSS")]
+    assert not [shape for shape in comp.shapes if shape[0] == "nwell"]
+
+
+def test_ring_goes_to_a_supply():
+    with pytest.raises(ValueError, match="VSS or VDD"):
+        primitives.guard_ring(rail="VCC")
 
 
 # folded devices
