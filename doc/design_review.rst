@@ -10,7 +10,7 @@ What exists today
 
 Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror (nfet and pfet, 1:1 and 1:n), guard_ring (a p+ ring to VSS and an n+ ring in n-well to VDD) and mim_array are drawn at three parameter sets each from params/primitives.toml, and their 21 cells go through DRC, LVS and extraction in the sign-off command. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
 
-The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The faults, the fuse DC check, the eq. (3) check and the rings-and-wells check are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The rings-and-wells check runs on every block with input devices and on the three well pairs, and it catches the guard_ring_deleted fault, while LVS catches input_wells_merged (primitives note). The other three faults, the fuse DC check and the eq. (3) check are still to be built.
 
 Findings on the plan
 --------------------
@@ -60,7 +60,7 @@ Findings on the plan
      - medium
      - Each fault is caught by an item that passes on the clean build from the day its part lands. The fuse DC check catches w2 = w1, the eq. (3) check catches the missing bump pair and the GM short, and LVS with the rings-and-wells check catches the layout faults.
      - the five fault entries, each added with the part that it tests
-     - Open (fuse DC check, eq. (3) check, rings-and-wells check, and the five fault entries)
+     - Partly done. The layout faults are entries of signoff/poisefilter.toml and pass in ``signoff run signoff/poisefilter.toml``: guard_ring_deleted is caught by the rings-and-wells check and input_wells_merged by lvs:wlr_ota, with a second entry of the same patch caught by the rings-and-wells check (primitives note). Open: the fuse DC check, the eq. (3) check and the three faults that they catch.
    * - R7
      - Extraction renumbers the devices, so MT's current cannot be probed. Holding I_B at the VDD current (1.67 I_B with the bump pair) reads V_L as 2.0 V instead of 1.13 V, and a free I_B reads 1.74 V, so the linear range row would pass on a figure about 1.5 times too high.
      - medium

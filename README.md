@@ -9,7 +9,7 @@ later.
 ## Commands
 
     make          # Python environment, the package, every layout, netlist and pin list in build/
-    make test     # unit tests, then signoff run on each configuration, then prints signoff/pending
+    make test     # rings-and-wells check, unit tests, then signoff run on each configuration, then prints signoff/pending
 
 ## Tools
 
@@ -23,10 +23,10 @@ their own names, so no substitute is used.
 
 | Path | Contents |
 |---|---|
-| poisefilter/ | technology table, device code, primitives, blocks, view writer, dc fit |
-| params/ | sizes of the primitives and of each block |
+| poisefilter/ | technology table, device code, primitives, blocks, view writer, dc fit, rings-and-wells check |
+| params/ | sizes of each block, and the primitives' three parameter sets |
 | benches/ | ngspice decks and post scripts, and benches/studies/ for the studies outside sign-off |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | views/ | committed SPICE subcircuits and pin lists, written by `poisefilter.build` |
-| tests/ | unit tests, tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere |
-| doc/ | design notes for the OTA, the follower-integrator and the fuse section, the design review table and the CI budget |
+| tests/ | unit tests, tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted patches |
+| doc/ | design notes for the primitives, the OTA, the follower-integrator and the fuse section, the design review table and the CI budget |
