@@ -64,7 +64,8 @@ nets from the labels on metal. The schematic subcircuit names the input devices 
 finger size. The check then asks four things:
 
 * Each n-well that holds an input device holds exactly one device. Fingers and series gates that share a gate net
-  and a diffusion net are one device, and a dummy with both diffusions on one net is left out.
+  and a diffusion net are one device. A pfet with both diffusions on one of the device's diffusion nets is its dummy
+  and is left out, and one on a net of its own is a second device.
 * No n-well is on a net that joins two input nets, and every input net has as many separate n-wells as the schematic
   has input devices on it.
 * The smallest closed p+ tap ring around each input well holds no gate outside that well, so the device has a ring
@@ -79,8 +80,10 @@ Note that the spacing of two wells is the DRC deck's to judge. Two wells one dat
 ``make rings`` runs the check on the built well pairs, wlr_ota, follower_integrator and fuse_section, and ``make
 test`` runs it before the sign-off. tests/test_rings.py holds it to layouts written by tests/cases/rings/layouts.py
 (a good pair, a ring with a slit of one database unit, touching wells and wells one unit apart, a well holding a
-second device, a ring deleted, no block ring, stacked fingers) and to missing and garbled files. It also compares the
+second device, a shorted pfet on a net of its own, a ring deleted, no block ring, stacked fingers) and to missing and garbled files. It also compares the
 sizes of the pfets that the check extracts in the OTA's input wells with the generator's device list.
+One case there is a listed miss: a separate shorted pfet on the input device's source net is taken for its dummy,
+because the check tells a dummy by its nets alone.
 
 Layout faults
 -------------

@@ -202,8 +202,11 @@ def read_layout(path):
 def devices_in_well(transistors):
     """The pfets of one well grouped into devices: fingers and series gates share a gate and a diffusion net.
 
-    Shorted dummies are left out."""
-    active = [t for t in transistors if not t.shorted]
+    A shorted pfet on a diffusion net of a device is that device's dummy and is left out. One on any other net is
+    a device of its own."""
+    working = [t for t in transistors if not t.shorted]
+    nets = {net for t in working for net in (t.drain, t.source)}
+    active = working + [t for t in transistors if t.shorted and t.drain not in nets]
     parent = list(range(len(active)))
 
     def root(index):

@@ -64,6 +64,19 @@ def test_well_holding_a_second_device_fails(tmp_path):
     assert "also holds a pfet of W/L 2/1" in failures[0].message
 
 
+def test_shorted_pfet_on_a_net_of_its_own_is_a_second_device(tmp_path):
+    _, _, failures = run(*layouts.shorted_stranger(tmp_path))
+    assert len(failures) == 1
+    assert "also holds" in failures[0].message
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a separate shorted pfet on the input device's source net is "
+                                       "taken for its dummy, since the check tells dummies by their nets alone")
+def test_shorted_pfet_on_the_source_net_is_a_second_device(tmp_path):
+    _, _, failures = run(*layouts.shorted_stranger(tmp_path, net="S1"))
+    assert len(failures) == 1
+
+
 def test_deleted_ring_fails_with_a_place(tmp_path):
     _, _, failures = run(*layouts.ring_deleted(tmp_path))
     assert [failure.device for failure in failures] == ["M1"]
@@ -162,9 +175,14 @@ def transistor(x, gate, drain, source, well=0):
 def test_grouping_ignores_order(order):
     fingers = [transistor(1, 10, 1, 2), transistor(2, 10, 2, 1), transistor(3, 10, 1, 2)]
     stack = [transistor(4, 11, 5, 6), transistor(5, 11, 6, 7)]
-    dummy = [transistor(6, 2, 1, 1)]
+    dummy = [transistor(6, 2, 1, 1), transistor(7, 2, 7, 7)]
     groups = rings.devices_in_well((fingers + stack + dummy)[::order])
     assert sorted(len(group) for group in groups) == [2, 3]
+
+
+def test_shorted_pfet_off_the_device_nets_is_a_device():
+    groups = rings.devices_in_well([transistor(1, 10, 1, 2), transistor(2, 3, 9, 9)])
+    assert sorted(len(group) for group in groups) == [1, 1]
 
 
 def test_same_gate_without_a_shared_diffusion_is_two_devices():

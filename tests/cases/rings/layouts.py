@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from poisefilter.assembly import assemble, group
+from poisefilter.layout import stripe
 from poisefilter.primitives import input_device, single_stripe, well_pair
 from poisefilter.tech import LAYERS
 from poisefilter.views import spice_text, write_gds
@@ -77,6 +78,15 @@ def second_device(folder):
     shared = group("M1_well", [first, third], body="WELL1", tap="ntap", ring="VSS")
     other = input_device("M2", 2.0, 1.0, 1, "D2", "G2", "S2", "WELL2")
     return _write(assemble("second_device", [[shared, other]], PORTS + ["G3"]), folder)
+
+
+def shorted_stranger(folder, net="N3"):
+    """M1's well also holds M3, a separate pfet with both diffusions on one net, which is no dummy of M1."""
+    first = single_stripe("M1", "pfet", 2.0, 1.0, 1, "D1", "G1", "S1", "WELL1", dummy_gate="S1")
+    third = stripe("M3", "pfet", 2000, 1000, [("M3", "G1")], [net, net], "WELL1")
+    shared = group("M1_well", [first, third], body="WELL1", tap="ntap", ring="VSS")
+    other = input_device("M2", 2.0, 1.0, 1, "D2", "G2", "S2", "WELL2")
+    return _write(assemble(f"shorted_stranger_{net.lower()}", [[shared, other]], PORTS), folder)
 
 
 def ring_deleted(folder):
