@@ -14,7 +14,7 @@ The sets live in params/primitives.toml as tables [PRIMITIVE.LETTER], and each o
 PRIMITIVE_LETTER. They span the sizes that the blocks use, and add the cases that the blocks do not have yet (a 1:n
 mirror, an n+ ring to VDD, two capacitors in one array). W is per finger and L per gate, and a stack is that many gates
 in series in each finger. The device counts include the dummies, and the areas are the area figures of ``signoff
-run signoff/poisefilter.toml``.
+run signoff/poisefilter.toml`` at commit 5901f58, the first with all 21 cells.
 
 ==================== ========================================================== ========= ============
 Cell                 Set                                                        Devices   Area (um2)
