@@ -53,8 +53,36 @@ def section(name):
     return cards
 
 
-def header(process, temp_c, seed=None):
-    """Model cards and temperature for a deck, with the kit's mismatch and a fixed seed when seed is given."""
+PASSIVES = ("low", "high")
+
+
+def with_passives(cards, res, cap):
+    """The cards of a typical-passives section moved to the kit's low or high resistor and MIM models."""
+    if res not in PASSIVES or cap not in PASSIVES:
+        raise SpiceError(f"passives must be low or high, not res {res!r} and cap {cap!r}")
+    swaps = {"parameters_res_nom.spice": f"parameters_res_{res}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{cap}.spice",
+             "res_typical__cap_typical.spice": f"res_{res}__cap_{cap}.spice",
+             "res_typical__cap_typical__lin.spice": f"res_{res}__cap_{cap}__lin.spice"}
+    moved = []
+    for card in cards:
+        words = card.split()
+        name = Path(words[1]).name if words[0] == ".include" else None
+        if name in swaps:
+            path = Path(words[1]).with_name(swaps.pop(name))
+            if not path.is_file():
+                raise SpiceError(f"the kit has no {path}")
+            card = f".include {path}"
+        moved.append(card)
+    if swaps:
+        raise SpiceError(f"the section includes no {', '.join(sorted(swaps))}")
+    return moved
+
+
+def header(process, temp_c, seed=None, passives=None):
+    """Model cards and temperature for a deck, with the kit's mismatch and a fixed seed when seed is given.
+
+    passives is None for the typical resistor and MIM models, or a pair (res, cap) of "low" or "high"."""
     if process not in PROCESSES:
         raise SpiceError(f"unknown process corner {process!r}, expected one of {', '.join(PROCESSES)}")
     if seed is None:
@@ -63,13 +91,16 @@ def header(process, temp_c, seed=None):
         raise SpiceError(f"seed must be a positive integer, not {seed!r}")
     else:
         cards = section(f"{process}_mm") + [f".option seed={seed}"]
+    if passives is not None:
+        cards = with_passives(cards, *passives)
     return "\n".join(cards + [f".temp {temp_c:g}"]) + "\n"
 
 
-def bench_deck(text, cells, process, temp_c, vdd_v=1.5):
+def bench_deck(text, cells, process, temp_c, vdd_v=1.5, passives=None):
     """A bench deck as the sign-off runs it: title, kit header, the cell files, then the rest with {vdd} set."""
     title, *body = text.replace("{vdd}", f"{vdd_v:g}").splitlines()
-    return "\n".join([title, header(process, temp_c), *(Path(cell).read_text() for cell in cells), *body]) + "\n"
+    return "\n".join([title, header(process, temp_c, passives=passives),
+                      *(Path(cell).read_text() for cell in cells), *body]) + "\n"
 
 
 def run(folder, deck, outputs):
