@@ -157,7 +157,7 @@ else
         tran $&step $&stop 0 $&step
         let frequency_hz = 0 * time + tone
         set index = "$&k"
-        wrdata section_{$level}mv_{$index}.dat v(vin) v(vout) frequency_hz
+        wrdata section_{$level}mv_{$index}.dat v(vin) v(vout) v(v1) frequency_hz
         destroy all
         setplot const
         let k = k + 1
@@ -170,7 +170,7 @@ else
     alter @vin[sin] = [ $&vcm $&amplitude $&fpk_hz ]
     tran $&step $&stop 0 $&step
     let frequency_hz = 0 * time + fpk_hz
-    wrdata section_thd.dat v(vin) v(vout) frequency_hz
+    wrdata section_thd.dat v(vin) v(vout) v(v1) frequency_hz
   end
 end
 .endc

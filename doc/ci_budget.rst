@@ -33,7 +33,7 @@ lvs, pex, rebuilt and faults rows are ``signoff run signoff/poisefilter.toml --o
 takes 23.6 of the 90 core-minutes. The section bench is most of it: each of its 19 runs searches its bias once
 and then runs seven sines of 8 ms and more, and the 10 mismatch samples of the section_mismatch stretch row run the
 whole bench. Each fault rebuilds only the OTA and runs only the check that it targets. The studies among the bench
-studies are not run by CI, only their unit tests. 33 test functions run
+studies are not run by CI, only their unit tests. 34 test functions run
 ngspice or ``signoff extract``: the dc fit against a probe of MT, the widening against eq. (4), the mirror copy
 against the dc sweep, one V_CM point, the MP share of the mismatch study against a gate step (20 seeds, and 20 more
 for the listed miss against the weak-inversion hand value), the follower phase measurement against an RC low-pass,
@@ -41,7 +41,9 @@ the fi bench against an RC and against eq. (5) by hand with its corner checked b
 an RC with a known cubic, the noise split against the fi bench and against a resistor, the offset bench against the
 open-loop crossing, the place of Magic's lumped tap area in the extracted OTA, follower-integrator and fuse section,
 the section bench against the supply budget by hand, V_A0 = 0, the GMIN comparison and stand-ins for its latch and
-phase-lead checks, the startup bench on stand-ins and on the section, the tuning sweep on the section, the fuse
-tracking study at MG's own length and the well leakage against the kit's diode.
+phase-lead checks, V1's swing in the section bench against a 30 ms run, the startup bench on stand-ins and on the
+section, the tuning sweep on the section, the fuse tracking study at MG's own length and the well leakage against the
+kit's diode. The V1 swing test came after the pytest row was timed: alone it takes 89 s of wall time on one thread,
+about 3 core-minutes by the rule above, and the table is to be renewed with it.
 
 This table is renewed whenever a bench is added.

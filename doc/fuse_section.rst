@@ -120,7 +120,12 @@ DUT's supply current (``idd_na``), half the current of the VA source (``ifuse_na
 gain at 1 Hz of VOUT and of V1 (``dc_gain_db``, ``v1_gain_db``) and the small-signal peak between 300 Hz and 1.1 kHz.
 Then it runs sines of 10 mV and 200 mV rms at 300 Hz, at the peak and halfway between, each for 8 ms and two periods
 more, and 100 mV rms at the peak for THD. benches/section_post.py takes the gain of the fundamental in the last two
-periods of each, the largest at each level, their difference (``gain_drop_db``) and the THD.
+periods of each, the largest at each level, their difference (``gain_drop_db``) and the THD. Over the same two periods
+of the three 200 mV rms runs it takes the least and the greatest sample of V1 and of VOUT (``v1_min_v``,
+``v1_max_v``, ``vout_min_v``, ``vout_max_v``) for the sizing study. On the schematic at tt, 27 C V1 swings from
+0.3436 V to 1.189 V and VOUT from 0.3675 V to 1.180 V, both at the peak tone of 1030 Hz. tests/test_section_swing.py
+runs that tone for 30 ms at the bench's I_ref, and V1's extremes in its last two periods agree with the bench's
+within 1 uV, so the 8 ms the bench waits is enough to settle.
 
 Tuning bench (benches/tuning.sp). I_ref steps from 30 pA to 300 nA at four points a decade. At each point an ac sweep
 from 0.1 Hz to 1 MHz gives the -90 degree crossing and Q there, the gain at 0.1 Hz gives the DC gain, and an .op gives
