@@ -420,9 +420,10 @@ along its diffusion, which keeps every diffusion within 15 um of a tap.
 Nets are routed in horizontal met2 tracks in the channels between the rows, reached by met1 stubs, and a net that
 appears in more than one channel is carried by a met1 feed on the right of the cell. Two stubs of one net closer
 than 0.4 um share a via. The cell takes 7,231 um2 (the area figure of ``signoff run signoff/poisefilter.toml``),
-about 103 um by 71 um (the outline that the generator draws), and much of its height is routing channels. The channel
-router takes no doglegs, so some finger counts give a cyclic stub order and the build stops with a RoutingError (MS
-at 14/7 x 2 with the drawn MW and MG, for one).
+about 103 um by 71 um (the outline that the generator draws), and much of its height is routing channels. Some
+finger counts give a cyclic stub order in a channel (MS at 14/7 x 2 with the drawn MW and MG, for one). There the
+router takes a dogleg: it splits one net's track in two at an x at least 0.42 um from every stub and joins the two
+tracks with a met1 jog. A cycle with no such x still stops the build with a RoutingError.
 
 The end dummies of the long devices are 2 um long, because they only have to give the end fingers the same diffusion
 edge as the inner ones. Every dummy has both diffusions on one net and its gate on a net that keeps it off.

@@ -1,7 +1,7 @@
 """Groups of devices in wells and rings, and the channel routing between rows of groups."""
 
 from .layout import SD, Component, Terminal, tap_column
-from .tech import RULES
+from .tech import RULES, snap
 
 TAP_GAP = 400  # tap column to the first diffusion
 PART_GAP = 700  # between diffusion strips in one group
@@ -22,7 +22,9 @@ FEED_PITCH = 700
 
 
 class RoutingError(RuntimeError):
-    pass
+    def __init__(self, message, stuck=()):
+        super().__init__(message)
+        self.stuck = list(stuck)
 
 
 def _extend(comp, terminal, y_to):
@@ -144,7 +146,8 @@ def _assign_tracks(points, constraints, name):
         ready = sorted((net for net in spans if net not in placed and above[net] <= set(placed)),
                        key=lambda net: (spans[net][0], net))
         if not ready:
-            raise RoutingError(f"{name}: cyclic stub order among {sorted(set(spans) - set(placed))}")
+            stuck = sorted(set(spans) - set(placed))
+            raise RoutingError(f"{name}: cyclic stub order among {stuck}", stuck)
         row = []
         for net in ready:
             if all(spans[net][0] > spans[other][1] or spans[net][1] < spans[other][0] for other in row):
@@ -153,6 +156,80 @@ def _assign_tracks(points, constraints, name):
             placed[net] = len(tracks)
         tracks.append(row)
     return placed, len(tracks)
+
+
+def _jog_x(low, high, stubs):
+    """The x between two points of a net nearest their middle that keeps CLEAR from every stub, or None."""
+    start, end = low + CLEAR, high - CLEAR
+    free = [(start, end)]
+    for x in sorted(stubs):
+        free = [piece for a, b in free
+                for piece in ((a, min(b, x - CLEAR)), (max(a, x + CLEAR), b)) if piece[0] <= piece[1]]
+    if not free:
+        return None
+    middle = snap((low + high) / 2)
+    return min((min(max(middle, a), b) for a, b in free), key=lambda x: (abs(x - middle), x))
+
+
+def _route_channel(points, tops, bottoms, name, through=()):
+    """Tracks of a channel's nets, with doglegs where the stub order is cyclic.
+
+    points maps each routed net to the x of its stubs, and through holds the x of feeds that cross the
+    channel. Returns the segments as (net, xs, track), the jogs as (net, x, track, track) and the track count.
+    A dogleg splits a segment between two of its stubs. Both halves end at the jog's x, and the jog is a met1
+    stub between their tracks, CLEAR from every other stub, so it adds no constraint of its own."""
+    for t in tops + bottoms:
+        if t.net in points and t.x not in points[t.net]:
+            raise ValueError(f"{name}: the stub of {t.net} at x {t.x} is not among the net's points")
+    segments = {(net, 0): xs for net, xs in points.items()}
+    stubs = [t.x for t in tops + bottoms] + list(through)
+    jogs = []
+
+    def attempt(segments):
+        def owner(net, x):
+            return next((key for key, xs in segments.items() if key[0] == net and x in xs), None)
+        constraints = [(owner(t.net, t.x), owner(b.net, b.x)) for t in tops for b in bottoms
+                       if t.net != b.net and abs(t.x - b.x) < CLEAR]
+        return _assign_tracks(segments, constraints, name)
+
+    def remaining(stuck, segments):
+        return len({net for net, _ in stuck}), sum(len(set(segments[key]) & set(points[key[0]])) for key in stuck)
+
+    while True:
+        try:
+            order, count = attempt(segments)
+            break
+        except RoutingError as error:
+            stuck = error.stuck
+
+        # each split of a stuck segment at a free x; one that routes in fewest tracks, else the one that
+        # leaves fewest nets and stubs stuck
+        trials = []
+        for key in stuck:
+            xs = sorted(set(segments[key]))
+            for low, high in zip(xs, xs[1:]):
+                x = _jog_x(low, high, stubs + [jog[1] for jog in jogs])
+                if x is None:
+                    continue
+                added = (key[0], 1 + max(k for net, k in segments if net == key[0]))
+                pieces = dict(segments)
+                pieces[key] = [value for value in segments[key] if value <= low] + [x]
+                pieces[added] = [x] + [value for value in segments[key] if value >= high]
+                try:
+                    score = (0, attempt(pieces)[1])
+                except RoutingError as error:
+                    score = (1, *remaining(error.stuck, pieces))
+                trials.append((score, len(trials), pieces, (key[0], x, key, added)))
+        best = min(trials, default=None, key=lambda trial: trial[:2])
+        if best is None or (best[0][0] and best[0][1:] >= remaining(stuck, segments)):
+            nets = sorted({net for net, _ in stuck})
+            reason = "no free x for a dogleg" if best is None else "no dogleg that breaks it"
+            raise RoutingError(f"{name}: cyclic stub order among {nets} and {reason}", stuck)
+        segments = best[2]
+        jogs.append(best[3])
+
+    routed = [(net, xs, order[(net, k)]) for (net, k), xs in segments.items()]
+    return routed, [(net, x, order[upper], order[lower]) for net, x, upper, lower in jogs], count
 
 
 def assemble(name, rows, ports, ring="VSS"):
@@ -210,7 +287,6 @@ def assemble(name, rows, ports, ring="VSS"):
             if net in points and c == min(where[net]):
                 points[net] = points[net] + [points[net][0]]
         routed = {net: xs for net, xs in points.items() if len(xs) > 1}
-        constraints = []
         tops = [t for t in terms if t.side == "top"]
         bottoms = [t for t in terms if t.side == "bottom"]
         for f in feeds.items():
@@ -219,12 +295,9 @@ def assemble(name, rows, ports, ring="VSS"):
                 tops.append(Terminal(net, fx, "top", 0))
             if first <= c < last and net in routed:
                 bottoms.append(Terminal(net, fx, "bottom", 0))
-        for t in tops:
-            for b in bottoms:
-                if t.net != b.net and abs(t.x - b.x) < CLEAR:
-                    constraints.append((t.net, b.net))
-        order, count = _assign_tracks(routed, constraints, f"{name} channel {c}")
-        layouts.append((routed, order, count, tops, bottoms))
+        through = [fx for net, (fx, first, last) in feeds.items() if first < c < last and net not in routed]
+        segments, jogs, count = _route_channel(routed, tops, bottoms, f"{name} channel {c}", through)
+        layouts.append((routed, segments, count, jogs, tops, bottoms))
 
     # vertical positions from the top
     def channel_height(count):
@@ -249,11 +322,16 @@ def assemble(name, rows, ports, ring="VSS"):
                 _extend(comp, t, edge)
 
     # channels
-    for c, (routed, order, count, tops, bottoms) in enumerate(layouts):
+    for c, (routed, segments, count, jogs, tops, bottoms) in enumerate(layouts):
         top = channel_tops[c]
         low = top - channel_height(count)
-        for net, xs in routed.items():
-            ty = top - CHANNEL_MARGIN - TRACK_PITCH // 2 - order[net] * TRACK_PITCH
+
+        def track_y(track):
+            return top - CHANNEL_MARGIN - TRACK_PITCH // 2 - track * TRACK_PITCH
+
+        labelled = set()
+        for net, xs, track in segments:
+            ty = track_y(track)
             comp.rect("met2", min(xs) - PAD // 2, ty - PAD // 2, max(xs) + PAD // 2, ty + PAD // 2)
             last = None
             for x in sorted(set(xs)):
@@ -264,15 +342,18 @@ def assemble(name, rows, ports, ring="VSS"):
                 comp.rect("via", x - 75, ty - 75, x + 75, ty + 75)
                 comp.rect("met1", x - STUB // 2, ty - PAD // 2, x + STUB // 2, ty + PAD // 2)
                 last = x
-            if net in ports and c == min(where[net]):
+            if net in ports and c == min(where[net]) and net not in labelled:
+                labelled.add(net)
                 comp.label("met2_label", min(xs), ty, net)
                 comp.rect("met2_pin", min(xs) - 75, ty - 75, min(xs) + 75, ty + 75)
             for t in tops:
-                if t.net == net:
+                if t.net == net and t.x in xs:
                     comp.rect("met1", t.x - STUB // 2, ty, t.x + STUB // 2, top)
             for t in bottoms:
-                if t.net == net:
+                if t.net == net and t.x in xs:
                     comp.rect("met1", t.x - STUB // 2, low, t.x + STUB // 2, ty)
+        for net, x, upper, lower in jogs:
+            comp.rect("met1", x - STUB // 2, track_y(lower), x + STUB // 2, track_y(upper))
         for net, (fx, first, last) in feeds.items():
             if first < c < last and net not in routed:
                 comp.rect("met1", fx - STUB // 2, low, fx + STUB // 2, top)

@@ -1,0 +1,128 @@
+import copy
+
+import pytest
+
+from poisefilter import assembly
+from poisefilter.assembly import CLEAR, RoutingError, _assign_tracks, _jog_x, _route_channel
+from poisefilter.build import load
+from poisefilter.layout import Terminal
+from poisefilter.ota import wlr_ota
+
+
+def stubs(*pairs, side):
+    return [Terminal(net, x, side, 0) for net, x in pairs]
+
+
+def channel(tops, bottoms):
+    """points, tops and bottoms of a channel from (net, x) pairs."""
+    tops, bottoms = stubs(*tops, side="top"), stubs(*bottoms, side="bottom")
+    points = {}
+    for t in tops + bottoms:
+        points.setdefault(t.net, []).append(t.x)
+    return points, tops, bottoms
+
+
+def check_routed(points, tops, bottoms, segments, jogs):
+    """Every constraint kept, no two segments on one track overlapping, each jog clear and joining its net."""
+    def track(net, x):
+        [found] = [t for n, xs, t in segments if n == net and x in xs]
+        return found
+
+    for t in tops:
+        for b in bottoms:
+            if t.net != b.net and abs(t.x - b.x) < CLEAR:
+                assert track(t.net, t.x) < track(b.net, b.x)
+    spans = [(t, min(xs) - 400, max(xs) + 400) for _, xs, t in segments]
+    for i, (t, a0, a1) in enumerate(spans):
+        assert all(t != u or a1 < b0 or a0 > b1 for u, b0, b1 in spans[i + 1:])
+    for net, x, upper, lower in jogs:
+        assert upper != lower
+        assert sorted(t for n, xs, t in segments if n == net and x in xs) == sorted((upper, lower))
+        assert all(abs(x - s.x) >= CLEAR for s in tops + bottoms)
+    assert sorted({x for _, xs, _ in segments for x in xs} - {jog[1] for jog in jogs}) == \
+        sorted({x for xs in points.values() for x in xs})
+
+
+# jog position
+
+def test_jog_fits_a_gap_of_twice_clear_and_not_one_grid_step_less():
+    assert _jog_x(0, 2 * CLEAR, [0, 2 * CLEAR]) == CLEAR
+    assert _jog_x(0, 2 * CLEAR - 5, [0, 2 * CLEAR - 5]) is None
+
+
+@pytest.mark.parametrize("obstacle, jog", [(1400, 1820), (1600, 1180)])
+def test_jog_takes_the_free_x_nearest_the_middle(obstacle, jog):
+    assert _jog_x(0, 3000, [0, 3000, obstacle]) == jog
+
+
+# channels
+
+def test_two_net_cycle_takes_a_dogleg():
+    points, tops, bottoms = channel([("A", 0), ("B", 5000)], [("B", 100), ("A", 5100)])
+    with pytest.raises(RoutingError, match="cyclic"):
+        _assign_tracks(points, [("A", "B"), ("B", "A")], "test")
+    segments, jogs, count = _route_channel(points, tops, bottoms, "test")
+    assert len(jogs) == 1 and len(segments) == 3 and count == 3
+    check_routed(points, tops, bottoms, segments, jogs)
+
+
+def test_three_net_cycle_takes_a_dogleg():
+    points, tops, bottoms = channel([("A", 0), ("B", 5000), ("C", 10000)],
+                                    [("B", 100), ("C", 5100), ("A", 10100)])
+    segments, jogs, count = _route_channel(points, tops, bottoms, "test")
+    assert len(jogs) == 1
+    check_routed(points, tops, bottoms, segments, jogs)
+
+
+def test_net_crossing_another_three_times_takes_two_doglegs():
+    points, tops, bottoms = channel([("A", 0), ("B", 5000), ("A", 10000)], [("B", 100), ("A", 5100), ("B", 10100)])
+    segments, jogs, _ = _route_channel(points, tops, bottoms, "test")
+    assert len(jogs) == 2
+    check_routed(points, tops, bottoms, segments, jogs)
+
+
+def test_feed_through_the_channel_keeps_the_jog_away():
+    points, tops, bottoms = channel([("A", 0), ("B", 5000)], [("B", 100), ("A", 5100)])
+    segments, jogs, _ = _route_channel(points, tops, bottoms, "test", through=[2550])
+    assert all(abs(jog[1] - 2550) >= CLEAR for jog in jogs)
+    check_routed(points, tops, bottoms, segments, jogs)
+
+
+def test_order_without_cycle_is_unchanged():
+    points, tops, bottoms = channel([("A", 0), ("C", 3000), ("B", 4000)], [("B", 100), ("A", 2000), ("C", 6000)])
+    order, count = _assign_tracks(points, [("A", "B")], "test")
+    segments, jogs, routed_count = _route_channel(points, tops, bottoms, "test")
+    assert jogs == [] and routed_count == count
+    assert segments == [(net, xs, order[net]) for net, xs in points.items()]
+
+
+@pytest.mark.parametrize("offsets, reason", [((0,), "no free x for a dogleg"),
+                                             ((0, 10000), "no dogleg that breaks it")])
+def test_cycle_the_dogleg_cannot_break_fails(offsets, reason):
+    points, tops, bottoms = channel([pair for dx in offsets for pair in (("A", dx), ("B", dx + 600))],
+                                    [pair for dx in offsets for pair in (("B", dx + 100), ("A", dx + 500))])
+    with pytest.raises(RoutingError, match=rf"test: cyclic stub order among \['A', 'B'\] and {reason}"):
+        _route_channel(points, tops, bottoms, "test")
+
+
+def test_stub_missing_from_its_net_points_fails():
+    points, tops, bottoms = channel([("A", 0), ("B", 5000)], [("B", 100), ("A", 5100)])
+    points["A"] = [0, 5200]
+    with pytest.raises(ValueError, match="stub of A at x 5100"):
+        _route_channel(points, tops, bottoms, "test")
+
+
+def test_ota_with_a_cyclic_channel_builds(monkeypatch):
+    jogs = []
+
+    def watched(*args, **options):
+        routed = _route_channel(*args, **options)
+        jogs.extend(routed[1])
+        return routed
+
+    monkeypatch.setattr(assembly, "_route_channel", watched)
+    sizes = copy.deepcopy(load("wlr_ota"))
+    sizes["gate_degeneration"]["length_um"] = 2.0
+    comp = wlr_ota(sizes)
+    assert [jog[0] for jog in jogs] == ["G2"]
+    assert {"MG1_0", "MN2_0"} <= {device.name for device in comp.devices}
