@@ -166,9 +166,10 @@ def least_miss(records):
 
 # variables
 
+# A finger wider than 14 um puts the far corner of its diffusion more than 15 um from the group's taps (LU.3).
 FLOATS = {  # name: (low, high, step); step None is a log scale
     "mw_width_um": (1.0, 12.0, 0.01), "mw_length_um": (0.5, 6.0, 0.01),
-    "ms_width_um": (1.0, 16.0, 0.01), "ms_length_um": (1.0, 12.0, 0.01),
+    "ms_width_um": (1.0, 14.0, 0.01), "ms_length_um": (1.0, 12.0, 0.01),
     "mg_width_um": (1.0, 12.0, 0.01), "mg_length_um": (1.0, 8.0, 0.01),
     "mb_width_um": (0.42, 6.0, 0.01), "mb_length_um": (0.5, 4.0, 0.01),
     "ms3_width_um": (0.42, 8.0, 0.01), "ms3_length_um": (0.5, 16.0, 0.01),
