@@ -415,7 +415,9 @@ the halves of a device is routed like any other net. The third row is the vc n-w
 on one diffusion with a shared source, and MS3. The fourth row holds MW1, MB1, MB2 and MW2, each in its own n-well
 with its own n-tap (the input pin) and its own closed p+ ring, and MT in its own VDD n-well. The bottom row holds the
 two nfet stripes, MG1 with MN1 and MG2 with MN2, each in A B B A order with end dummies. Every group has a tap strip
-along its diffusion, which keeps every diffusion within 15 um of a tap.
+along its diffusion, which keeps every diffusion within 15 um of a tap for fingers up to 14 um wide. A 16 um MS
+finger put its far corner 15.6 um from the taps and failed LU.3 in a trial of the sizing study, so the study keeps
+fingers at 14 um or less.
 
 Nets are routed in horizontal met2 tracks in the channels between the rows, reached by met1 stubs, and a net that
 appears in more than one channel is carried by a met1 feed on the right of the cell. Two stubs of one net closer
