@@ -46,6 +46,7 @@ SECTION_AREA_MAX_UM2 = 20000.0
 # fuse finger, drawn as today, so that the fuse-to-MG ratio sets the number of fingers
 FUSE_WIDTH_UM = 12.0
 FUSE_LENGTH_UM = 2.0
+THERMAL_VOLTAGE_V = 0.025865  # at 300.15 K, where V_A = V_A0
 
 SOURCES = {"wlr_ota": "params/wlr_ota.toml (sizing trial)",
            "follower_integrator": "params/wlr_ota.toml and params/follower_integrator.toml (sizing trial)",
@@ -174,9 +175,9 @@ FLOATS = {  # name: (low, high, step); step None is a log scale
     "mb_width_um": (0.42, 6.0, 0.01), "mb_length_um": (0.5, 4.0, 0.01),
     "ms3_width_um": (0.42, 8.0, 0.01), "ms3_length_um": (0.5, 16.0, 0.01),
     "vcm_v": (0.5, 1.0, 0.01),
-    "c1_unit_um": (3.0, 8.0, 0.1), "c2_unit_um": (3.0, 8.0, 0.1),
+    "c1_unit_um": (3.0, 6.5, 0.1), "c2_unit_um": (3.0, 6.5, 0.1),
     "w2_over_w1": (1.5, 6.0, None), "fuse_to_mg": (3.0, 60.0, None),
-    "va0_v": (0.0, 0.15, 0.001),
+    "g0": (0.8, 1.95, 0.01),
 }
 INTEGERS = {  # name: (low, high)
     "mw_fingers": (1, 2), "mw_stack": (1, 2),
@@ -185,7 +186,8 @@ INTEGERS = {  # name: (low, high)
     "mb_fingers": (1, 2), "mb_stack": (1, 2),
     "ms3_fingers": (1, 2),
 }
-ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2), (3, 3))  # columns, rows of MIM units
+# columns and rows of MIM units, up to about 0.5 pF, since the supply row allows about 0.5 pF on a node in all
+ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2))
 CHOICES = {"c1_array": len(ARRAYS), "c2_array": len(ARRAYS)}
 
 # today's drawn point, enqueued as trial 0
@@ -195,7 +197,7 @@ DRAWN = {"mw_width_um": 6.0, "mw_length_um": 3.0, "mw_fingers": 1, "mw_stack": 1
          "mb_width_um": 1.0, "mb_length_um": 1.0, "mb_fingers": 1, "mb_stack": 1,
          "ms3_width_um": 0.42, "ms3_length_um": 16.0, "ms3_fingers": 1,
          "vcm_v": 0.70, "c1_unit_um": 4.8, "c1_array": 0, "c2_unit_um": 4.8, "c2_array": 2,
-         "w2_over_w1": 52 / 14, "fuse_to_mg": 10.54, "va0_v": 0.030}
+         "w2_over_w1": 52 / 14, "fuse_to_mg": 10.54, "g0": 1.50}
 
 
 def suggest(trial):
@@ -220,6 +222,17 @@ def fuse_fingers(params):
     return w1, w2
 
 
+def va0_v(params):
+    """V_A0 for the near-balance fuse gain g0, from g = exp(-V_A/U_T) w1 w2 (w2 - w1)/(w1 + w2)^2 with w1 and w2
+    relative to MG's W/L, held at 0 V or above and rounded to 1 mV.
+
+    V_A0 moves g by a factor e every 26 mV, so the study searches g0 and derives V_A0 from it."""
+    mg = params["mg_width_um"] * params["mg_fingers"] / (params["mg_length_um"] * params["mg_stack"])
+    w1, w2 = (fingers * FUSE_WIDTH_UM / FUSE_LENGTH_UM / mg for fingers in fuse_fingers(params))
+    factor = w1 * w2 * (w2 - w1) / (w1 + w2) ** 2
+    return round(max(0.0, THERMAL_VOLTAGE_V * math.log(factor / params["g0"])), 3)
+
+
 def sizes(params, ota_base=None, section_base=None):
     """The parameter tables of wlr_ota and fuse_section for one trial, on top of today's files."""
     ota = copy.deepcopy(ota_base if ota_base is not None else load("wlr_ota"))
@@ -237,7 +250,7 @@ def sizes(params, ota_base=None, section_base=None):
         section[f"c{index}"] = {"unit_um": params[f"c{index}_unit_um"], "columns": columns, "rows": rows}
     w1, w2 = fuse_fingers(params)
     section["fuse"].update(width_um=FUSE_WIDTH_UM, length_um=FUSE_LENGTH_UM, fingers_w1=w1, fingers_w2=w2)
-    section["operating_point"]["va0_v"] = params["va0_v"]
+    section["operating_point"]["va0_v"] = va0_v(params)
     return ota, section
 
 
@@ -430,8 +443,10 @@ def evaluate(record, folder, corners=None, rows=None):
     folder = Path(folder)
     params = record.params
     ota, section = sizes(params)
-    record.derived = {"fingers_w1": section["fuse"]["fingers_w1"], "fingers_w2": section["fuse"]["fingers_w2"]}
-    runner = Runner(folder, corners, params["vcm_v"], params["va0_v"])
+    va0 = section["operating_point"]["va0_v"]
+    record.derived = {"fingers_w1": section["fuse"]["fingers_w1"], "fingers_w2": section["fuse"]["fingers_w2"],
+                      "va0_v": va0}
+    runner = Runner(folder, corners, params["vcm_v"], va0)
     try:
         _evaluate(record, folder, corners, rows, runner, ota, section)
     except TrialFailed as error:

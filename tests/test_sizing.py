@@ -210,6 +210,14 @@ def test_drawn_point_gives_todays_files():
     assert section["fuse"]["fingers_w2"] == today_section["fuse"]["fingers_w2"]
     for index in (1, 2):
         assert section[f"c{index}"] == today_section[f"c{index}"]
+    assert section["operating_point"]["va0_v"] == today_section["operating_point"]["va0_v"]
+
+
+def test_fuse_source_follows_the_fuse_gain():
+    # g0 one factor e lower puts V_A0 one thermal voltage higher, and a g0 above the fuse's reach holds it at 0 V
+    lower = dict(sizing.DRAWN, g0=sizing.DRAWN["g0"] / math.e)
+    assert sizing.va0_v(lower) - sizing.va0_v(sizing.DRAWN) == pytest.approx(sizing.THERMAL_VOLTAGE_V, abs=1e-3)
+    assert sizing.va0_v(dict(sizing.DRAWN, g0=1.95, fuse_to_mg=3.0, w2_over_w1=1.5)) == 0.0
 
 
 # the same seed and trial count give the same trials, whatever order the runs finish in

@@ -32,7 +32,7 @@ def run_study(trials, seed, workers, out, evaluate=sizing.evaluate, log=print):
     Trial k is asked just after trial k - window is told, so the sampler sees the same history whatever order
     the runs finish in, and the same seed and trial count give the same study."""
     corners, rows = sizing.limits()
-    study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=seed))
+    study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=seed, multivariate=True))
     study.enqueue_trial(sizing.DRAWN)
     window = 2 * workers
     running, records = {}, []
