@@ -141,12 +141,16 @@ class Record:
 
     @property
     def score(self):
-        """What the sampler maximises: the least row margin when feasible, else the worst slack (negative)."""
+        """What the sampler maximises: the stages passed, plus the least row margin when feasible, or else the
+        worst slack of the stage that stopped the trial, held within -1 to 0.
+
+        Counting stages first makes a trial that gets further always score higher, so a near miss of the first
+        stage never beats a trial that reached the section."""
         if self.failed is not None:
             return None
         if self.feasible and self.least_row_margin is not None:
-            return self.least_row_margin
-        return min(c.slack for c in self.constraints)
+            return self.stages + self.least_row_margin
+        return self.stages + max(-1.0, min(c.slack for c in self.constraints))
 
 
 def best_feasible(records):

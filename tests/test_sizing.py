@@ -91,8 +91,19 @@ def test_trial_stops_at_its_first_missed_stage():
     assert not sizing.stage(record, "fi tt", [row("thd", 1.2), row("noise", 0.5)])
     assert record.stopped_at == "fi tt"
     assert record.stages == 1
-    assert record.score == pytest.approx(row("thd", 1.2).slack)
+    assert record.score == pytest.approx(1 + row("thd", 1.2).slack)
     assert record.total_miss == pytest.approx(0.3)
+
+
+def test_score_counts_stages_before_slack():
+    near_miss = record_of(1, [Constraint("ota_area_um2", "layout", 7501.0, 7500.0, "max")],
+                          stopped_at="layout.ota_area_um2")
+    further = record_of(2, [Constraint("ota_area_um2", "layout", 7000.0, 7500.0, "max"), row("thd", 5.0)],
+                        stopped_at="tt.thd")
+    feasible = record_of(3, [Constraint("ota_area_um2", "layout", 7000.0, 7500.0, "max"), row("thd", 0.85)])
+    assert near_miss.score < further.score < feasible.score
+    assert further.score == pytest.approx(0.0)
+    assert feasible.score == pytest.approx(2 + 0.15)
 
 
 # the pick
