@@ -142,15 +142,17 @@ class Record:
     @property
     def score(self):
         """What the sampler maximises: the stages passed, plus the least row margin when feasible, or else the
-        worst slack of the stage that stopped the trial, held within -1 to 0.
+        worst slack s of the stage that stopped the trial, squashed into -1 to 0 as s / (1 + |s|).
 
         Counting stages first makes a trial that gets further always score higher, so a near miss of the first
-        stage never beats a trial that reached the section."""
+        stage never beats a trial that reached the section. The squash keeps every miss ordered; a plain clip at
+        -1 left the sampler nothing to climb where the compression and supply misses are both larger than 1."""
         if self.failed is not None:
             return None
         if self.feasible and self.least_row_margin is not None:
             return self.stages + self.least_row_margin
-        return self.stages + max(-1.0, min(c.slack for c in self.constraints))
+        worst = min(c.slack for c in self.constraints)
+        return self.stages + worst / (1 + abs(worst))
 
 
 def best_feasible(records):

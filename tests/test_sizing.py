@@ -91,7 +91,8 @@ def test_trial_stops_at_its_first_missed_stage():
     assert not sizing.stage(record, "fi tt", [row("thd", 1.2), row("noise", 0.5)])
     assert record.stopped_at == "fi tt"
     assert record.stages == 1
-    assert record.score == pytest.approx(1 + row("thd", 1.2).slack)
+    slack = row("thd", 1.2).slack
+    assert record.score == pytest.approx(1 + slack / (1 + abs(slack)))
     assert record.total_miss == pytest.approx(0.3)
 
 
@@ -102,8 +103,15 @@ def test_score_counts_stages_before_slack():
                         stopped_at="tt.thd")
     feasible = record_of(3, [Constraint("ota_area_um2", "layout", 7000.0, 7500.0, "max"), row("thd", 0.85)])
     assert near_miss.score < further.score < feasible.score
-    assert further.score == pytest.approx(0.0)
     assert feasible.score == pytest.approx(2 + 0.15)
+
+
+def test_score_orders_misses_beyond_the_whole_limit():
+    # compression and supply misses both past a slack of -1 at the first section stage
+    smaller = record_of(1, [row("compression", 0.5), row("supply_current", 40.0)], stopped_at="tt.compression")
+    larger = record_of(2, [row("compression", 0.1), row("supply_current", 40.0)], stopped_at="tt.compression")
+    assert min(c.slack for c in smaller.constraints) < -1
+    assert larger.score < smaller.score < 0
 
 
 # the pick

@@ -9,7 +9,7 @@ later.
 ## Commands
 
     make          # Python environment, the package, every layout, netlist and pin list in build/
-    make test     # rings-and-wells check, unit tests, then signoff run on each configuration, then prints signoff/pending
+    make test     # rings-and-wells check, unit tests, then signoff run signoff/poisefilter.toml, then prints signoff/pending
 
 ## Tools
 
@@ -23,10 +23,10 @@ their own names, so no substitute is used.
 
 | Path | Contents |
 |---|---|
-| poisefilter/ | technology table, device code, primitives, blocks, view writer, dc fit, rings-and-wells check |
+| poisefilter/ | technology table, device code, primitives, blocks, view writer, dc fit, rings-and-wells check, the sizing study's trial runs |
 | params/ | sizes of each block, and the primitives' three parameter sets |
-| benches/ | ngspice decks and post scripts, and benches/studies/ for the studies outside sign-off |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks and post scripts, and benches/studies/ for the studies outside sign-off, among them the sizing study and its trial table |
+| signoff/ | sign-off configuration (poisefilter.toml, which CI runs, and crossings.toml for the specification's crossings, run by hand with `signoff sim`), the locked limits and the pending list |
 | views/ | committed SPICE subcircuits and pin lists, written by `poisefilter.build` |
 | tests/ | unit tests, tests/cases/ for our own inputs, tests/fixtures/ for files from elsewhere, tests/faults/ for the planted patches |
-| doc/ | design notes for the primitives, the OTA, the follower-integrator and the fuse section, the design review table and the CI budget |
+| doc/ | design notes for the primitives, the OTA, the follower-integrator, the fuse section and the sizing study, the design review table and the CI budget |
