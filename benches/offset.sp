@@ -1,5 +1,5 @@
 * wlr_ota input offset as a unity-gain follower
-.param iref=3n vcm=0.7
+.param iref=3n vcm=0.97
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0

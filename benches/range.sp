@@ -1,5 +1,5 @@
 * follower_integrator input amplitude at 1 % THD over the output noise
-.param vcm=0.7 amplitude=0.1
+.param vcm=0.97 amplitude=0.1
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0

@@ -1,3 +1,4 @@
+import csv
 import math
 import random
 import sys
@@ -217,19 +218,27 @@ def test_bump_pair_removal_keeps_the_dummies():
         sizing.without_bump_pair("XMW1_0 a1 G1 G1 INP p w=6 l=3\n")
 
 
-# the drawn point and the parameter tables
+# the point drawn before the study, and the chosen trial
 
-def test_drawn_point_gives_todays_files():
+def test_trial_zero_is_the_point_drawn_before_the_study():
     ota, section = sizing.sizes(sizing.DRAWN)
+    assert (ota["well_input"]["width_um"], ota["well_input"]["length_um"]) == (6.0, 3.0)
+    assert (ota["bump_diode"]["width_um"], ota["bump_diode"]["length_um"]) == (0.42, 16.0)
+    assert (section["fuse"]["fingers_w1"], section["fuse"]["fingers_w2"]) == (14, 52)
+    assert section["operating_point"]["va0_v"] == 0.030
+
+
+def test_chosen_trial_gives_todays_files():
+    chosen = trial_row(755)
+    params = {name: (int(chosen[name]) if name in sizing.INTEGERS or name in sizing.CHOICES else float(chosen[name]))
+              for name in [*sizing.FLOATS, *sizing.INTEGERS, *sizing.CHOICES]}
+    ota, section = sizing.sizes(params)
     today_ota, today_section = sizing.load("wlr_ota"), sizing.load("fuse_section")
-    for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode"):
-        for key in ("width_um", "length_um", "fingers"):
-            assert ota[table][key] == today_ota[table][key], (table, key)
-    assert section["fuse"]["fingers_w1"] == today_section["fuse"]["fingers_w1"]
-    assert section["fuse"]["fingers_w2"] == today_section["fuse"]["fingers_w2"]
-    for index in (1, 2):
-        assert section[f"c{index}"] == today_section[f"c{index}"]
-    assert section["operating_point"]["va0_v"] == today_section["operating_point"]["va0_v"]
+    for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode", "operating_point"):
+        for key, value in today_ota[table].items():
+            assert ota[table][key] == value, (table, key)
+    for table in ("c1", "c2", "fuse", "operating_point"):
+        assert section[table] == today_section[table], table
 
 
 def test_fuse_source_follows_the_fuse_gain():
@@ -262,3 +271,30 @@ def test_same_seed_gives_the_same_trials():
     assert first == again
     assert first[0] == {name: sizing.DRAWN[name] for name in first[0]}
     assert params_of(18)[1:] != first[1:]
+
+
+# the least margin of the chosen trial, worked by hand from its printed figures in the committed table
+
+def trial_row(number):
+    with open(ROOT / "benches" / "studies" / "sizing_trials.csv") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = [row for row in csv.DictReader(lines) if row["trial"] == str(number)]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def test_least_margin_of_trial_755_by_hand():
+    row_755 = trial_row(755)
+    figure = {name: float(row_755[f"tt.{name}"]) for name in
+              ("thd", "noise", "linear_range", "stability", "supply_current", "compression", "v1_max_v")}
+    margins = {"thd": (1.0 - figure["thd"]) / 1.0,  # 0.405
+               "noise": (1.0 - figure["noise"]) / 1.0,  # 0.502
+               "linear_range": (figure["linear_range"] - 0.4) / 0.4,  # 2.645
+               "stability": (5.0 - figure["stability"]) / 5.0,  # 0.466
+               "supply_current": (25.0 - figure["supply_current"]) / 25.0,  # -0.207
+               "compression": (figure["compression"] - 6.0) / 6.0}  # 0.160
+    assert min(margins, key=margins.get) == "supply_current"
+    assert float(row_755["least_row_margin"]) == pytest.approx(min(margins.values()), abs=1e-3)
+    # the supply misses its 10 % margin and V1 rises past VDD - 0.12 V
+    total = (0.1 - margins["supply_current"]) + (figure["v1_max_v"] - 1.38) / 1.38
+    assert float(row_755["total_miss"]) == pytest.approx(total, abs=1e-3)
