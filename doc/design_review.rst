@@ -10,7 +10,7 @@ What exists today
 
 Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror (nfet and pfet, 1:1 and 1:n), guard_ring (a p+ ring to VSS and an n+ ring in n-well to VDD) and mim_array are drawn at three parameter sets each from params/primitives.toml, and their 21 cells go through DRC, LVS and extraction in the sign-off command. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
 
-The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The rings-and-wells check runs on every block with input devices and on the three well pairs, and it catches the guard_ring_deleted fault, while LVS catches input_wells_merged (primitives note). The other three faults, the fuse DC check and the eq. (3) check are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The rings-and-wells check runs on every block with input devices and on the three well pairs, and it catches the guard_ring_deleted fault, while LVS catches input_wells_merged (primitives note). The sizing study (sizing note) sized the OTA and the section on their own benches over 800 seeded trials, and its pick, trial 755, is the drawn design. The other three faults, the fuse DC check and the eq. (3) check are still to be built.
 
 Findings on the plan
 --------------------
@@ -30,13 +30,13 @@ Findings on the plan
      - high
      - The budget is now I_section = 2 (I_B + 2a) + 2 I_F, about 6 I_B, closed at ss_hot with high MIM and parasitics. I_B must stay below 4.2 nA there and C V_L at 85 C below 0.66 pF V, so V_L is aimed at 0.75 V to 0.9 V at 27 C and each section capacitor at about 0.5 pF.
      - ``supply_current`` row at nine corners, and a hand calculation of the formula against the section bench at tt
-     - Partly done. The formula holds: tests/test_section_bench.py probes I_B and a in OTA2 on the schematic at tt, 27 C, and 2.424 nA, 1.324 nA and an I_F of 2.029 nA give 14.20 nA by hand against the bench's 14.20 nA. The row itself is missed at tt_hot, ss, ss_hot and ff_hot on the extracted netlist (32.2 nA at ss_hot, ``signoff run signoff/poisefilter.toml``), because a is 0.55 I_B with the weak bump branch and the wiring, the MF3 drains and two well inputs hold about 0.45 pF on V1 (fuse section note, Supply current). Open for the sizing study.
+     - Partly done. The formula holds: tests/test_section_bench.py probes I_B and a in OTA2 on the schematic at tt, 27 C, and 2.424 nA, 1.324 nA and an I_F of 2.029 nA give 14.20 nA by hand against the bench's 14.20 nA. The row itself is missed at tt_hot, ss, ss_hot and ff_hot on the extracted netlist (32.2 nA at ss_hot, ``signoff run signoff/poisefilter.toml``), because a is 0.55 I_B with the weak bump branch and the wiring, the MF3 drains and two well inputs hold about 0.45 pF on V1 (fuse section note, Supply current). Open for the sizing study. After the sizing study (sizing note) the row is missed at all nine corners, 25.78 nA to 36.71 nA, with the bump pair at full strength: the widening puts V_L at 1.30 V to 1.71 V and I_B follows it. Open.
    * - R2
      - At the paper's fuse sizes (w2 1.6, w1 0.625, relative to MG) g is 0.2 at V_A = 0, so Q is 0.55 and there is no peak. Q of 2 to 4 wants V_A at -50 mV to -80 mV, which the chip cannot make, while an ideal bench source would let the rows pass.
      - high
      - The fuse devices are 20 to 100 times MG's W/L, which puts the working V_A at +30 mV to +80 mV. V_A0 stays at 0 V or above, and the section bench prints ``va_v``.
      - unit test that V_A0 in the section's parameter file is not negative, and the section bench at nine corners
-     - Done for the parameters, with one shortfall. V_A0 is 30 mV in params/fuse_section.toml, and tests/test_generators.py holds it at 0 or above. w2 is 39 times MG's W/L, but w1 is 10.5 times, below the 20 of the fix, because every step in g costs fuse current and the supply row is open. The section bench prints ``va_v`` (25.3 mV to 35.8 mV over the corners).
+     - Done for the parameters, with one shortfall. V_A0 is 30 mV in params/fuse_section.toml, and tests/test_generators.py holds it at 0 or above. w2 is 39 times MG's W/L, but w1 is 10.5 times, below the 20 of the fix, because every step in g costs fuse current and the supply row is open. The section bench prints ``va_v`` (25.3 mV to 35.8 mV over the corners). After the sizing study V_A0 is 2 mV and w1 and w2 are one and two 12/2 um fingers, 7.5 and 15 times MG's W/L of 0.80, so the fuse works near V_A = 0 (sizing note).
    * - R3
      - The magnitude of an .ac response is the same for Q and -Q. For a 12 dB target the two roots (g 1.75 and 2.25) are 6.5 mV apart in V_A. In the behavioural model the unstable root oscillates at 727 mV peak to peak and shows 20.7 dB of compression, more than the stable 6.5 dB, so a broken section would pass.
      - high
@@ -48,7 +48,7 @@ Findings on the plan
      - high
      - VA is PTAT in every bench (V_A0 T/300.15 K, one V_A0 for all corners). The compression study looks for a smaller V_L0 so that the 6 dB drop comes at a lower Q. Fuse and GM devices are sized for a few percent of current mismatch.
      - ``stability`` row at nine corners, the 10-sample ``section_mismatch`` stretch row, and 40 section samples in the crossing runs
-     - Partly done. VA is PTAT in the three section benches, and the stability row is met at the nine corners with Q of 0.94 to 1.19 at V_A0 of 30 mV. The 10-sample section_mismatch stretch row reads 0.98 to 1.06 at tt. Open: the 40 samples of the crossing runs, and the higher Q that compression needs.
+     - Partly done. VA is PTAT in the three section benches, and the stability row is met at the nine corners with Q of 0.94 to 1.19 at V_A0 of 30 mV. The 10-sample section_mismatch stretch row reads 0.98 to 1.06 at tt. Open: the 40 samples of the crossing runs, and the higher Q that compression needs. After the sizing study Q is 2.45 to 3.05 at the nine corners with V_A0 of 2 mV, and compression is met (6.34 dB to 8.04 dB).
    * - R5
      - With N = 5.5, eq. (5) gives 1.03 mV at tt, 27 C with 1 pF and 1.19 mV at ff_hot (0.87 pF, V_L 1.43 V), over the 1.0 mV limit. The probe's 0.60 mV and 0.69 mV correspond to N of about 3 and had no bump pair.
      - high
@@ -136,7 +136,7 @@ A later reading of the plan found four more cases. S3 was settled by simulation 
      - high
      - Candidate 3 is drawn in wlr_ota. A diode MS3 runs from vc to the top of the series pair (MB1 source on a3, MB2 drain on VSS). With MS3 equal to MS and w = 2 the branch takes a third of I_B and widens V_L by 1.40, but our core is already more linear than tanh, so the cubic term overshoots to +0.31 (c3/c1^3, -1/3 for tanh). The branch chosen in the operating-point work was weak (MS3 0.42/16 um, w = 1): 9.7 % of I_MT, a widening of 1.10 and a cubic term of -0.08. With MW at 6/3 um from the matching work the B devices (1/1 um) have w = 0.5, and the drawn branch takes 4.2 % of I_MT, widens V_L by 1.04 and leaves a cubic term of -0.18, with V_L inside the 0.75 V to 0.9 V aim.
      - the bump candidate study (``python benches/studies/bump_candidates.py``, tt, 27 C), the dc bench, and the bump-removed fault with the eq. (3) check
-     - Fixed. Note that the eq. (3) check must separate a widening of 1.04 from none, not 1.5 from none, so it needs a much tighter tolerance than the plan's 1.5 times.
+     - Fixed. Note that the eq. (3) check must separate a widening of 1.04 from none, not 1.5 from none, so it needs a much tighter tolerance than the plan's 1.5 times. The sizing study replaced the weak branch: MS3 7.68/2.52 um x 2 with MB at w = 0.94 widens small-signal V_L by 1.77 at tt on the schematic (1.59 in the tanh fit), so the eq. (3) check now separates 1.77 from none (sizing note).
    * - S4
      - The fuse DC check compared the peak of the net fuse current with the peak of a single arm, x_p = ln(w2/w1)/4 = 0.235. The net current of both arms peaks near x = 0.70 (0.79 with the bump pair), so a correct section would fail the check. The fuse peak study among the bench studies (``benches/studies/fuse_peak.py``, w2/w1 = 2.56, arm currents summing to a constant) confirms it: one arm peaks at x = 0.235 and the net current at x = 0.700, or 0.787 with a bump pair of w = 2.
      - medium
@@ -214,11 +214,58 @@ Found in the follower-integrator work
      - high
      - None drawn. MG and MN at 10.5/1.0 x 3 meet the row (0.957 % at ss_cold) through the drain dependence of MN1, which is also the OTA's output conductance, and they cost 0.6 dB more of the follower's DC gain (finding F2). A V_CM near 0.95 V meets it with the V1 swing of the section cut to about 0.4 V above its DC level. The choice goes with the section work, which has to settle the DC gain first.
      - ``thd`` row at nine corners, and the attempts in the follower-integrator note (section Distortion)
-     - Open. The thd row is pending with 1.142 % at ss_cold.
+     - Met after the sizing study: 0.337 % to 0.847 % at the nine corners (ss_cold the worst) at V_CM 0.97 V, ``signoff run signoff/poisefilter.toml`` at commit 01ba7d9. The crossing at ss, -20 C on 1.4 V reads 2.221 %, listed with the corner crossings.
    * - F2
      - The follower's DC gain is -0.71 dB at tt (schematic), because the OTA's output conductance is 8.5 % of its g_m. A section of two followers then loses 1.42 dB at DC, more than the 1 dB within which the tuning bench counts a corner frequency, so tuning_low and tuning_high would fail at every corner, and a cascade loses that much in every section.
      - high
      - The section work raises the OTA's output resistance (a cascode on MN1 and MN2 with a bias from the section, or longer MN and MG) and measures the section's DC gain before the tuning bench. That removes the cancellation that attempt 3 of F1 relies on, so F1 and F2 are settled together.
      - ``tuning_low`` and ``tuning_high`` rows (tuning bench), and the follower's DC gain measured there
-     - Open, and measured. With GMIN lowered the section's DC gain is -0.94 dB to -1.12 dB at the 1 kHz bias on the extracted netlist at the nine corners (section bench), and the tuning bench counts no point at tt, tt_hot and ss_hot (fuse section note, Tuning).
+     - Open, and measured. With GMIN lowered the section's DC gain is -0.94 dB to -1.12 dB at the 1 kHz bias on the extracted netlist at the nine corners (section bench), and the tuning bench counts no point at tt, tt_hot and ss_hot (fuse section note, Tuning). After the sizing study the section's DC gain is -1.8 dB to -2.0 dB at the 1 kHz bias, since the wider V_L halves g_m against an output conductance that fell only by a quarter (sizing note, Conflicts), and the tuning bench counts at most one point a corner. Open.
 
+Review of the change to the operating point
+-------------------------------------------
+
+After the follower-integrator landed, the plan's operating point was changed (the bump pair at full strength, the
+sizing study, the locked crossings), and a second reading of the plan found five faults, O1 to O5 of "Design
+review of the fuse filter cells plan". The rows below follow them with what covers each today.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - O1
+     - Excess phase was budgeted on the 1 pF follower, but the section's own load is about 0.4 pF, where the OTA has 12.7 to 14.5 degrees and the section oscillates near g of 1.63 to 1.67, below the 1.75 that the compression model wanted.
+     - high
+     - The stability budget comes from the section's -90 degree Q at every corner with its real capacitors, never from a fixed g, and the sizing study reads Q on the section's extracted load with the fuse gates on G1 and G2.
+     - the stability row at nine corners, the section_mismatch stretch row, and the sizing study's Q constraint (section bench at five corners on each trial's extracted netlist)
+     - Done. The study runs the section bench on each trial's extracted section, and at trial 755 Q is 2.45 to 3.05 at the nine corners, 2.29 to 2.81 at the crossings and 3.19 at worst over 10 mismatch samples (section_mismatch), ``signoff run`` and ``signoff sim signoff/crossings.toml section`` at commit 01ba7d9.
+   * - O2
+     - With V1 usable from 0.10 V to VDD - 0.12 V, V1 swings 0.67 V to 0.71 V peak at 200 mV rms for V_L0 of 0.80 V to 0.85 V, so no V_CM fits; the THD row alone wants V_CM near 1.0 V.
+     - high
+     - V_L0 goes to 0.5 V to 0.6 V with the widened V_L at 0.75 V to 0.9 V, V1 and VOUT swing is a constraint of the sizing study, and THD headroom comes from the output conductance and a common-mode-dependent bias.
+     - the sizing study's swing constraint (v1_min_v, v1_max_v, vout_min_v and vout_max_v of the section bench at tt, ss_cold and ff_hot), tests/test_section_swing.py, and the thd row with the crossings
+     - Partly done. The section bench prints V1's and VOUT's extremes, and a 30 ms run agrees with them. No trial reached V_L0 under 0.77 V, and all 47 trials with 6.6 dB of compression put V1 at 1.39 V to 1.40 V, above the 1.38 V bound, trial 755 included (1.398 V at tt). THD is met at V_CM 0.97 V but missed at the 1.4 V crossing (2.221 %). Open, with the conflict in the sizing note.
+   * - O3
+     - In the section the fuse feeds V1 - VOUT = e VOUT back, so the DC gain is 1/((1 + e)^2 - g e); a per-follower DC gain target of -0.2 dB would cost 13.7 times the MN and MG gate area and raise the THD.
+     - high
+     - No per-follower DC gain target. The tuning bench holds the section's DC gain, and MN1's drain dependence is a sizing variable for the THD.
+     - the tuning rows with their 1 dB DC gain condition, and the thd row
+     - Open. No per-follower target is set. At trial 755 the section's DC gain is -1.8 dB to -2.0 dB at the 1 kHz bias, lower than the formula gives for the OTA's output conductance at tt (about -0.55 dB), and the tuning rows have no counted range (sizing note, Conflicts).
+   * - O4
+     - A widening of 1.35 in small-signal V_L reads 1.29 to 1.31 in a tanh fit, and the bump factor 1 + w/4 does not fit the drawn circuit, so the bump-removed check had about 1.3 times of margin, not 1.5.
+     - medium
+     - The check compares small-signal V_L with small-signal, takes the bump factor from the widening measured at the drawn sizes, and keeps clean and fault at least 1.2 times apart.
+     - the b_transistors_removed fault with its check, and the sizing study's widening constraint with tests/test_sizing_widening.py
+     - Partly done. The drawn widening is 1.768 small-signal and 1.59 in the tanh fit, and tests/test_sizing_widening.py matches it with the .ac g_m ratio within 3 %. Open: the fault and its check.
+   * - O5
+     - A 9,000 um2 OTA leaves too little of the 20,000 um2 section for the arrays, the fuses, the ring and the wiring.
+     - medium
+     - Each OTA is held to about 7,500 um2, and the section area is a constraint of the sizing study.
+     - the area stretch row and the sizing study's area constraints
+     - Partly done. The study holds the OTA to 7,500 um2 (5,662 um2 drawn) and checks the section last, since with today's assembly no point of its space reaches 20,000 um2 (20,405 um2 at the smallest devices). The section takes 24,741 um2, and the area stretch row stays missed.

@@ -1,6 +1,10 @@
 follower_integrator: follower-integrator with 1 pF
 ==================================================
 
+The sizes and figures in this note are those of the design before the sizing study, unless a paragraph says otherwise.
+The study (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section capacitors, the fuse and V_A0 to its trial
+755, and the sizing note gives the drawn sizes and the sign-off figures at them.
+
 The follower-integrator is one wlr_ota in unity feedback with a 1 pF MIM capacitor from OUT to VSS. It is the first
 order low-pass from which the fuse section is built (section 2 of the cochlea paper, "An Analog VLSI Cochlea with New
 Transconductance Amplifiers and Nonlinear Gain Control"). INN is tied to OUT inside the cell, so the corner frequency

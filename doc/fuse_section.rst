@@ -9,6 +9,10 @@ large V1 - VOUT both fuse arms shut off, which is what compresses the response a
 wlr_ota of the OTA note with the sizes of params/wlr_ota.toml, and VT drives both of them, so one bias sets the corner
 frequency. The section's own sizes are in params/fuse_section.toml.
 
+The sizes and figures in this note are those of the design before the sizing study, unless a paragraph says otherwise.
+The study (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section capacitors, the fuse and V_A0 to its trial
+755, and the sizing note gives the drawn sizes and the sign-off figures at them.
+
 Unless a row says otherwise, every figure below comes from ``signoff run signoff/poisefilter.toml`` on the extracted
 netlist at the commit that added this note.
 

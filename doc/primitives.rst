@@ -11,8 +11,9 @@ Parameter sets
 --------------
 
 The sets live in params/primitives.toml as tables [PRIMITIVE.LETTER], and each one is drawn as the cell
-PRIMITIVE_LETTER. They span the sizes that the blocks use, and add the cases that the blocks do not have yet (a 1:n
-mirror, an n+ ring to VDD, two capacitors in one array). W is per finger and L per gate, and a stack is that many gates
+PRIMITIVE_LETTER. They span the sizes that the blocks used before the sizing study, and add the cases that the blocks
+do not have yet (a 1:n mirror, an n+ ring to VDD, two capacitors in one array). The blocks' sizes after the study
+(sizing note) lie inside the same ranges of width, length, fingers and stack. W is per finger and L per gate, and a stack is that many gates
 in series in each finger. The device counts include the dummies, and the areas are the area figures of ``signoff
 run signoff/poisefilter.toml`` at commit 5901f58, the first with all 21 cells.
 

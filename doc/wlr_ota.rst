@@ -1,6 +1,10 @@
 wlr_ota: wide-linear-range OTA
 ==============================
 
+The sizes and figures in this note are those of the design before the sizing study, unless a paragraph says otherwise.
+The study (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section capacitors, the fuse and V_A0 to its trial
+755, and the sizing note gives the drawn sizes and the sign-off figures at them.
+
 The OTA is the amplifier of Figure 2 of the cochlea paper ("An Analog VLSI Cochlea with New Transconductance
 Amplifiers and Nonlinear Gain Control", section 2). MT sets the bias current I_B from VT. Each arm is a source
 degeneration diode (MS), a pfet whose n-well is the input (MW) and a gate degeneration diode (MG). MG is also the

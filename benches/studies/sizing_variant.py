@@ -1,0 +1,67 @@
+"""One trial of the sizing table with some variables changed, through the section and tuning benches at one corner.
+
+Usage: python benches/studies/sizing_variant.py TRIAL NAME '{"mg_length_um": 7.32}' [--corner tt]
+"""
+
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+from poisefilter import sizing
+
+TABLE = Path(__file__).resolve().parent / "sizing_trials.csv"
+
+
+def trial_params(number, table=TABLE):
+    with open(table) as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))
+                if row["trial"] == str(number)]
+    if len(rows) != 1:
+        raise SystemExit(f"{table}: {len(rows)} rows for trial {number}")
+    whole = set(sizing.INTEGERS) | set(sizing.CHOICES)
+    return {name: int(rows[0][name]) if name in whole else float(rows[0][name])
+            for name in [*sizing.FLOATS, *sizing.INTEGERS, *sizing.CHOICES]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("trial", type=int)
+    parser.add_argument("name")
+    parser.add_argument("changes")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+
+    params = trial_params(args.trial)
+    changes = json.loads(args.changes)
+    unknown = sorted(set(changes) - set(params))
+    if unknown:
+        parser.error(f"no variable named {', '.join(unknown)}")
+    params.update(changes)
+
+    corners, _ = sizing.limits()
+    folder = Path("build/studies/variants") / args.name
+    ota, section = sizing.sizes(params)
+    va0 = section["operating_point"]["va0_v"]
+    try:
+        sizing.build(folder, ota, section)
+        files = sizing.extract(folder)
+        runner = sizing.Runner(folder, corners, params["vcm_v"], va0)
+        figures = runner.section(files["fuse_section"], args.corner)
+    except (sizing.TrialFailed, sizing.NoFigure) as error:
+        print(f"{args.name}: {error}")
+        return 1
+    print(f"{args.name}: V_A0 {va0:g} V, " + ", ".join(
+        f"{name} {figures[name]:.4g}" for name in ("iref_na", "q_ss", "idd_na", "dc_gain_db", "gain_drop_db",
+                                                   "v1_max_v")))
+    try:
+        tuning = runner.tuning(files["fuse_section"], args.corner)
+        print(f"{args.name}: fc_min_hz {tuning['fc_min_hz']:.4g}, fc_max_hz {tuning['fc_max_hz']:.4g}")
+    except (sizing.TrialFailed, sizing.NoFigure) as error:
+        print(f"{args.name}: {str(error).splitlines()[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,245 @@
+Sizing study of the fuse section
+================================
+
+The section's rows pull against each other. Compression wants a high Q and a narrow core, supply wants little
+current on small nodes, THD wants a high input common mode and a strong output conductance, and V1 has to swing
+inside the supply at 200 mV rms. Only the section's own benches see all of them together, so we size the OTA and
+the section with a seeded optimiser that runs those benches. The study is ``benches/studies/sizing.py`` with the
+trial code in ``poisefilter/sizing.py``.
+
+How a trial runs
+----------------
+
+Each trial takes one point of the variables below, writes wlr_ota, follower_integrator and fuse_section with the
+same build code that writes views/ (GDS, SPICE and pins in its own folder under build/studies/sizing/), and runs the
+project's dc, fi, section and tuning decks and their post scripts. The widening runs on the schematic netlist, as
+the bump-pair finding asks. Everything else runs on the netlists that ``signoff extract`` gives for the trial's
+layouts, because the schematic has neither wiring nor drain areas and reads Q of 1.66 on today's section against
+1.01 extracted (fuse section note, Capacitors and node load). Extraction takes about 5 s a trial.
+
+Every ngspice run has one thread and its own folder, with the kit's models at the corner's process, temperature,
+supply and passives, as the sign-off runs use them. The decks are the committed ones with only V_CM and V_A0 changed
+on their ``.param`` line.
+
+The stages run in this order, and a trial stops after the first stage that holds a miss, with every figure of that
+stage recorded:
+
+======================= ==================================================================================
+Stage                   Constraints
+======================= ==================================================================================
+OTA area                wlr_ota outline at most 7,500 um2
+widening                vl_small_v at tt with MB1 and MB2 over vl_small_v without them, at least 1.35
+dc, each corner         tanh fit within 0.04 I_B rms, linear_range
+fi, each corner         thd, noise
+section, each corner    stability (q_ss), supply_current, compression, and at tt, ss_cold and ff_hot V1 and
+                        VOUT between 0.1 V and VDD - 0.12 V at 200 mV rms
+tuning, each corner     tuning_low, tuning_high
+section area            fuse_section outline at most 20,000 um2
+======================= ==================================================================================
+
+The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot of the specification, in that order, with dc, fi, section
+and tuning at one corner before the next. Every binding row must hold with 10 % of margin, so supply_current must
+read 22.5 nA or less, compression 6.6 dB or more, and so on. The section area runs last because no point of the
+space meets it with today's assembly: the MP rows, MT's well and the routing channels alone hold the section above
+20,000 um2 (20,405 um2 with the smallest devices that the ranges allow).
+
+A section that the bench calls unstable or latched, and a tuning run in which no point counts, have no figure.
+They count as a miss of the whole limit of their row (a relative margin of -1), with the bench's own words as the
+reason. A run that breaks (an ngspice error, a missing or garbled output file, a fit that refuses the sweep, a
+build that the router refuses) fails the trial. A failed trial has no score and the sampler is told so.
+
+Score and pick
+--------------
+
+The margin of a row is (limit - figure)/limit for a maximum and (figure - limit)/limit for a minimum. The sampler
+maximises the number of stages a trial passed plus, for a feasible trial, its least row margin, and for any other
+trial the worst slack (margin less the margin needed) of the stage that stopped it, held between -1 and 0. Counting
+stages first keeps a near miss of the area stage from outranking a trial that reached the section. The pick is the
+feasible trial with the largest least row margin. Where no trial is feasible, the study reports the trial that got
+furthest and, among those, the one with the least total miss (the sum of the slacks of its missed constraints).
+
+The sampler is Optuna's TPE with a fixed seed, multivariate. Trial 0 is today's drawn point. Trial k is asked just
+after trial k - 14 is told (two asks a worker, 7 workers), and results are told in trial order, so the sampler sees
+the same history whatever order the runs finish in, and the same seed and trial count give the same trials
+(tests/test_sizing.py).
+
+Variables
+---------
+
+========================== =========================== ==================================================
+Variable                   Range                       Note
+========================== =========================== ==================================================
+MW W, L per finger         1 to 12 um, 0.5 to 6 um     fingers 1 or 2, stack 1 or 2
+MS W, L per finger         1 to 14 um, 1 to 12 um      fingers 1 to 4, stack 1 or 2
+MG with MN W, L            1 to 12 um, 1 to 8 um       fingers 1 to 4, stack 1 or 2
+MB W, L                    0.42 to 6 um, 0.5 to 4 um   fingers 1 or 2, stack 1 or 2
+MS3 W, L                   0.42 to 8 um, 0.5 to 16 um  fingers 1 or 2
+V_CM                       0.5 to 1.0 V
+C1, C2                     unit 3 to 6.5 um            1 x 1, 2 x 1, 2 x 2 or 3 x 2 units
+w2/w1                      1.5 to 6, log scale         fingers of 12/2 um, w2 rounded from w1
+fuse-to-MG ratio           3 to 60, log scale          W/L of w1 over MG's W/L, sets the w1 fingers
+g0                         0.8 to 1.95                 sets V_A0, held at 0 V or above
+========================== =========================== ==================================================
+
+Lengths and widths step by 0.01 um. MS stops at 14 um, because a 16 um finger failed LU.3 in a trial (OTA note,
+Layout). The MIM arrays stop near 0.5 pF because the supply row allows about that much on each node in all.
+
+V_A0 moves the fuse gain by a factor e every 26 mV, so a uniform V_A0 range puts almost every trial far from the
+g of 1.3 to 1.8 that compression needs. The study searches the near-balance gain g0 instead and sets V_A0 from
+g = exp(-V_A/U_T) w1 w2 (w2 - w1)/(w1 + w2)^2 (w relative to MG's W/L, U_T at 300.15 K), rounded to 1 mV and held
+at 0 V or above. On today's section g0 = 1.50 gives the drawn 30 mV.
+
+Runs
+----
+
+The study as committed ran once, ``python benches/studies/sizing.py --trials 800 --seed 17 --workers 7`` at commit
+f2ab158, in 55 minutes on 7 workers of the 8-core machine, 321 core-minutes of ngspice (the sum of the table's
+``core_s``) and about 65 more of builds and extractions. Its trial table is benches/studies/sizing_trials.csv,
+written by the study, one row a trial with every variable, derived size and printed figure. Two runs before it
+are the study's own first attempts, and they are why the score is what it is:
+
+- A run of 240 trials that scored a trial by its worst slack alone. Half its trials stopped at the OTA area,
+  because a near miss there (slack -0.02) scored better than any trial that reached the section bench (-0.5 to -1).
+  Its least miss was trial 56 (30.1 nA, compression met, V1 at 1.384 V).
+- A run of 800 trials, stopped by hand after 171, whose score clipped the slack at -1. Compression and supply both
+  missed by more than that at the section, so every trial there scored the same and the sampler had nothing to
+  climb.
+
+Neither run's table is kept. Both used the code of the commits before f2ab158.
+
+Result
+------
+
+No trial is feasible. Every trial that built and widened reached the section bench at tt and stopped there:
+
+================= ======
+Stopped at        Trials
+================= ======
+OTA area          23
+widening          41
+fi at tt          1
+section at tt     727
+failed            8
+================= ======
+
+The eight failed trials are dc fits that refused the sweep, six of them the OTA without its bump pair, whose
+I_out swings less than half of I_B across the valid window. The ten trials with the least total miss:
+
+===== =========== ========== ============= ======= ========= ======== ======== ========== ======= =======
+Trial Total miss  I_DD (nA)  Compression   Q       V1 max    THD (%)  V_L (V)  Widening   V_CM    V_A0
+                             (dB)                  (V)                                    (V)     (mV)
+===== =========== ========== ============= ======= ========= ======== ======== ========== ======= =======
+755   0.320       30.18      6.96          2.67    1.398     0.595    1.458    1.768      0.97    2
+799   0.325       30.32      7.15          2.76    1.397     0.567    1.354    1.631      0.97    15
+777   0.328       30.39      6.62          2.62    1.396     0.565    1.418    1.705      0.95    13
+785   0.335       30.53      6.69          2.50    1.399     0.566    1.517    1.829      1.00    4
+798   0.335       30.55      6.73          2.59    1.398     0.628    1.435    1.715      0.98    6
+743   0.359       31.13      6.95          2.66    1.398     0.629    1.482    1.771      0.98    5
+792   0.369       31.32      9.96          3.82    1.402     0.623    1.414    1.690      0.97    11
+746   0.378       29.58      6.09          2.49    1.395     0.621    1.356    1.631      0.95    12
+745   0.385       31.79      8.17          3.13    1.399     0.629    1.411    1.673      0.96    8
+734   0.389       31.88      7.74          2.91    1.399     0.573    1.530    1.845      0.98    5
+===== =========== ========== ============= ======= ========= ======== ======== ========== ======= =======
+
+All figures are at tt on the extracted netlists of each trial, V_L is the dc bench's tanh fit and the widening is
+small-signal on the schematic. Among the 725 trials with section figures the worst slack was compression in 514
+and supply in 211, and supply is the constraint that no trial met.
+
+Trial 755, worked by hand from its printed figures, has row margins of 0.405 (thd, 0.595 % against 1 %), 0.502
+(noise), 2.645 (linear range), 0.466 (Q of 2.67 against 5), 0.160 (compression, 6.96 dB against 6 dB) and -0.207
+(supply, 30.18 nA against 25 nA). The least is the supply's -0.207, as in the table, and its total miss is the
+supply's 0.307 below the 10 % margin plus V1's 0.013 above 1.38 V, 0.320 (tests/test_sizing.py).
+
+Conflicts
+---------
+
+Supply against the bump pair and compression. No trial that reached the section drew less than 25.5 nA at tt
+(trial 122, 0.22 dB of compression), and none with 6.6 dB of compression less than 30.2 nA. The widening of 1.35
+or more puts V_L at 1.09 V or more in every such trial, because the core's own V_L0 stays between 0.77 V and 1.14 V
+over the whole table (vl_small_v without MB1 and MB2). In weak inversion the degeneration diodes add their share of
+V_L whatever their size, so the sizes move V_L0 little, and the plan's V_L0 of 0.5 V to 0.6 V is out of reach with
+MS and MG in place. I_B follows V_L at a fixed corner frequency, and the supply with it. Compression wants Q near
+2.5 or more, which adds fuse current on top (6.3 nA of I_F at trial 755).
+
+Compression against V1's swing. All 47 trials with 6.6 dB of compression put V1 above 1.38 V at 200 mV rms
+(1.39 V to 1.40 V), because a high V_CM serves the THD row and Q lifts V1's swing.
+
+Tuning against the widening. The study never reached its tuning stage. The sign-off run at trial 755 (below) has
+the section's DC gain at -1.8 dB to -2.0 dB at the 1 kHz bias, where the tuning bench counts a point only within
+1 dB. OTA1 and OTA2 lose about 0.9 dB and 1.0 dB each (v1_gain_db and dc_gain_db at tt), an output conductance of
+about 12 % of g_m. On the schematic at tt and 3 nA the OTA's g_m is 1.80 nS against 3.34 nS before the study, and its
+output conductance 0.235 nS against 0.307 nS, so the wider V_L, not a weaker output, takes the DC gain. Changing MG
+and MN alone at trial 755 (``python benches/studies/sizing_variant.py 755 NAME CHANGES`` at tt, extracted):
+
+================================ ======= ========= ============= ============= ================
+Variant                          Q       I_DD (nA) DC gain (dB)  Compression   Tuning points
+================================ ======= ========= ============= ============= ================
+trial 755                        2.67    30.18     -1.89         6.96          none
+MG, MN 5.88/7.32 (same W/L)      1.26    26.77     -1.81         1.45          none
+MG, MN 5.88/3.66 x 2 in series   2.10    29.00     -1.48         4.85          none
+V_CM 0.85 V                      2.61    29.60     -1.86         5.84          none
+================================ ======= ========= ============= ============= ================
+
+The chosen point
+----------------
+
+Trial 755 is drawn: MW 3.66/2.29 um x 2, MS 2.37/8.86 um x 3, MS3 7.68/2.52 um x 2, MB 5.11/1.69 um, MG and MN
+2.94/3.66 um, V_CM 0.97 V, C1 one 3.6 um unit, C2 six 3.2 um units, MF2 and MF4 one 12/2 um finger, MF1 and MF3
+two, and V_A0 2 mV. MT and the output mirror are unchanged. The OTA takes 5,662 um2, the follower-integrator
+10,522 um2 and the section 24,741 um2.
+
+The widening at tt on the schematic is 1.768 (vl_small_v 1.655 V with MB1 and MB2, 0.936 V without), or 1.59 in
+the tanh fit (1.459 V and 0.920 V). tests/test_sizing_widening.py compares it with the ratio of g_m at the fitted
+crossing from an .ac point without and with the pair, within 3 %. tests/test_section_swing.py compares the section
+bench's V1 extremes with a 30 ms run at the same bias and tone, within 20 mV.
+
+``signoff run signoff/poisefilter.toml`` at commit 01ba7d9, extracted netlists, nine corners:
+
+=================== =================== ================ ======================================
+Row                 Least               Greatest         Status
+=================== =================== ================ ======================================
+linear_range        1.298 V (ff_cold)   1.713 V (ss_hot) met
+noise               0.423 mV            0.580 mV         met
+thd                 0.337 %             0.847 % (ss_cold) met
+supply_current      25.78 nA (ff_cold)  36.71 nA (ss_hot) missed at all nine corners
+compression         6.34 dB (ff_cold)   8.04 dB (ss_cold) met
+stability (Q)       2.45 (ff)           3.05 (ss_cold)   met
+startup             2.98 ms             4.01 ms          met
+tuning_low, _high                                        no counted point at six corners, one point
+                                                         at tt_hot, ss_hot and ff_hot
+=================== =================== ================ ======================================
+
+Before the study the thd and compression rows were missed (1.142 % at ss_cold, 0.18 dB at tt_cold) and the supply
+row at four corners (19.93 nA to 32.22 nA). Among the stretch rows the offset sigma went from 18.7 mV to 47.9 mV
+with MG and MN at 10.8 um2 of gate each where they had 124 um2, and the section's THD at its peak reads 1.98 % to 3.87 %.
+
+The locked crossings (``signoff sim signoff/crossings.toml BENCH`` for dc, fi, section, tuning and startup at
+commit 01ba7d9, extracted):
+
+==================== ================================================= =============================================
+Row                  Figures                                           Status
+==================== ================================================= =============================================
+linear_range         1.318 V to 1.458 V                                met
+noise                0.421 mV to 0.577 mV                              met
+thd                  0.333 % to 2.221 % (ss_cold_1v4)                  missed at ss, -20 C on 1.4 V
+supply_current       25.84 nA to 32.76 nA (ff_hot_high_passives)       missed at all five
+compression          6.96 dB to 8.31 dB                                met
+stability (Q)        2.29 to 2.81                                      met
+startup              2.90 ms to 3.57 ms                                met
+tuning_low, _high    no value at three of five crossings               missed
+==================== ================================================= =============================================
+
+The THD miss at 1.4 V comes from V_CM: 0.97 V leaves the stack MT, MS and MW less headroom at 1.4 V and -20 C than
+at 1.5 V, where ss_cold reads 0.847 %. The lower V_CM that the 1.4 V crossing wants costs THD at 1.5 V (the study
+put every trial of the ten best at 0.95 V to 1.00 V).
+
+What stays open
+---------------
+
+supply_current, tuning_low and tuning_high stay on the pending list with the figures above. The attempts on them
+are the design before the study (supply missed at four corners, tuning without a counted point at three), the two
+runs that came before the committed one, the committed run, and the MG variants above. The analysis is in
+Conflicts: the widening that the plan asks for sets V_L, and with it I_B and the OTA's output conductance relative
+to g_m, and the study found no size of MW, MS, MG, MB or MS3, no capacitor and no fuse that brings the supply under
+25 nA once the pair widens by 1.35. The next steps are outside the study's variables: a core with less
+degeneration (V_L0 near 0.6 V), or a cascode on MN1 and MN2 for the DC gain.
