@@ -298,3 +298,26 @@ def test_least_margin_of_trial_755_by_hand():
     # the supply misses its 10 % margin and V1 rises past VDD - 0.12 V
     total = (0.1 - margins["supply_current"]) + (figure["v1_max_v"] - 1.38) / 1.38
     assert float(row_755["total_miss"]) == pytest.approx(total, abs=1e-3)
+
+
+# the variant script reads one trial of the table and refuses what it does not know
+
+import sizing_variant  # noqa: E402
+
+
+def test_variant_reads_the_chosen_trial():
+    params = sizing_variant.trial_params(755)
+    assert params["vcm_v"] == 0.97
+    assert params["mg_fingers"] == 1
+
+
+def test_variant_refuses_a_missing_trial(tmp_path):
+    table = tmp_path / "trials.csv"
+    table.write_text("# generated\ntrial,state\n1,failed\n")
+    with pytest.raises(SystemExit, match="0 rows for trial 2"):
+        sizing_variant.trial_params(2, table)
+
+
+def test_variant_refuses_an_unknown_variable():
+    with pytest.raises(SystemExit):
+        sizing_variant.main(["755", "bad", '{"mq_width_um": 1.0}'])
