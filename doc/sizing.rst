@@ -76,7 +76,7 @@ MB W, L                    0.42 to 6 um, 0.5 to 4 um   fingers 1 or 2, stack 1 o
 MS3 W, L                   0.42 to 8 um, 0.5 to 16 um  fingers 1 or 2
 V_CM                       0.5 to 1.0 V
 C1, C2                     unit 3 to 6.5 um            1 x 1, 2 x 1, 2 x 2 or 3 x 2 units
-w2/w1                      1.5 to 6, log scale         fingers of 12/2 um, w2 rounded from w1
+w2/w1                      1.5 to 6, log scale         fingers as params/fuse_section.toml draws them (12/2 um), w2 rounded from w1
 fuse-to-MG ratio           3 to 60, log scale          W/L of w1 over MG's W/L, sets the w1 fingers
 g0                         0.8 to 1.95                 sets V_A0, held at 0 V or above
 ========================== =========================== ==================================================

@@ -43,9 +43,6 @@ FIT_RMS_MAX = 0.04
 OTA_AREA_MAX_UM2 = 7500.0
 SECTION_AREA_MAX_UM2 = 20000.0
 
-# fuse finger, drawn as today, so that the fuse-to-MG ratio sets the number of fingers
-FUSE_WIDTH_UM = 12.0
-FUSE_LENGTH_UM = 2.0
 THERMAL_VOLTAGE_V = 0.025865  # at 300.15 K, where V_A = V_A0
 
 SOURCES = {"wlr_ota": "params/wlr_ota.toml (sizing trial)",
@@ -220,10 +217,17 @@ def suggest(trial):
     return params
 
 
+def fuse_finger_ratio():
+    """W/L of one fuse finger as params/fuse_section.toml draws it; the fuse-to-MG ratio sets how many."""
+    fuse = load("fuse_section")["fuse"]
+    return fuse["width_um"] / fuse["length_um"]
+
+
 def fuse_fingers(params):
     """Fingers of w1 and w2 from the fuse-to-MG ratio and w2/w1, at least one each."""
     mg_ratio = params["mg_width_um"] * params["mg_fingers"] / (params["mg_length_um"] * params["mg_stack"])
-    w1 = max(1, round(params["fuse_to_mg"] * mg_ratio * FUSE_LENGTH_UM / FUSE_WIDTH_UM))
+    finger = fuse_finger_ratio()
+    w1 = max(1, round(params["fuse_to_mg"] * mg_ratio / finger))
     w2 = max(w1 + 1, round(params["w2_over_w1"] * w1))
     return w1, w2
 
@@ -234,7 +238,7 @@ def va0_v(params):
 
     V_A0 moves g by a factor e every 26 mV, so the study searches g0 and derives V_A0 from it."""
     mg = params["mg_width_um"] * params["mg_fingers"] / (params["mg_length_um"] * params["mg_stack"])
-    w1, w2 = (fingers * FUSE_WIDTH_UM / FUSE_LENGTH_UM / mg for fingers in fuse_fingers(params))
+    w1, w2 = (fingers * fuse_finger_ratio() / mg for fingers in fuse_fingers(params))
     factor = w1 * w2 * (w2 - w1) / (w1 + w2) ** 2
     return round(max(0.0, THERMAL_VOLTAGE_V * math.log(factor / params["g0"])), 3)
 
@@ -255,7 +259,7 @@ def sizes(params, ota_base=None, section_base=None):
         columns, rows = ARRAYS[params[f"c{index}_array"]]
         section[f"c{index}"] = {"unit_um": params[f"c{index}_unit_um"], "columns": columns, "rows": rows}
     w1, w2 = fuse_fingers(params)
-    section["fuse"].update(width_um=FUSE_WIDTH_UM, length_um=FUSE_LENGTH_UM, fingers_w1=w1, fingers_w2=w2)
+    section["fuse"].update(fingers_w1=w1, fingers_w2=w2)
     section["operating_point"]["va0_v"] = va0_v(params)
     return ota, section
 
