@@ -389,10 +389,9 @@ class Runner:
 
 def build(folder, ota, section):
     """Write the three cells' views into the trial folder and return their areas in um2."""
-    from .build import load as load_table
     try:
         cells = {"wlr_ota": wlr_ota(ota),
-                 "follower_integrator": follower_integrator(ota, load_table("follower_integrator")),
+                 "follower_integrator": follower_integrator(ota, load("follower_integrator")),
                  "fuse_section": fuse_section(ota, section)}
     except (RoutingError, ValueError) as error:
         raise TrialFailed(f"build: {error}") from None
