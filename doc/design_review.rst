@@ -160,9 +160,9 @@ Found in the operating-point work
    * - P1
      - Magic's extraction of wlr_ota lumps every p+ tap of the VSS net (122 um2, 841 um of perimeter) onto one dummy of MB2, whose diffusions are on VSS and whose body is INN. Every extracted bench then sees a 42 pA reverse-biased junction from INN to VSS at ff, 85 C, where the drawn one leaks about 1.6 pA. A follower has INN on OUT, and at the 0.8 nA bias of the 100 Hz end the lump moved its offset from 106 mV to 64 mV in the V_CM study on the extracted netlist. In the follower-integrator the lump (183 um2) adds about 0.2 pF to OUT, which lowered the extracted noise and THD (1.077 % against 1.142 % at ss_cold).
      - medium
-     - Magic gives the whole p+ area of a net to the first pfet terminal on that net that its netlister visits, and MB2's drain must be on VSS. A shorted pfet MVSS with both diffusions on VSS, off, now sits in the top VDD well of the OTA, and in the drawn layouts the lump lands on it, between VSS and VDD, where it does no harm. The visiting order is not spatial, and other sizes moved the lump back onto MB2 (attempt 2 of the follower-integrator note's distortion work), so a test holds it.
-     - tests/test_fi_bench.py, which runs ``signoff extract`` on wlr_ota, follower_integrator and fuse_section and fails when a transistor terminal on VSS with more than 20 um2 of area has a body other than a supply. In fuse_section the lump lands on a VSS dummy of the fuse stripes, and MF1's and MF3's drains are lumped the same way onto their own nets.
-     - Fixed for the drawn layouts. A layout change that moves the lump fails that test and has to move MVSS.
+     - Magic gives the whole p+ area of a net to the first pfet terminal on that net that its netlister visits, and MB2's drain must be on VSS. A shorted pfet MVSS with both diffusions on VSS, off, now sits in the top VDD well of the OTA, and in the drawn layouts the lump lands on it, between VSS and VDD, where it does no harm. The visiting order is not spatial, and other sizes moved the lump back onto MB2 (attempt 2 of the follower-integrator note's distortion work), so a test holds it. At the sizes of trial 755 the follower-integrator's array, then in its own row above the OTA, moved the lump onto MB2's VSS dummy, and no place or shape of MVSS that we tried brought it back. The array now fills the end of the OTA's shortest row, and the lump is on MVSS in all three blocks.
+     - tests/test_fi_bench.py, which runs ``signoff extract`` on wlr_ota, follower_integrator and fuse_section and fails when a transistor terminal on VSS with more than 20 um2 of area has a body other than a supply. In fuse_section the lump lands on one of the two MVSS, and MF1's and MF3's drains are lumped the same way onto their own nets.
+     - Fixed for the drawn layouts. A layout change that moves the lump fails that test and has to move MVSS, or the floorplan as at trial 755.
    * - P2
      - The ff, 85 C dc fit runs close to its 5 % rms limit. Wider MS diodes (4/2 um) or a V_CM of 0.55 V and below make it refuse the sweep on the extracted netlist, which would fail the linear_range row at ff_hot.
      - medium

@@ -37,9 +37,13 @@ met4 straps over the met3 sheet, and the OTA's junctions and gates make the rema
 reads the whole load from the admittance of OUT (``c_pf``): 1.198 pF at tt, 1.35 pF to 1.36 pF at the ss corners and
 1.04 pF to 1.06 pF at the ff corners.
 
-The array takes a row of its own above the OTA's rows, and the channel router ties INN to OUT. The cell is 12,220
-um2 in all, and about a fifth of it is the empty room beside the array, where the section can place its second
-array.
+The array fills the end of the OTA's shortest row, beside the sinks, as the section's arrays do, and the channel
+router ties INN to OUT. It used to take a row of its own above the OTA's rows. At the sizes of trial 755 that put
+Magic's lumped VSS tap area (171 um2) on the dummy of MB2 whose diffusions are on VSS and whose well is OUT. Run at
+tt on the netlist of ``signoff extract``, the fi bench read 1.374 pF on OUT. Beside the sinks the lump lands on MVSS
+(see Layout in the OTA note), and the same run reads 1.181 pF. The cell is 9,872 um2 (the area figure of ``signoff
+run`` with ``--only drc,lvs`` over the three blocks, at the commit that moved the array), where the old floorplan's
+outline at the same sizes is 10,522 um2.
 
 The fi bench
 ------------

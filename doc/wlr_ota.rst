@@ -435,4 +435,8 @@ nothing in the circuit. Magic's netlist gives the whole p+ tap area of a net to 
 that it visits, and on VSS that was MB2, whose well is INN, so every extracted follower had about 0.2 pF and a
 junction leak of the VSS rings on its output. In the drawn layout the lump lands on MVSS, between VSS and VDD. The
 visiting order is not spatial, and some other sizes put it back on MB2, so tests/test_fi_bench.py runs ``signoff
-extract`` on the OTA and the follower-integrator and fails when the lump sits on any body but VDD.
+extract`` on the OTA, the follower-integrator and the fuse section and fails when the lump sits on any body but a
+supply. At the sizes of trial 755 the follower-integrator's load array, then in a row of its own above the OTA, put
+the lump on MB2's VSS dummy again. Moving MVSS within the top well, giving it up to six gates or other W and L, or
+putting it in the second VDD row did not bring it back, while the array at the end of the OTA's shortest row did, so
+the follower-integrator is drawn that way (follower-integrator note, Load capacitor).

@@ -134,6 +134,11 @@ def renamed(comp, netmap, prefix=""):
     return copy
 
 
+def shortest_row(rows):
+    """Index of the row whose groups are the narrowest in all."""
+    return min(range(len(rows)), key=lambda index: sum(g.outline[2] - g.outline[0] for g in rows[index]))
+
+
 def _assign_tracks(points, constraints, name):
     """Order nets onto tracks, top first, keeping every constrained pair in order."""
     spans = {net: (min(xs) - 400, max(xs) + 400) for net, xs in points.items()}

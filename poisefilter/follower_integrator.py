@@ -1,6 +1,6 @@
 """The follower-integrator: wlr_ota in unity feedback with its load capacitor to VSS."""
 
-from .assembly import assemble, renamed
+from .assembly import assemble, renamed, shortest_row
 from .ota import wlr_ota_rows
 from .primitives import mim_core
 
@@ -15,4 +15,8 @@ def follower_integrator(ota_sizes, sizes, name="follower_integrator"):
     capacitor = mim_core("CL", load["unit_um"], load["columns"], load["rows"], capacitors=1, tops=("OUT",),
                          bottom="VSS")
     rows = [[renamed(group, OTA_NETS) for group in row] for row in wlr_ota_rows(ota_sizes)]
-    return assemble(name, [[capacitor]] + rows, PORTS)
+
+    # The array fills the end of the shortest OTA row, as in the fuse section. In a row of its own above the OTA it
+    # moved Magic's lumped VSS tap area from MVSS onto MB2's VSS dummy, whose well is OUT.
+    rows[shortest_row(rows)].append(capacitor)
+    return assemble(name, rows, PORTS)

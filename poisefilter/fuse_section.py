@@ -1,6 +1,6 @@
 """The fuse second-order section: two follower-integrators in cascade with the fuse stacks feeding V1."""
 
-from .assembly import assemble, group, renamed
+from .assembly import assemble, group, renamed, shortest_row
 from .ota import wlr_ota_rows
 from .primitives import mim_core, single_stripe
 
@@ -48,7 +48,6 @@ def fuse_section(ota_sizes, sizes, name="fuse_section"):
         row += [renamed(g, ota_netmap(g, "o2", "V1", "VOUT", "VOUT"), prefix="O2") for g in lower]
         rows.append(row)
     # the capacitors fill the end of the shortest OTA row, next to the fuse rows
-    shortest = min(range(len(rows)), key=lambda index: sum(g.outline[2] - g.outline[0] for g in rows[index]))
-    rows[shortest] += capacitors
+    rows[shortest_row(rows)] += capacitors
     rows += [[arm] for arm in fuse_arms(sizes)]
     return assemble(name, rows, PORTS)
