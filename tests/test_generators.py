@@ -48,18 +48,31 @@ def test_drawn_gates_equal_devices(cells, tmp_path, name):
     assert drawn_gates(tmp_path / "cell.gds") == requested(comp)
 
 
+def finger_names(device, fingers, stack=1):
+    """Instance names of every gate of a device, as primitives.series names them."""
+    return {name for finger in range(fingers) for name, _, _ in primitives.series(device, finger, stack, "d", "s")}
+
+
+def active_names(comp, device):
+    return {gate.name for gate in comp.devices if gate.name.startswith(f"{device}_") and "dummy" not in gate.name}
+
+
+OTA_DEVICES = (("MT", "bias"), ("MS1", "degeneration"), ("MS2", "degeneration"), ("MS3", "bump_diode"),
+               ("MW1", "well_input"), ("MB2", "bump"), ("MG1", "gate_degeneration"), ("MN2", "gate_degeneration"),
+               ("MP2", "output_mirror"))
+
+
 def test_ota_sizes_follow_parameter_file(cells):
     with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
         sizes = tomllib.load(handle)
     comp, _ = cells["wlr_ota"]
     devices = {device.name: device for device in comp.devices}
-    for name, key in (("MT_0", "bias"), ("MS1_0", "degeneration"), ("MS3_0", "bump_diode"),
-                      ("MW1_0", "well_input"), ("MB2_0", "bump"), ("MG1_1", "gate_degeneration"),
-                      ("MN2_0", "gate_degeneration"), ("MP2_0", "output_mirror")):
-        if sizes[key].get("stack", 1) > 1:
-            name += "_0"
-        assert devices[name].width_nm == round(sizes[key]["width_um"] * 1000)
-        assert devices[name].length_nm == round(sizes[key]["length_um"] * 1000)
+    for device, key in OTA_DEVICES:
+        names = finger_names(device, sizes[key]["fingers"], sizes[key].get("stack", 1))
+        assert active_names(comp, device) == names, device
+        for name in names:
+            assert devices[name].width_nm == round(sizes[key]["width_um"] * 1000)
+            assert devices[name].length_nm == round(sizes[key]["length_um"] * 1000)
 
 
 def test_primitive_width_and_length_are_drawn(tmp_path):
@@ -347,7 +360,9 @@ def test_stacked_ota_draws_and_routes(tmp_path):
     write_gds(comp, tmp_path / "ota.gds")
     assert drawn_gates(tmp_path / "ota.gds") == requested(comp)
     names = [gate.name for gate in comp.devices]
-    assert {"MT_0_0", "MT_0_1", "MP1_0_1", "MP2_0_0", "MS1_0_1", "MS2_0_0", "MS3_0", "MG1_1"} <= set(names)
+    assert {"MT_0_0", "MT_0_1", "MP1_0_1", "MP2_0_0", "MS1_0_1", "MS2_0_0"} <= set(names)
+    for device, key in OTA_DEVICES:
+        assert active_names(comp, device) == finger_names(device, sizes[key]["fingers"], sizes[key].get("stack", 1))
     text = spice_text(comp, "params/wlr_ota.toml")
     assert " m=" not in text
     assert "XMP2_0_0 " in text and "mp2_0_n0" in text
