@@ -4,7 +4,6 @@ import pytest
 
 from poisefilter import assembly
 from poisefilter.assembly import CLEAR, RoutingError, _assign_tracks, _jog_x, _route_channel
-from poisefilter.build import load
 from poisefilter.layout import Terminal
 from poisefilter.ota import wlr_ota
 
@@ -112,7 +111,21 @@ def test_stub_missing_from_its_net_points_fails():
         _route_channel(points, tops, bottoms, "test")
 
 
-def test_ota_with_a_cyclic_channel_builds(monkeypatch):
+# the OTA sizes before the sizing study, where MG and MN at L = 2 um give a cyclic channel
+CYCLIC_OTA = {
+    "bias": {"width_um": 2.7, "length_um": 12.8, "fingers": 1, "stack": 2, "dummy_length_um": 4.0},
+    "degeneration": {"width_um": 13.2, "length_um": 9.9, "fingers": 3, "dummy_length_um": 2.0},
+    "bump_diode": {"width_um": 0.42, "length_um": 16.0, "fingers": 1, "dummy_length_um": 2.0},
+    "well_input": {"width_um": 6.0, "length_um": 3.0, "fingers": 1, "dummy_length_um": 2.0},
+    "bump": {"width_um": 1.0, "length_um": 1.0, "fingers": 1},
+    "gate_degeneration": {"width_um": 10.5, "length_um": 2.0, "fingers": 3, "dummy_length_um": 1.0},
+    "output_mirror": {"width_um": 1.41, "length_um": 13.4, "fingers": 1, "stack": 4, "rows": 2,
+                      "dummy_length_um": 2.0},
+}
+
+
+def ota_jogs(monkeypatch, gate_length_um):
+    """The jogs that the router takes in an OTA of CYCLIC_OTA with MG and MN at a given L, and the OTA."""
     jogs = []
 
     def watched(*args, **options):
@@ -121,8 +134,18 @@ def test_ota_with_a_cyclic_channel_builds(monkeypatch):
         return routed
 
     monkeypatch.setattr(assembly, "_route_channel", watched)
-    sizes = copy.deepcopy(load("wlr_ota"))
-    sizes["gate_degeneration"]["length_um"] = 2.0
-    comp = wlr_ota(sizes)
+    sizes = copy.deepcopy(CYCLIC_OTA)
+    sizes["gate_degeneration"]["length_um"] = gate_length_um
+    return jogs, wlr_ota(sizes)
+
+
+def test_ota_with_a_cyclic_channel_builds(monkeypatch):
+    jogs, comp = ota_jogs(monkeypatch, 2.0)
     assert [jog[0] for jog in jogs] == ["G2"]
-    assert {"MG1_0", "MN2_0"} <= {device.name for device in comp.devices}
+    assert {"MG1_2", "MN2_2"} <= {device.name for device in comp.devices}
+
+
+def test_ota_with_no_cycle_takes_no_dogleg(monkeypatch):
+    jogs, comp = ota_jogs(monkeypatch, 3.95)
+    assert jogs == []
+    assert {"MG1_2", "MN2_2"} <= {device.name for device in comp.devices}
