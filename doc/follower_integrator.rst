@@ -40,10 +40,10 @@ reads the whole load from the admittance of OUT (``c_pf``): 1.198 pF at tt, 1.35
 The array fills the end of the OTA's shortest row, beside the sinks, as the section's arrays do, and the channel
 router ties INN to OUT. It used to take a row of its own above the OTA's rows. At the sizes of trial 755 that put
 Magic's lumped VSS tap area (171 um2) on the dummy of MB2 whose diffusions are on VSS and whose well is OUT. Run at
-tt on the netlist of ``signoff extract``, the fi bench read 1.374 pF on OUT. Beside the sinks the lump lands on MVSS
-(see Layout in the OTA note), and the same run reads 1.181 pF. The cell is 9,872 um2 (the area figure of ``signoff
-run`` with ``--only drc,lvs`` over the three blocks, at the commit that moved the array), where the old floorplan's
-outline at the same sizes is 10,522 um2.
+tt on the netlist of ``signoff extract`` at commit 01ba7d9, the fi bench read 1.374 pF on OUT. Beside the sinks the
+lump lands on MVSS (see Layout in the OTA note), and the same run at commit 5f86c46 reads 1.181 pF. The cell is 9,872
+um2 (the area figure of ``signoff run`` with ``--only drc,lvs`` over the three blocks at commit 5f86c46), where the
+old floorplan's outline at the same sizes is 10,522 um2.
 
 The fi bench
 ------------

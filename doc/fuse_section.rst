@@ -230,18 +230,18 @@ Every corner settles in 1.25 ms to 1.56 ms, against the 20 ms row, and ends with
 Well leakage at ff, 85 C
 ------------------------
 
-Magic does not extract the n-well to substrate diode, so no bench sees it. Each OTA input is two n-wells, MW's
-(52.2 um2, 31.6 um of perimeter) and MB's (44.8 um2, 26.9 um), drawn at the sizes of trial 755, and V1 and VOUT each
-carry two inputs. ``python benches/studies/well_leakage.py`` takes JS, JSW, N, EG, XTI and TREF from the kit's
-sky130_fd_pr__model__parasitic__diode_ps2nw card and scales them to 85 C with the standard junction law. Run at the
-commit that brought its wells to the trial 755 layout, it gives 0.49 pA for an MW well and 0.42 pA for an MB well at
-0.7 V of reverse bias, 1.83 pA for a node. The same wells in ngspice with the kit's diode read 2.40 pA, because
-ngspice's temperature law for this level-3 card differs from the textbook one (both agree within 0.1 % at TREF, 30
-C, and tests/test_well_leakage.py holds both points). At the earlier sizes (MW 6/3 um, MB 1/1 um) the study read
-1.44 pA by hand and 1.91 pA in ngspice. The effect at the 100 Hz end was also worked out at the earlier sizes, where
-I_ref was about 300 pA (83 Hz at tt and 71 Hz at ss_hot in the tuning bench) and V_L about 1 V: 1.9 pA against g_m =
-I_B/V_L moved a node by about 6 mV. We have not rerun the tuning bench at the new sizes. GMIN has to stay far below
-these currents in that deck, since its default adds 2.8 pA at this bias.
+Magic does not extract the n-well to substrate diode, so no bench sees it. Each OTA input is two n-wells, MW's (52.2
+um2, 31.6 um of perimeter) and MB's (44.8 um2, 26.9 um), drawn at the sizes of trial 755, and V1 and VOUT each carry
+two inputs. ``python benches/studies/well_leakage.py`` takes JS, JSW, N, EG, XTI and TREF from the kit's
+sky130_fd_pr__model__parasitic__diode_ps2nw card and scales them to 85 C with the standard junction law. Run at commit
+249bdc5, it gives 0.49 pA for an MW well and 0.42 pA for an MB well at 0.7 V of reverse bias, 1.83 pA for a node. The
+same wells in ngspice with the kit's diode read 2.40 pA, because ngspice's temperature law for this level-3 card
+differs from the textbook one (both agree within 0.1 % at TREF, 30 C, and tests/test_well_leakage.py holds both
+points). At the earlier sizes (MW 6/3 um, MB 1/1 um) the study read 1.44 pA by hand and 1.91 pA in ngspice. The effect
+at the 100 Hz end was also worked out at the earlier sizes, where I_ref was about 300 pA (83 Hz at tt and 71 Hz at
+ss_hot in the tuning bench) and V_L about 1 V: 1.9 pA against g_m = I_B/V_L moved a node by about 6 mV. We have not
+rerun the tuning bench at the new sizes. GMIN has to stay far below these currents in that deck, since its default
+adds 2.8 pA at this bias.
 
 Results
 -------
