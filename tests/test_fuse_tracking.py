@@ -3,13 +3,17 @@ from pathlib import Path
 
 import pytest
 
+from poisefilter import spice
+from poisefilter.build import load
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("fuse_tracking", ROOT / "benches" / "studies" / "fuse_tracking.py")
 fuse_tracking = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(fuse_tracking)
 
 GOOD = "tracking\n0 1e-9\n1 2e-9\n2 4e-9\n"
-GATE = {"width_um": 10.5, "length_um": 3.95, "fingers": 3}
+GATE = load("wlr_ota")["gate_degeneration"]
+GATE_RATIO = GATE["width_um"] * GATE["fingers"] / GATE["length_um"]
 
 
 def write(tmp_path, text):
@@ -40,8 +44,8 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_ratio_is_one_at_mg_current_density():
-    # MG carries MG_CURRENT at W/L = 31.5/3.95, so a 12/L finger at the same density carries (12/L)/(31.5/3.95) of it
-    currents = [fuse_tracking.MG_CURRENT * (12 / length) / (31.5 / 3.95) for length in fuse_tracking.LENGTHS_UM]
+    # MG carries MG_CURRENT at its drawn W/L, so a 12/L finger at the same density carries (12/L)/(W/L of MG) of it
+    currents = [fuse_tracking.MG_CURRENT * (12 / length) / GATE_RATIO for length in fuse_tracking.LENGTHS_UM]
     assert fuse_tracking.ratios(currents, GATE, 12) == pytest.approx([1.0] * len(currents))
     assert fuse_tracking.ratios([2 * current for current in currents], GATE, 12) == pytest.approx([2.0] * len(currents))
 
@@ -59,11 +63,15 @@ def test_spread_needs_the_reference_corner():
         fuse_tracking.spread({"ss": [1.0], "ff": [1.1]})
 
 
-# second simulation: a finger of MG's own length follows MG at its current density
+# second simulation: a finger of MG's own size follows MG at its current density
 
+# A 12 um finger at MG's length reads 1.37 at tt against the 2.94 um MG, since the narrow MG carries less current
+# per unit W/L (1.03 against the old 10.5 um MG). So the finger takes MG's width as well, which leaves only
+# its 0.3 V drain against MG's diode.
 @pytest.mark.simulation
-def test_finger_of_mg_length_reads_one(tmp_path, monkeypatch):
-    monkeypatch.setattr(fuse_tracking, "LENGTHS_UM", (3.95,))
-    name, ratios = fuse_tracking.run_corner(("tt", "tt", 27, tmp_path))
-    assert name == "tt"
+def test_finger_of_mg_size_reads_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(fuse_tracking, "LENGTHS_UM", (GATE["length_um"],))
+    deck = fuse_tracking.deck("tt", 27, GATE, GATE["width_um"])
+    (path,) = spice.run(tmp_path, deck, ["tracking.dat"])
+    ratios = fuse_tracking.ratios(fuse_tracking.read_currents(path), GATE, GATE["width_um"])
     assert ratios == pytest.approx([1.0], abs=0.03)

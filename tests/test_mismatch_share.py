@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from poisefilter import dcfit
 from poisefilter.build import load
 from poisefilter.ota import wlr_ota
 from poisefilter.views import spice_text
@@ -25,7 +26,6 @@ KIT_MISMATCH_MV_UM = 10.9
 KAPPA = 0.7
 THERMAL_MV = 25.9
 ARM_SHARE = 0.5
-VL_MV = 890.0
 
 
 def ota_text():
@@ -215,18 +215,20 @@ def test_collect_refuses_a_missing_seed():
 # simulation
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: study 12.9 mV against 21.3 mV by hand for MP (1.41/53.6 um) over seeds 1 to 20, ratio 0.60. "
-    "The hand value takes g_m/I_D = kappa/U_T = 27 /V, but MP1 runs in moderate inversion at this W/L and its "
-    "arm current (16.4 /V measured at the earlier 0.42/16 um size and 1.86 nA, ratio 0.61 there). "
-    "test_mp_share_matches_a_gate_shift holds the same share to a simulated threshold step"))
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: study 16.3 mV against 35.0 mV by hand for MP (1.41/53.6 um) over seeds 1 to 20, ratio 0.47, "
+    "with V_L = 1459 mV from the dc bench. The hand value takes g_m/I_D = kappa/U_T = 27 /V and half the tail "
+    "in each arm. MP1 runs at 17.1 /V, and since the bump pair went to full strength it carries 1.02 nA of the "
+    "3.04 nA tail at balance (0.34 against 0.5; 1.72 nA, 0.56, at the sizes before trial 755), so the two give "
+    "0.43 between them. test_mp_share_matches_a_gate_shift holds the same share to a simulated threshold step"))
 def test_mp_share_matches_the_hand_value(tmp_path):
     output = load("wlr_ota")["output_mirror"]
     width_um = output["width_um"] * output["fingers"]
     length_um = output["length_um"] * output.get("stack", 1)
     device_mv = KIT_MISMATCH_MV_UM / math.sqrt(width_um * length_um)
     current = KAPPA * math.sqrt(2) * device_mv / THERMAL_MV
-    hand_mv = ARM_SHARE * current * VL_MV
+    vl_mv = 1e3 * dcfit.fit_file(bench_sweep(tmp_path / "nominal", ota_text())).vl_v
+    hand_mv = ARM_SHARE * current * vl_mv
 
     seeds = list(range(1, 21))
     with ThreadPool(4) as pool:
@@ -234,7 +236,19 @@ def test_mp_share_matches_the_hand_value(tmp_path):
     (share,) = study.collect(results, ["MP"], seeds)
 
     assert 1 / 1.4 < share.sigma_mv / hand_mv < 1.4, (
-        f"study {share.sigma_mv:.1f} mV, hand {hand_mv:.1f} mV, ratio {share.sigma_mv / hand_mv:.2f}")
+        f"study {share.sigma_mv:.1f} mV, hand {hand_mv:.1f} mV at V_L = {vl_mv:.0f} mV, "
+        f"ratio {share.sigma_mv / hand_mv:.2f}")
+
+
+def bench_sweep(folder, ota):
+    """The dc bench's sweep of one OTA netlist at tt, 27 C, without mismatch."""
+    (Path(folder) / "ota.spice").parent.mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "ota.spice").write_text(ota)
+    bench = study.BENCH.read_text().splitlines()
+    deck = "\n".join([bench[0], study.spice.header(study.PROCESS, study.TEMP_C).rstrip(),
+                      f".param vdd={study.VDD_V:g}", ".include ota.spice", *bench[1:]]) + "\n"
+    (path,) = study.spice.run(folder, deck, ["dc.dat"])
+    return path
 
 
 def shifted_offset_mv(folder, shift_mv):
@@ -248,13 +262,7 @@ def shifted_offset_mv(folder, shift_mv):
         if line.startswith(".ends"):
             lines.append(f"VSHIFT pm_shifted PM {shift_mv / 1000:g}")
         lines.append(line)
-    (Path(folder) / "ota.spice").parent.mkdir(parents=True, exist_ok=True)
-    (Path(folder) / "ota.spice").write_text("\n".join(lines) + "\n")
-    bench = study.BENCH.read_text().splitlines()
-    deck = "\n".join([bench[0], study.spice.header(study.PROCESS, study.TEMP_C).rstrip(),
-                      f".param vdd={study.VDD_V:g}", ".include ota.spice", *bench[1:]]) + "\n"
-    (path,) = study.spice.run(folder, deck, ["dc.dat"])
-    return study.offset_mv(path)
+    return study.offset_mv(bench_sweep(folder, "\n".join(lines) + "\n"))
 
 
 @pytest.mark.simulation

@@ -4,10 +4,12 @@ import numpy as np
 import pytest
 
 from poisefilter import spice
+from poisefilter.build import load
 from poisefilter.spice import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = [ROOT / "views" / "wlr_ota.spice"]
+VCM_V = load("wlr_ota")["operating_point"]["vcm_v"]
 
 
 def bench_deck(bench):
@@ -30,7 +32,7 @@ def test_follower_offset_is_the_open_loop_crossing(tmp_path):
     assert 5 < abs(vos_mv) < 100, "the systematic offset should show at tt"
 
     deck = bench_deck("offset.sp")
-    vout = 0.7 + vos_mv * 1e-3
+    vout = VCM_V + vos_mv * 1e-3
     sweep = deck[:deck.index(".control")].replace(
         "xdut VDD VSS INP OUT OUT VT G1 G2 PM wlr_ota",
         f"VOUT OUT 0 {vout:.6f}\nxdut VDD VSS INP OUT OUT VT G1 G2 PM wlr_ota")

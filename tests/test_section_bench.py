@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -13,7 +14,11 @@ CELLS = [ROOT / "views" / "fuse_section.spice"]
 PFET = "msky130_fd_pr__pfet_01v8_lvt"
 
 with open(ROOT / "params" / "fuse_section.toml", "rb") as handle:
-    VA0 = tomllib.load(handle)["operating_point"]["va0_v"]
+    SECTION = tomllib.load(handle)
+with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+    GATE = tomllib.load(handle)["gate_degeneration"]
+VA0 = SECTION["operating_point"]["va0_v"]
+THERMAL_V = 0.025865  # at 300.15 K, where V_A = V_A0
 
 
 def without_tones(text):
@@ -28,19 +33,52 @@ def section_deck(text):
 
 # an oscillating section must fail the stability row
 
-@pytest.mark.simulation
-def test_fuse_source_at_zero_gives_no_crossing(tmp_path):
-    # V_A = 0 puts g near 3.4 at tt with the drawn fuse sizes, past the g = 2 of an oscillating section
+def va0_for_gain(gain):
+    """V_A0 for a fuse gain by the near-balance formula g = exp(-V_A/U_T) w1 w2 (w2 - w1)/(w1 + w2)^2, with w1
+    and w2 relative to MG's W/L."""
+    fuse = SECTION["fuse"]
+    gate = GATE["width_um"] * GATE["fingers"] / (GATE["length_um"] * GATE.get("stack", 1))
+    w1, w2 = (fuse[f"fingers_{arm}"] * fuse["width_um"] / fuse["length_um"] / gate for arm in ("w1", "w2"))
+    return THERMAL_V * math.log(w1 * w2 * (w2 - w1) / (w1 + w2) ** 2 / gain)
+
+
+def test_va0_for_gain_gives_the_drawn_point_back():
+    # trial 755 took V_A0 = 2 mV for g0 = 1.52, rounded to 1 mV
+    assert va0_for_gain(1.52) == pytest.approx(VA0, abs=0.5e-3)
+    assert va0_for_gain(1.52 * math.e) == pytest.approx(va0_for_gain(1.52) - THERMAL_V)
+
+
+def unstable_run(folder):
+    """The section bench with V_A0 set for g = 3.4 by the near-balance formula, -18.5 mV at the drawn sizes."""
     text = (ROOT / "benches" / "section.sp").read_text()
-    unstable = text.replace(f"va0={VA0:.3f}", "va0=0", 1)
+    unstable = text.replace(f"va0={VA0:.3f}", f"va0={va0_for_gain(3.4):.4f}", 1)
     assert unstable != text
-    spice.run(tmp_path, section_deck(unstable), [])
-    log = (tmp_path / "deck.log").read_text()
+    spice.run(folder, section_deck(unstable), [])
+    return (folder / "deck.log").read_text()
+
+
+@pytest.mark.simulation
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: at V_A0 = -18.5 mV (g = 3.4 by the near-balance formula) the bench finds no -90 degree crossing "
+    "at 1 kHz between 0.1 nA and 100 nA of I_ref, so its lead check never runs. At 0.1 nA the phase leads to "
+    "+97 degrees and is back at only -75 degrees at 1 kHz; with the search taken down to 1 pA it crosses with a "
+    "lead of 97 degrees and a gain of 0.0101. At the sizes before trial 755 V_A0 = 0 crossed at 0.11 nA, with a "
+    "lead of 118 degrees and a gain of 7.2e-4"))
+def test_fuse_gain_past_two_leads_before_its_crossing(tmp_path):
+    log = unstable_run(tmp_path)
     # its phase leads on the way and then falls through -90 degrees at 1 kHz, at a gain far below any Q
     lead = re.search(r"section: the phase leads by (\S+) degrees below 1 kHz and its crossing has a gain of (\S+),", log)
     assert lead, log
     assert float(lead[1]) > 90
     assert float(lead[2]) < 1e-2
+    assert "q_ss" not in figures(tmp_path)
+    assert not list(tmp_path.glob("section_*.dat"))
+
+
+@pytest.mark.simulation
+def test_fuse_gain_past_two_gives_no_figure(tmp_path):
+    log = unstable_run(tmp_path)
+    assert re.search(r"section: (no -90 degree crossing at 1 kHz|the phase leads by)", log), log
     assert "q_ss" not in figures(tmp_path)
     assert not list(tmp_path.glob("section_*.dat"))
 

@@ -3,8 +3,8 @@
 Usage: python benches/studies/fuse_tracking.py [--out build/studies/fuse_tracking]
 
 The fuse gates sit on the MG diodes' gates, so g scales with the current of a fuse finger against MG's
-current for the same W/L. A fuse much shorter than MG's 3.95 um follows it poorly, because short and long
-nfets move apart in threshold over the process corners. For each corner the study drives MG as drawn with
+current for the same W/L. A fuse much shorter than MG (params/wlr_ota.toml) follows it poorly, because short
+and long nfets move apart in threshold over the process corners. For each corner the study drives MG as drawn with
 a fixed current and reads one fuse finger of each length with its gate on MG's gate, its source at VSS and
 its drain at 0.3 V. It prints that current per unit W/L over MG's per unit W/L, and each length's spread
 against its own value at tt, 27 C.

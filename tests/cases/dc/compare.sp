@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../../views/wlr_ota.spice
 .temp 27
-.param vdd=1.5 iref=3n vcm=0.7
+.param vdd=1.5 iref=3n vcm=0.97
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
