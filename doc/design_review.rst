@@ -244,7 +244,7 @@ review of the fuse filter cells plan". The rows below follow them with what cove
      - high
      - The stability budget comes from the section's -90 degree Q at every corner with its real capacitors, never from a fixed g, and the sizing study reads Q on the section's extracted load with the fuse gates on G1 and G2.
      - the stability row at nine corners, the section_mismatch stretch row, and the sizing study's Q constraint (section bench at five corners on each trial's extracted netlist)
-     - Done. The study runs the section bench on each trial's extracted section, and at trial 755 Q is 2.45 to 3.05 at the nine corners, 2.29 to 2.81 at the crossings and 3.19 at worst over 10 mismatch samples (section_mismatch), ``signoff run`` and ``signoff sim signoff/crossings.toml section`` at commit 01ba7d9.
+     - Done. The study runs the section bench on each trial's extracted section, and at trial 755 Q is 2.45 to 3.05 at the nine corners, 2.29 to 2.81 at the crossings and 3.19 at worst over 10 mismatch samples (section_mismatch), ``signoff run`` and ``signoff sim signoff/crossings.toml section`` at commit 01ba7d9. The schematic netlist of the same section reads Q of 24.3 at tt, so the stability rests on the extracted load of V1 and VOUT (sizing note, The chosen point), and the margin to oscillation is not known.
    * - O2
      - With V1 usable from 0.10 V to VDD - 0.12 V, V1 swings 0.67 V to 0.71 V peak at 200 mV rms for V_L0 of 0.80 V to 0.85 V, so no V_CM fits; the THD row alone wants V_CM near 1.0 V.
      - high

@@ -51,7 +51,9 @@ DRC deck). The length is 2 um because the fuse gates sit on the MG diodes, and t
 follow MG's over the corners. ``python benches/studies/fuse_tracking.py`` drives MG with 1.6 nA and reads one finger
 of each length with its gate on MG's gate. Per unit W/L against MG it reads 0.652 at tt for L = 2 um, and moves from
 -13 % to +15 % of that over the nine corners. At 1 um the spread is -29 % to +38 %, and at 4 um -1.4 % to +3.9 %
-at twice the area. tests/test_fuse_tracking.py holds a finger of MG's own length at 1.00 within 3 %.
+at twice the area. At trial 755's MG (2.94/3.66 um, one finger) the same study at commit 81924fa reads 0.867 at tt
+for L = 2 um with a spread of -2.4 % to +2.4 %, -18.4 % to +20.7 % at 1 um and -7.5 % to +9.6 % at 4 um.
+tests/test_fuse_tracking.py holds a finger of MG's own width and length at 1.00 within 3 %.
 
 VA is PTAT in every bench, V_A = V_A0 T/300.15 K with V_A0 = 30 mV, so exp(-V_A/U_T) and with it g is the same at
 every temperature. The near-balance formula of the same section, with w1 and w2 relative to MG and the 0.652 of the

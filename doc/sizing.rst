@@ -213,6 +213,15 @@ Before the study the thd and compression rows were missed (1.142 % at ss_cold, 0
 row at four corners (19.93 nA to 32.22 nA). Among the stretch rows the offset sigma went from 18.7 mV to 47.9 mV
 with MG and MN at 10.8 um2 of gate each where they had 124 um2, and the section's THD at its peak reads 1.98 % to 3.87 %.
 
+Q at trial 755 rests on the extracted load. On the schematic netlist, which has neither wiring nor drain areas, the
+section bench reads Q of 24.3 at tt, and the drawn section takes 24.4 ms to settle in the startup bench (listed misses
+in tests/test_startup_bench.py, with the run at commit 81924fa). The wiring and junctions on V1 and VOUT make the two
+time constants unequal, which lowers Q to 2.67 in the extracted section. The study judged every trial on its extracted
+netlist for this reason, but a layout change that moves that load moves Q as well, and the margin to an oscillating
+section is not known. The study also ran the follower-integrator with Magic's lumped p+ tap area on OUT (design review
+P1), which a later layout change moved onto MVSS, so its fi figures at tt carried about 0.2 pF more on OUT than the
+drawn cell has.
+
 The locked crossings (``signoff sim signoff/crossings.toml BENCH`` for dc, fi, section, tuning and startup at
 commit 01ba7d9, extracted):
 
