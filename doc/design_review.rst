@@ -30,7 +30,7 @@ Findings on the plan
      - high
      - The budget is now I_section = 2 (I_B + 2a) + 2 I_F, about 6 I_B, closed at ss_hot with high MIM and parasitics. I_B must stay below 4.2 nA there and C V_L at 85 C below 0.66 pF V, so V_L is aimed at 0.75 V to 0.9 V at 27 C and each section capacitor at about 0.5 pF.
      - ``supply_current`` row at nine corners, and a hand calculation of the formula against the section bench at tt
-     - Partly done. The formula holds: tests/test_section_bench.py probes I_B and a in OTA2 on the schematic at tt, 27 C, and 2.424 nA, 1.324 nA and an I_F of 2.029 nA give 14.20 nA by hand against the bench's 14.20 nA. The row itself is missed at tt_hot, ss, ss_hot and ff_hot on the extracted netlist (32.2 nA at ss_hot, ``signoff run signoff/poisefilter.toml``), because a is 0.55 I_B with the weak bump branch and the wiring, the MF3 drains and two well inputs hold about 0.45 pF on V1 (fuse section note, Supply current). Open for the sizing study. After the sizing study (sizing note) the row is missed at all nine corners, 25.78 nA to 36.71 nA, with the bump pair at full strength: the widening puts V_L at 1.30 V to 1.71 V and I_B follows it. Open.
+     - Partly done. The formula holds: tests/test_section_bench.py probes I_B and a in OTA2 on the schematic at tt, 27 C, and 2.424 nA, 1.324 nA and an I_F of 2.029 nA give 14.20 nA by hand against the bench's 14.20 nA. The row itself is missed at tt_hot, ss, ss_hot and ff_hot on the extracted netlist (32.2 nA at ss_hot, ``signoff run signoff/poisefilter.toml``), because a is 0.55 I_B with the weak bump branch and the wiring, the MF3 drains and two well inputs hold about 0.45 pF on V1 (fuse section note, Supply current). Open for the sizing study. After the sizing study (sizing note) the row is missed at all nine corners, 25.78 nA to 36.71 nA (``signoff run signoff/poisefilter.toml`` at commit b470e35), with the bump pair at full strength: the widening puts V_L at 1.30 V to 1.71 V and I_B follows it. Open.
    * - R2
      - At the paper's fuse sizes (w2 1.6, w1 0.625, relative to MG) g is 0.2 at V_A = 0, so Q is 0.55 and there is no peak. Q of 2 to 4 wants V_A at -50 mV to -80 mV, which the chip cannot make, while an ideal bench source would let the rows pass.
      - high
@@ -48,7 +48,7 @@ Findings on the plan
      - high
      - VA is PTAT in every bench (V_A0 T/300.15 K, one V_A0 for all corners). The compression study looks for a smaller V_L0 so that the 6 dB drop comes at a lower Q. Fuse and GM devices are sized for a few percent of current mismatch.
      - ``stability`` row at nine corners, the 10-sample ``section_mismatch`` stretch row, and 40 section samples in the crossing runs
-     - Partly done. VA is PTAT in the three section benches, and the stability row is met at the nine corners with Q of 0.94 to 1.19 at V_A0 of 30 mV. The 10-sample section_mismatch stretch row reads 0.98 to 1.06 at tt. Open: the 40 samples of the crossing runs, and the higher Q that compression needs. After the sizing study Q is 2.45 to 3.05 at the nine corners with V_A0 of 2 mV, and compression is met (6.34 dB to 8.04 dB).
+     - Partly done. VA is PTAT in the three section benches, and the stability row is met at the nine corners with Q of 0.94 to 1.19 at V_A0 of 30 mV. The 10-sample section_mismatch stretch row reads 0.98 to 1.06 at tt. Open: the 40 samples of the crossing runs, and the higher Q that compression needs. After the sizing study Q is 2.45 to 3.05 at the nine corners with V_A0 of 2 mV, and compression is met (6.34 dB to 8.04 dB), ``signoff run signoff/poisefilter.toml`` at commit b470e35.
    * - R5
      - With N = 5.5, eq. (5) gives 1.03 mV at tt, 27 C with 1 pF and 1.19 mV at ff_hot (0.87 pF, V_L 1.43 V), over the 1.0 mV limit. The probe's 0.60 mV and 0.69 mV correspond to N of about 3 and had no bump pair.
      - high
@@ -214,13 +214,13 @@ Found in the follower-integrator work
      - high
      - None drawn. MG and MN at 10.5/1.0 x 3 meet the row (0.957 % at ss_cold) through the drain dependence of MN1, which is also the OTA's output conductance, and they cost 0.6 dB more of the follower's DC gain (finding F2). A V_CM near 0.95 V meets it with the V1 swing of the section cut to about 0.4 V above its DC level. The choice goes with the section work, which has to settle the DC gain first.
      - ``thd`` row at nine corners, and the attempts in the follower-integrator note (section Distortion)
-     - Met after the sizing study: 0.337 % to 0.847 % at the nine corners (ss_cold the worst) at V_CM 0.97 V, ``signoff run signoff/poisefilter.toml`` at commit 01ba7d9. The crossing at ss, -20 C on 1.4 V reads 2.221 %, listed with the corner crossings.
+     - Met after the sizing study: 0.379 % to 0.861 % at the nine corners (ss_cold the worst) at V_CM 0.97 V, ``signoff run signoff/poisefilter.toml`` at commit b470e35. The crossing at ss, -20 C on 1.4 V reads 1.777 %, listed with the corner crossings.
    * - F2
      - The follower's DC gain is -0.71 dB at tt (schematic), because the OTA's output conductance is 8.5 % of its g_m. A section of two followers then loses 1.42 dB at DC, more than the 1 dB within which the tuning bench counts a corner frequency, so tuning_low and tuning_high would fail at every corner, and a cascade loses that much in every section.
      - high
      - The section work raises the OTA's output resistance (a cascode on MN1 and MN2 with a bias from the section, or longer MN and MG) and measures the section's DC gain before the tuning bench. That removes the cancellation that attempt 3 of F1 relies on, so F1 and F2 are settled together.
      - ``tuning_low`` and ``tuning_high`` rows (tuning bench), and the follower's DC gain measured there
-     - Open, and measured. With GMIN lowered the section's DC gain is -0.94 dB to -1.12 dB at the 1 kHz bias on the extracted netlist at the nine corners (section bench), and the tuning bench counts no point at tt, tt_hot and ss_hot (fuse section note, Tuning). After the sizing study the section's DC gain is -1.8 dB to -2.0 dB at the 1 kHz bias, since the wider V_L halves g_m against an output conductance that fell only by a quarter (sizing note, Conflicts), and the tuning bench counts at most one point a corner. Open.
+     - Open, and measured. With GMIN lowered the section's DC gain is -0.94 dB to -1.12 dB at the 1 kHz bias on the extracted netlist at the nine corners (section bench), and the tuning bench counts no point at tt, tt_hot and ss_hot (fuse section note, Tuning). After the sizing study the section's DC gain is -1.8 dB to -2.0 dB at the 1 kHz bias (section bench, ``signoff run`` at commit b470e35), since the wider V_L halves g_m against an output conductance that fell only by a quarter (sizing note, Conflicts), and the tuning bench counts at most one point a corner. Open.
 
 Review of the change to the operating point
 -------------------------------------------
@@ -250,7 +250,7 @@ review of the fuse filter cells plan". The rows below follow them with what cove
      - high
      - V_L0 goes to 0.5 V to 0.6 V with the widened V_L at 0.75 V to 0.9 V, V1 and VOUT swing is a constraint of the sizing study, and THD headroom comes from the output conductance and a common-mode-dependent bias.
      - the sizing study's swing constraint (v1_min_v, v1_max_v, vout_min_v and vout_max_v of the section bench at tt, ss_cold and ff_hot), tests/test_section_swing.py, and the thd row with the crossings
-     - Partly done. The section bench prints V1's and VOUT's extremes, and a 30 ms run agrees with them. No trial reached V_L0 under 0.77 V, and all 47 trials with 6.6 dB of compression put V1 at 1.39 V to 1.40 V, above the 1.38 V bound, trial 755 included (1.398 V at tt). THD is met at V_CM 0.97 V but missed at the 1.4 V crossing (2.221 %). Open, with the conflict in the sizing note.
+     - Partly done. The section bench prints V1's and VOUT's extremes, and a 30 ms run agrees with them. No trial reached V_L0 under 0.77 V, and all 47 trials with 6.6 dB of compression put V1 at 1.39 V to 1.40 V, above the 1.38 V bound, trial 755 included (1.398 V at tt). THD is met at V_CM 0.97 V but missed at the 1.4 V crossing (1.777 %). Open, with the conflict in the sizing note.
    * - O3
      - In the section the fuse feeds V1 - VOUT = e VOUT back, so the DC gain is 1/((1 + e)^2 - g e); a per-follower DC gain target of -0.2 dB would cost 13.7 times the MN and MG gate area and raise the THD.
      - high

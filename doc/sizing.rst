@@ -193,14 +193,15 @@ the tanh fit (1.459 V and 0.920 V). tests/test_sizing_widening.py compares it wi
 crossing from an .ac point without and with the pair, within 3 %. tests/test_section_swing.py compares the section
 bench's V1 extremes with a 30 ms run at the same bias and tone, within 20 mV.
 
-``signoff run signoff/poisefilter.toml`` at commit 01ba7d9, extracted netlists, nine corners:
+``signoff run signoff/poisefilter.toml`` at commit b470e35 (trial 755 with the follower-integrator's load array moved
+beside the sinks, design review P1), extracted netlists, nine corners:
 
 =================== =================== ================ ======================================
 Row                 Least               Greatest         Status
 =================== =================== ================ ======================================
 linear_range        1.298 V (ff_cold)   1.713 V (ss_hot) met
-noise               0.423 mV            0.580 mV         met
-thd                 0.337 %             0.847 % (ss_cold) met
+noise               0.449 mV            0.622 mV         met
+thd                 0.379 %             0.861 % (ss_cold) met
 supply_current      25.78 nA (ff_cold)  36.71 nA (ss_hot) missed at all nine corners
 compression         6.34 dB (ff_cold)   8.04 dB (ss_cold) met
 stability (Q)       2.45 (ff)           3.05 (ss_cold)   met
@@ -223,14 +224,14 @@ P1), which a later layout change moved onto MVSS, so its fi figures at tt carrie
 drawn cell has.
 
 The locked crossings (``signoff sim signoff/crossings.toml BENCH`` for dc, fi, section, tuning and startup at
-commit 01ba7d9, extracted):
+commit 01ba7d9, and fi again at commit b470e35 after the follower's layout change, extracted):
 
 ==================== ================================================= =============================================
 Row                  Figures                                           Status
 ==================== ================================================= =============================================
 linear_range         1.318 V to 1.458 V                                met
-noise                0.421 mV to 0.577 mV                              met
-thd                  0.333 % to 2.221 % (ss_cold_1v4)                  missed at ss, -20 C on 1.4 V
+noise                0.447 mV to 0.618 mV                              met
+thd                  0.378 % to 1.777 % (ss_cold_1v4)                  missed at ss, -20 C on 1.4 V
 supply_current       25.84 nA to 32.76 nA (ff_hot_high_passives)       missed at all five
 compression          6.96 dB to 8.31 dB                                met
 stability (Q)        2.29 to 2.81                                      met
@@ -239,7 +240,7 @@ tuning_low, _high    no value at three of five crossings               missed
 ==================== ================================================= =============================================
 
 The THD miss at 1.4 V comes from V_CM: 0.97 V leaves the stack MT, MS and MW less headroom at 1.4 V and -20 C than
-at 1.5 V, where ss_cold reads 0.847 %. The lower V_CM that the 1.4 V crossing wants costs THD at 1.5 V (the study
+at 1.5 V, where ss_cold reads 0.861 %. The lower V_CM that the 1.4 V crossing wants costs THD at 1.5 V (the study
 put every trial of the ten best at 0.95 V to 1.00 V).
 
 What stays open
