@@ -84,7 +84,7 @@ Findings on the plan
      - high
      - The budget is 90 core-minutes. One section bench searches its bias once per corner for all of its figures, the short compression form uses three tones near the peak, searches have a fixed length, and a layout fault runs only the check it targets.
      - the CI budget table in the design notes, with each short bench timed on 2 cores (``taskset -c 0,1``) and renewed when a bench is added
-     - Done for what is built. The CI budget table holds every bench, the rings-and-wells check, the three layout faults and the whole CI run, 23.6 core-minutes on two cores in a fresh clone at the commit that added the primitives' three sets. Each layout fault rebuilds only the OTA and runs only lvs:wlr_ota or the rings-and-wells check. The table is renewed when a bench or fault is added.
+     - Done for what is built. The CI budget table holds every bench, the rings-and-wells check, the three layout faults and the whole CI run, 17.8 core-minutes on two cores in a fresh clone at commit 6dede50, after the sizing study (23.6 at the commit that added the primitives' three sets). Each layout fault rebuilds only the OTA and runs only lvs:wlr_ota or the rings-and-wells check. The table is renewed when a bench or fault is added.
    * - R11
      - At W/L 2/2 the three output mirror pairs alone give about 100 mV of offset sigma at V_L0 = 0.8 V against the 15 mV stretch limit. A 1 pF array inside a dummy ring takes about 2,250 um2, not 650 um2, so the section is about 12,000 um2 to 14,000 um2 rather than 6,000 um2.
      - medium
