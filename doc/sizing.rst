@@ -95,17 +95,23 @@ Runs
 The study as committed ran once, ``python benches/studies/sizing.py --trials 800 --seed 17 --workers 7`` at commit
 f2ab158, in 55 minutes on 7 workers of the 8-core machine, 321 core-minutes of ngspice (the sum of the table's
 ``core_s``) and about 65 more of builds and extractions. Its trial table is benches/studies/sizing_trials.csv,
-written by the study, one row a trial with every variable, derived size and printed figure. Two runs before it
-are the study's own first attempts, and they are why the score is what it is:
+written by the study, one row a trial with every variable, derived size and printed figure. Four runs before it
+are the study's own first attempts, and they are why the router, the variables and the score are what they are:
 
+- A run stopped after 51 trials, 14 of which the channel router refused with a cyclic stub order. The router has
+  taken a dogleg since (OTA note, Layout).
+- A run stopped after about 130 trials that searched V_A0 directly. Q stayed at 0.5 to 0.7 in most trials that
+  reached the section, and compression under 0.6 dB in all but one, because a uniform V_A0 puts g far from 1.3 to
+  1.8. The study searches g0 since (Variables).
 - A run of 240 trials that scored a trial by its worst slack alone. Half its trials stopped at the OTA area,
   because a near miss there (slack -0.02) scored better than any trial that reached the section bench (-0.5 to -1).
-  Its least miss was trial 56 (30.1 nA, compression met, V1 at 1.384 V).
-- A run of 800 trials, stopped by hand after 171, whose score clipped the slack at -1. Compression and supply both
+  Of its 19 trials at the section, trial 84 drew the least, 22.6 nA at tt, with a widening of 1.36 but 0.83 dB of
+  compression, and its least miss was trial 56 (30.1 nA, compression met, V1 at 1.384 V).
+- A run of 800 trials, stopped after 171, whose score clipped the slack at -1. Compression and supply both
   missed by more than that at the section, so every trial there scored the same and the sampler had nothing to
   climb.
 
-Neither run's table is kept. Both used the code of the commits before f2ab158.
+None of these tables is committed. They ran on the code of the commits before f2ab158.
 
 Result
 ------
@@ -153,8 +159,10 @@ supply's 0.307 below the 10 % margin plus V1's 0.013 above 1.38 V, 0.320 (tests/
 Conflicts
 ---------
 
-Supply against the bump pair and compression. No trial that reached the section drew less than 25.5 nA at tt
-(trial 122, 0.22 dB of compression), and none with 6.6 dB of compression less than 30.2 nA. The widening of 1.35
+Supply against the bump pair and compression. No trial of the committed run that reached the section drew less
+than 25.5 nA at tt (trial 122, 0.22 dB of compression), and none with 6.6 dB of compression less than 30.2 nA. The
+240-trial run before it reached 22.6 nA at tt with a widening of 1.36 and 0.83 dB of compression, so at tt the
+supply fits beside the pair at strength, but not beside compression. The widening of 1.35
 or more puts V_L at 1.09 V or more in every such trial, because the core's own V_L0 stays between 0.77 V and 1.14 V
 over the whole table (vl_small_v without MB1 and MB2). In weak inversion the degeneration diodes add their share of
 V_L whatever their size, so the sizes move V_L0 little, and the plan's V_L0 of 0.5 V to 0.6 V is out of reach with
@@ -246,10 +254,22 @@ put every trial of the ten best at 0.95 V to 1.00 V).
 What stays open
 ---------------
 
-supply_current, tuning_low and tuning_high stay on the pending list with the figures above. The attempts on them
-are the design before the study (supply missed at four corners, tuning without a counted point at three), the two
-runs that came before the committed one, the committed run, and the MG variants above. The analysis is in
-Conflicts: the widening that the plan asks for sets V_L, and with it I_B and the OTA's output conductance relative
-to g_m, and the study found no size of MW, MS, MG, MB or MS3, no capacitor and no fuse that brings the supply under
-25 nA once the pair widens by 1.35. The next steps are outside the study's variables: a core with less
-degeneration (V_L0 near 0.6 V), or a cascode on MN1 and MN2 for the DC gain.
+supply_current, tuning_low and tuning_high stay on the pending list. Their best figures and the attempts on them:
+
+============== ============================================ ===================================================
+Row            Best figure                                  Attempts
+============== ============================================ ===================================================
+supply_current 19.93 nA to 32.22 nA before the study        1. the drawn design before the study, missed at four
+               (missed at four corners, widening 1.04);     corners; 2. the 240-trial run, 22.6 nA at tt with
+               25.78 nA to 36.71 nA at trial 755 (missed    0.83 dB of compression (trial 84); 3. the committed
+               at all nine, widening 1.77)                  run, none under 25.55 nA at tt in 725 section trials
+tuning_low,    one counted point at tt_hot, ss_hot and      1. the drawn design before the study, no counted point
+tuning_high    ff_hot at trial 755; 9.7 Hz to 236.9 Hz at   at three corners; 2. the committed run, which never
+               five corners before the study                reached its tuning stage; 3. the MG and V_CM variants
+                                                            of trial 755 above, DC gain -1.48 dB at best
+============== ============================================ ===================================================
+
+The analysis is in Conflicts: the widening that the plan asks for sets V_L, and with it I_B and the OTA's output
+conductance relative to g_m, and no run found a size of MW, MS, MG, MB or MS3, a capacitor or a fuse that brings
+the supply under 25 nA together with 6 dB of compression once the pair widens by 1.35. The next steps are outside
+the study's variables: a core with less degeneration (V_L0 near 0.6 V), or a cascode on MN1 and MN2 for the DC gain.
