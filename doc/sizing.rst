@@ -194,7 +194,8 @@ The chosen point
 Trial 755 is drawn: MW 3.66/2.29 um x 2, MS 2.37/8.86 um x 3, MS3 7.68/2.52 um x 2, MB 5.11/1.69 um, MG and MN
 2.94/3.66 um, V_CM 0.97 V, C1 one 3.6 um unit, C2 six 3.2 um units, MF2 and MF4 one 12/2 um finger, MF1 and MF3
 two, and V_A0 2 mV. MT and the output mirror are unchanged. The OTA takes 5,662 um2, the follower-integrator
-10,522 um2 and the section 24,741 um2.
+9,872 um2 with its load array beside the sinks (design review P1), and the section 24,741 um2 (area figures of
+``signoff run signoff/poisefilter.toml`` at commit b470e35).
 
 The widening at tt on the schematic is 1.768 (vl_small_v 1.655 V with MB1 and MB2, 0.936 V without), or 1.59 in
 the tanh fit (1.459 V and 0.920 V). tests/test_sizing_widening.py compares it with the ratio of g_m at the fitted
