@@ -90,7 +90,7 @@ Findings on the plan
      - medium
      - Mirror sizes come from the Pelgrom budget in the plan, section Operating point and budgets, and the area budget is redone there.
      - ``offset_sigma`` and ``area`` stretch rows
-     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over its 40 samples (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. The section takes 28,086 um2 against the 20,000 um2 stretch row (fuse section note). Open: the area row.
+     - Partly done. The mismatch-share study (OTA note, section Matching) measured each group's share, and the budget now includes MW and MG, which the plan left out. The drawn OTA has 10.5/3.95 x 3 um mirrors (124 um2 of gate each). The offset bench gives 18.7 mV of sigma as a follower over 40 samples (``signoff run signoff/poisefilter.toml``, extracted netlist), and the dc bench's fit gives 22.3 mV over its 40 samples (``signoff sim signoff/poisefilter.toml dc --corner tt --samples 40``). 15 mV needs more gate area and so more excess phase (finding M2), and the stretch row stays unmet. The OTA takes 7,231 um2 and the follower-integrator 12,220 um2. The section takes 28,086 um2 against the 20,000 um2 stretch row (fuse section note). Open: the area row. After the sizing study the OTA takes 5,662 um2, the follower-integrator 9,872 um2 and the section 24,741 um2 (``signoff run`` at commit b470e35), and the offset sigma reads 47.9 mV with MG and MN at 10.8 um2 of gate each.
    * - R12
      - At ff, 85 C a 2/2 pfet_01v8_lvt leaks 1.3 nA at V_SG = 0, while the 100 Hz corner needs I_B of about 0.8 nA (about 0.27 nA per arm). MP1 sits at 9 mV and copies with a gain of 5.8, the follower puts OUT 792 mV above INP, and ``tuning_low`` fails. The fuse current copies 12% to 23% high through MP1 and MP2 and moves V1 by 190 mV to 350 mV.
      - high
