@@ -172,12 +172,16 @@ MS and MG in place. I_B follows V_L at a fixed corner frequency, and the supply 
 Compression against V1's swing. All 47 trials with 6.6 dB of compression put V1 above 1.38 V at 200 mV rms
 (1.39 V to 1.40 V), because a high V_CM serves the THD row and Q lifts V1's swing.
 
-Tuning against the widening. The study never reached its tuning stage. The sign-off run at trial 755 (below) has
-the section's DC gain at -1.8 dB to -2.0 dB at the 1 kHz bias, where the tuning bench counts a point only within
-1 dB. OTA1 and OTA2 lose about 0.9 dB and 1.0 dB each (v1_gain_db and dc_gain_db at tt), an output conductance of
-about 12 % of g_m. On the schematic at tt and 3 nA the OTA's g_m is 1.80 nS against 3.34 nS before the study, and its
-output conductance 0.235 nS against 0.307 nS, so the wider V_L, not a weaker output, takes the DC gain. Changing MG
-and MN alone at trial 755 (``python benches/studies/sizing_variant.py 755 NAME CHANGES`` at tt, extracted):
+Tuning against the widening. The study never reached its tuning stage. The sign-off run at trial 755 (below) has the
+section's DC gain at -1.8 dB to -2.0 dB at the 1 kHz bias, where the tuning bench counts a point only within 1 dB.
+OTA1 and OTA2 lose about 0.9 dB and 1.0 dB each (v1_gain_db and dc_gain_db at tt), an output conductance of about 12 %
+of g_m. On the schematic at tt and 3 nA the OTA's g_m is 1.80 nS against 3.34 nS before the study, and its output
+conductance 0.235 nS against 0.307 nS, so the wider V_L, not a weaker output, takes the DC gain. Q also rises with the
+bias. In the sign-off run's tuning sweeps the extracted section leads in phase, so it is unstable, from 169 nA of
+I_ref at tt_cold and from 95 nA at ss_cold, and Q passes 5 at 95 nA at tt_cold, 53 nA at ss_cold and 169 nA at ss. On
+the schematic at tt Q is 7.4 to 46 up to 5.3 nA and the section leads from 9.5 nA (tests/test_tuning_bench.py, a
+listed miss). Changing MG and MN alone at trial 755 (``python benches/studies/sizing_variant.py 755 NAME CHANGES`` at
+tt, extracted):
 
 ================================ ======= ========= ============= ============= ================
 Variant                          Q       I_DD (nA) DC gain (dB)  Compression   Tuning points

@@ -66,8 +66,9 @@ def test_sweep_reaches_a_1khz_corner_near_the_section_bias(tt_run):
 
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=False, reason="the section's DC gain is -1.004 dB at best at tt, 27 C on the schematic, "
-                                        "so no point lies within 1 dB of unity and none counts")
+@pytest.mark.xfail(strict=True, reason="listed miss: at trial 755 of the sizing study the section's DC gain is "
+                                       "-1.75 dB to -3.78 dB at tt, 27 C on the schematic, Q is 7.4 to 46 up to 5.3 nA of "
+                                       "I_ref and the section leads in phase from 9.5 nA, so no point counts")
 def test_counted_corners_rise_with_iref_around_1khz(tt_run):
     points = [post.read_point(path) for path in post.run_files(tt_run)]
     counted = [point for point in points if not point.faults(SUPPLY_V)]
