@@ -14,7 +14,7 @@ Each trial takes one point of the variables below, writes wlr_ota, follower_inte
 same build code that writes views/ (GDS, SPICE and pins in its own folder under build/studies/sizing/), and runs the
 project's dc, fi, section and tuning decks and their post scripts. The widening runs on the schematic netlist, as
 the bump-pair finding asks. Everything else runs on the netlists that ``signoff extract`` gives for the trial's
-layouts, because the schematic has neither wiring nor drain areas and reads Q of 1.66 on today's section against
+layouts, because the schematic has neither wiring nor drain areas and read Q of 1.66 on the section before the study against
 1.01 extracted (fuse section note, Capacitors and node load). Extraction takes about 5 s a trial.
 
 Every ngspice run has one thread and its own folder, with the kit's models at the corner's process, temperature,
@@ -58,7 +58,7 @@ stages first keeps a near miss of the area stage from outranking a trial that re
 feasible trial with the largest least row margin. Where no trial is feasible, the study reports the trial that got
 furthest and, among those, the one with the least total miss (the sum of the slacks of its missed constraints).
 
-The sampler is Optuna's TPE with a fixed seed, multivariate. Trial 0 is today's drawn point. Trial k is asked just
+The sampler is Optuna's TPE with a fixed seed, multivariate. Trial 0 is the point drawn before the study. Trial k is asked just
 after trial k - 14 is told (two asks a worker, 7 workers), and results are told in trial order, so the sampler sees
 the same history whatever order the runs finish in, and the same seed and trial count give the same trials
 (tests/test_sizing.py).
@@ -87,14 +87,14 @@ Layout). The MIM arrays stop near 0.5 pF because the supply row allows about tha
 V_A0 moves the fuse gain by a factor e every 26 mV, so a uniform V_A0 range puts almost every trial far from the
 g of 1.3 to 1.8 that compression needs. The study searches the near-balance gain g0 instead and sets V_A0 from
 g = exp(-V_A/U_T) w1 w2 (w2 - w1)/(w1 + w2)^2 (w relative to MG's W/L, U_T at 300.15 K), rounded to 1 mV and held
-at 0 V or above. On today's section g0 = 1.50 gives the drawn 30 mV.
+at 0 V or above. On the section before the study g0 = 1.50 gives its 30 mV.
 
 Runs
 ----
 
 The study as committed ran once, ``python benches/studies/sizing.py --trials 800 --seed 17 --workers 7`` at commit
 f2ab158, in 55 minutes on 7 workers of the 8-core machine, 321 core-minutes of ngspice (the sum of the table's
-``core_s``) and about 65 more of builds and extractions. Its trial table is benches/studies/sizing_trials.csv,
+``core_s``). The wall time on 7 workers, 385 core-minutes, puts about 65 more on builds and extractions. Its trial table is benches/studies/sizing_trials.csv,
 written by the study, one row a trial with every variable, derived size and printed figure. Four runs before it
 are the study's own first attempts, and they are why the router, the variables and the score are what they are:
 
@@ -175,13 +175,14 @@ Compression against V1's swing. All 47 trials with 6.6 dB of compression put V1 
 Tuning against the widening. The study never reached its tuning stage. The sign-off run at trial 755 (below) has the
 section's DC gain at -1.8 dB to -2.0 dB at the 1 kHz bias, where the tuning bench counts a point only within 1 dB.
 OTA1 and OTA2 lose about 0.9 dB and 1.0 dB each (v1_gain_db and dc_gain_db at tt), an output conductance of about 12 %
-of g_m. On the schematic at tt and 3 nA the OTA's g_m is 1.80 nS against 3.34 nS before the study, and its output
-conductance 0.235 nS against 0.307 nS, so the wider V_L, not a weaker output, takes the DC gain. Q also rises with the
-bias. In the sign-off run's tuning sweeps the extracted section leads in phase, so it is unstable, from 169 nA of
-I_ref at tt_cold and from 95 nA at ss_cold, and Q passes 5 at 95 nA at tt_cold, 53 nA at ss_cold and 169 nA at ss. On
-the schematic at tt Q is 7.4 to 46 up to 5.3 nA and the section leads from 9.5 nA (tests/test_tuning_bench.py, a
-listed miss). Changing MG and MN alone at trial 755 (``python benches/studies/sizing_variant.py 755 NAME CHANGES`` at
-tt, extracted):
+of g_m. On the schematic at tt and 3 nA (.ac points on a scratch copy of the dc bench, not committed, at commit
+01ba7d9 and at 0ccb22d) the OTA's g_m is 1.80 nS against 3.34 nS before the study, and its output conductance 0.235 nS
+against 0.307 nS, so the wider V_L, not a weaker output, takes the DC gain. Q also rises with the bias. In the
+sign-off run's tuning sweeps the extracted section leads in phase, so it is unstable, from 169 nA of I_ref at tt_cold
+and from 95 nA at ss_cold, and Q passes 5 at 95 nA at tt_cold, 53 nA at ss_cold and 169 nA at ss. On the schematic at
+tt Q is 7.4 to 46 up to 5.3 nA and the section leads from 9.5 nA (tests/test_tuning_bench.py, a listed miss). Changing
+MG and MN alone at trial 755 (``python benches/studies/sizing_variant.py 755 NAME CHANGES`` at tt, extracted, run with
+the script as committed in b0db2f7, just before that commit):
 
 ================================ ======= ========= ============= ============= ================
 Variant                          Q       I_DD (nA) DC gain (dB)  Compression   Tuning points
@@ -201,7 +202,8 @@ two, and V_A0 2 mV. MT and the output mirror are unchanged. The OTA takes 5,662 
 9,872 um2 with its load array beside the sinks (design review P1), and the section 24,741 um2 (area figures of
 ``signoff run signoff/poisefilter.toml`` at commit b470e35).
 
-The widening at tt on the schematic is 1.768 (vl_small_v 1.655 V with MB1 and MB2, 0.936 V without), or 1.59 in
+The widening at tt on the schematic is 1.768 (vl_small_v 1.655 V with MB1 and MB2, 0.936 V without, from
+sizing.bump_widening on views/wlr_ota.spice at commit 01ba7d9, as tests/test_sizing_widening.py runs it), or 1.59 in
 the tanh fit (1.459 V and 0.920 V). tests/test_sizing_widening.py compares it with the ratio of g_m at the fitted
 crossing from an .ac point without and with the pair, within 3 %. tests/test_section_swing.py compares the section
 bench's V1 extremes with a 30 ms run at the same bias and tone, within 20 mV.

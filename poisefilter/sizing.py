@@ -193,7 +193,7 @@ INTEGERS = {  # name: (low, high)
 ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2))
 CHOICES = {"c1_array": len(ARRAYS), "c2_array": len(ARRAYS)}
 
-# today's drawn point, enqueued as trial 0
+# the point drawn before the study, enqueued as trial 0
 DRAWN = {"mw_width_um": 6.0, "mw_length_um": 3.0, "mw_fingers": 1, "mw_stack": 1,
          "ms_width_um": 13.2, "ms_length_um": 9.9, "ms_fingers": 3, "ms_stack": 1,
          "mg_width_um": 10.5, "mg_length_um": 3.95, "mg_fingers": 3, "mg_stack": 1,
@@ -244,7 +244,7 @@ def va0_v(params):
 
 
 def sizes(params, ota_base=None, section_base=None):
-    """The parameter tables of wlr_ota and fuse_section for one trial, on top of today's files."""
+    """The parameter tables of wlr_ota and fuse_section for one trial, on top of the committed files."""
     ota = copy.deepcopy(ota_base if ota_base is not None else load("wlr_ota"))
     section = copy.deepcopy(section_base if section_base is not None else load("fuse_section"))
     for table, prefix in (("well_input", "mw"), ("degeneration", "ms"), ("gate_degeneration", "mg"),
@@ -517,7 +517,7 @@ def _evaluate(record, folder, corners, rows, runner, ota, section):
                                                   row_constraint(rows["tuning_high"], tuning["fc_max_hz"], corner)]):
             return
 
-    # last, because the channels and the bias and mirror rows alone hold the section above it today
+    # last, because the channels and the bias and mirror rows alone hold the section above it
     stage(record, "section area", [Constraint("section_area_um2", "layout", areas["fuse_section"],
                                               SECTION_AREA_MAX_UM2, "max")])
 

@@ -3,7 +3,7 @@
 Usage: python benches/studies/sizing.py [--trials 320] [--seed 17] [--workers 7] [--out build/studies/sizing]
                                         [--table doc/sizing_trials.csv]
 
-Trial 0 is today's drawn point.
+Trial 0 is the point drawn before the study.
 """
 
 import argparse
