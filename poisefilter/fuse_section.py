@@ -6,7 +6,7 @@ from .primitives import mim_core, single_stripe
 
 PORTS = ["VDD", "VSS", "VIN", "VOUT", "V1", "VT", "VA"]
 
-SHARED = ("VDD", "VSS", "VT")
+SHARED = ("VDD", "VSS", "VT", "VCAS")
 
 
 def ota_netmap(comp, prefix, inp, inn, out):
@@ -19,17 +19,40 @@ def ota_netmap(comp, prefix, inp, inn, out):
 
 
 def fuse_arms(sizes):
-    """MF1 to MF4 as two groups, one a fuse arm, each on its own p+ tap to VSS."""
-    fuse = sizes["fuse"]
+    """MF1 to MF4 as two groups, one a fuse arm, each on its own p+ tap to VSS, with the arm's nfet cascode
+    (MC1 on OTA1's PM, MC3 on V1) in the same group."""
+    fuse, cascode = sizes["fuse"], sizes["cascode"]
     stripes = {}
-    for name, fingers, drain, gate, source in (("MF1", "fingers_w2", "o1_PM", "o2_G1", "f1"),
+    for name, fingers, drain, gate, source in (("MF1", "fingers_w2", "c1", "o2_G1", "f1"),
                                                ("MF2", "fingers_w1", "f1", "o2_G2", "VA"),
-                                               ("MF3", "fingers_w2", "V1", "o2_G2", "f2"),
+                                               ("MF3", "fingers_w2", "c3", "o2_G2", "f2"),
                                                ("MF4", "fingers_w1", "f2", "o2_G1", "VA")):
         stripes[name] = single_stripe(name, "nfet", fuse["width_um"], fuse["length_um"], fuse[fingers], drain, gate,
                                       source, "VSS", dummy_gate="VSS", dummy_length_um=fuse["dummy_length_um"])
-    return [group("fuse_positive", [stripes["MF1"], stripes["MF2"]], body="VSS", tap="ptap"),
-            group("fuse_negative", [stripes["MF4"], stripes["MF3"]], body="VSS", tap="ptap")]
+    for name, drain, source in (("MC1", "o1_PM", "c1"), ("MC3", "V1", "c3")):
+        stripes[name] = single_stripe(name, "nfet", cascode["width_um"], cascode["length_um"], cascode["fingers"],
+                                      drain, "VCAS", source, "VSS", dummy_gate="VSS",
+                                      dummy_length_um=cascode.get("dummy_length_um"))
+    return [group("fuse_positive", [stripes["MC1"], stripes["MF1"], stripes["MF2"]], body="VSS", tap="ptap"),
+            group("fuse_negative", [stripes["MF4"], stripes["MF3"], stripes["MC3"]], body="VSS", tap="ptap")]
+
+
+def cascode_bias(sizes):
+    """VCAS from VT: MQ, a narrow copy of MT, feeds the diodes MD1 and MD2 in series, so the cascodes' bias
+    follows I_B over the tuning range at about a tenth of it."""
+    copy, diodes = sizes["cascode_bias"], sizes["cascode_diodes"]
+    mq = single_stripe("MQ", "pfet", copy["width_um"], copy["length_um"], 1, "VCAS", "VT", "VDD", "VDD",
+                       dummy_gate="VDD", dummy_length_um=copy.get("dummy_length_um"), stack=copy.get("stack", 1))
+    stack = [diodes[key] for key in ("upper", "lower") if key in diodes]
+    nodes = ["VCAS"] + [f"q{index}" for index in range(1, len(stack))] + ["VSS"]
+    stripes = []
+    for index, diode in enumerate(stack):
+        name, drain, source = f"MD{index + 1}", nodes[index], nodes[index + 1]
+        stripes.append(single_stripe(name, "nfet", diode["width_um"], diode["length_um"], 1, drain, drain, source,
+                                     "VSS", dummy_gate="VSS", dummy_length_um=diode.get("dummy_length_um"),
+                                     stack=diode.get("stack", 1)))
+    return [group("cascode_copy", [mq], body="VDD", tap="ntap"),
+            group("cascode_diodes", stripes, body="VSS", tap="ptap")]
 
 
 def fuse_section(ota_sizes, sizes, name="fuse_section"):
@@ -41,7 +64,8 @@ def fuse_section(ota_sizes, sizes, name="fuse_section"):
         capacitors.append(renamed(array, {}, prefix=f"C{index}_"))
 
     # OTA1 follows VIN onto V1, OTA2 follows V1 onto VOUT
-    first, second = wlr_ota_rows(ota_sizes), wlr_ota_rows(ota_sizes)
+    # OTA1's output sinks are cascoded, since its output conductance is what the section loses at DC
+    first, second = wlr_ota_rows(ota_sizes, cascode=sizes["output_cascode"]), wlr_ota_rows(ota_sizes)
     rows = []
     for upper, lower in zip(first, second):
         row = [renamed(g, ota_netmap(g, "o1", "VIN", "V1", "V1"), prefix="O1") for g in upper]
@@ -50,4 +74,5 @@ def fuse_section(ota_sizes, sizes, name="fuse_section"):
     # the capacitors fill the end of the shortest OTA row, next to the fuse rows
     rows[shortest_row(rows)] += capacitors
     rows += [[arm] for arm in fuse_arms(sizes)]
+    rows[shortest_row(rows)] += cascode_bias(sizes)
     return assemble(name, rows, PORTS)

@@ -22,8 +22,11 @@ def wlr_ota(sizes, name="wlr_ota"):
     return assemble(name, wlr_ota_rows(sizes), PORTS)
 
 
-def wlr_ota_rows(sizes):
-    """The OTA's rows of groups from the top, for assemble() alone or under more rows of a block."""
+def wlr_ota_rows(sizes, cascode=None):
+    """The OTA's rows of groups from the top, for assemble() alone or under more rows of a block.
+
+    With cascode, a table of sizes, MN1 and MN2 reach OUT and PM through nfet cascodes MK1 and MK2 whose
+    gates are on VCAS, which the block that places the rows must drive."""
     bias, degeneration = sizes["bias"], sizes["degeneration"]
     well_input, bump = sizes["well_input"], sizes["bump"]
     gate_degeneration, output = sizes["gate_degeneration"], sizes["output_mirror"]
@@ -68,13 +71,20 @@ def wlr_ota_rows(sizes):
 
     # gate degeneration diodes with the output nfets as their mirrors
     gd = gate_degeneration
+    out1, out2 = ("k1", "k2") if cascode else ("OUT", "PM")
     arm1 = paired_stripe("MGN1", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG1", "MN1"),
-                         ("G1", "OUT"), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1),
+                         ("G1", out1), ("G1", "G1"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1),
                          dummy_length_um=gd.get("dummy_length_um"))
     arm2 = paired_stripe("MGN2", "nfet", gd["width_um"], gd["length_um"], gd["fingers"], ("MG2", "MN2"),
-                         ("G2", "PM"), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1),
+                         ("G2", out2), ("G2", "G2"), "VSS", "VSS", dummy_gate="VSS", stack=gd.get("stack", 1),
                          dummy_length_um=gd.get("dummy_length_um"))
-    sinks = group("sinks", [arm1, arm2], body="VSS", tap="ptap")
+    parts = [arm1, arm2]
+    if cascode:
+        parts += [single_stripe(device, "nfet", cascode["width_um"], cascode["length_um"], cascode["fingers"],
+                                drain, "VCAS", source, "VSS", dummy_gate="VSS",
+                                dummy_length_um=cascode.get("dummy_length_um"))
+                  for device, drain, source in (("MK1", "OUT", "k1"), ("MK2", "PM", "k2"))]
+    sinks = group("sinks", parts, body="VSS", tap="ptap")
 
     if len(supplies) == 1:
         return [[supplies[0], common], inputs, [sinks]]

@@ -10,7 +10,7 @@ from poisefilter import primitives
 from poisefilter.assembly import assemble, group
 from poisefilter.build import all_cells, main
 from poisefilter.layout import Capacitor, Device
-from poisefilter.ota import bias_copy, wlr_ota
+from poisefilter.ota import PORTS, bias_copy, wlr_ota, wlr_ota_rows
 from poisefilter.tech import LAYERS, KitError, check_kit
 from poisefilter.views import pins_text, spice_text, write_gds
 
@@ -132,33 +132,73 @@ def section_params():
 
 
 def test_fuse_section_holds_two_otas_wired_in_cascade(cells):
-    ota, _ = cells["wlr_ota"]
+    with open(ROOT / "params" / "wlr_ota.toml", "rb") as handle:
+        sizes = tomllib.load(handle)
     block, _ = cells["fuse_section"]
     transistors = Counter(device for device in block.devices if isinstance(device, Device))
-    for prefix, pins in (("O1", {"INP": "VIN", "INN": "V1", "OUT": "V1"}),
-                         ("O2", {"INP": "V1", "INN": "VOUT", "OUT": "VOUT"})):
+    # OTA1 with its output sinks cascoded, OTA2 as drawn alone
+    first = assemble("first", wlr_ota_rows(sizes, cascode=section_params()["output_cascode"]), PORTS + ["VCAS"])
+    for prefix, ota, pins in (("O1", first, {"INP": "VIN", "INN": "V1", "OUT": "V1"}),
+                              ("O2", wlr_ota(sizes), {"INP": "V1", "INN": "VOUT", "OUT": "VOUT"})):
         inner = {net: f"{prefix.lower()}_{net}" for device in ota.devices
                  for net in (device.drain, device.gate, device.source, device.body)}
-        netmap = {**inner, "VDD": "VDD", "VSS": "VSS", "VT": "VT", **pins}
+        netmap = {**inner, "VDD": "VDD", "VSS": "VSS", "VT": "VT", "VCAS": "VCAS", **pins}
         copies = Counter(device.renamed(prefix, netmap) for device in ota.devices)
         assert copies <= transistors, prefix
         transistors -= copies
-    assert {device.name.split("_")[0] for device in transistors} == {"MF1", "MF2", "MF3", "MF4"}
+    assert {device.name.split("_")[0] for device in transistors} == {"MF1", "MF2", "MF3", "MF4", "MC1", "MC3",
+                                                                      "MQ", "MD1"}
+
+
+def test_ota1_sinks_reach_their_drains_through_cascodes(cells):
+    block, _ = cells["fuse_section"]
+    cascode = section_params()["output_cascode"]
+    table = {"O1MN1": ("o1_k1", "o1_G1", "VSS"), "O1MN2": ("o1_k2", "o1_G2", "VSS"),
+             "O1MK1": ("V1", "VCAS", "o1_k1"), "O1MK2": ("o1_PM", "VCAS", "o1_k2"),
+             "O2MN1": ("VOUT", "o2_G1", "VSS"), "O2MN2": ("o2_PM", "o2_G2", "VSS")}
+    for name, (drain, gate, source) in table.items():
+        active = [device for device in block.devices if device.name.startswith(f"{name}_") and "dummy" not in device.name]
+        assert active, name
+        assert {frozenset((device.drain, device.source)) for device in active} == {frozenset((drain, source))}, name
+        assert {device.gate for device in active} == {gate}, name
+    for name in ("O1MK1", "O1MK2"):
+        active = [device for device in block.devices if device.name.startswith(f"{name}_") and "dummy" not in device.name]
+        assert len(active) == cascode["fingers"]
+        assert {(device.width_nm, device.length_nm) for device in active} == {
+            (round(cascode["width_um"] * 1000), round(cascode["length_um"] * 1000))}
 
 
 def test_fuse_devices_follow_the_table_and_the_parameter_file(cells):
     block, _ = cells["fuse_section"]
-    fuse = section_params()["fuse"]
-    table = {"MF1": ("o1_PM", "o2_G1", "f1", "fingers_w2"), "MF2": ("f1", "o2_G2", "VA", "fingers_w1"),
-             "MF3": ("V1", "o2_G2", "f2", "fingers_w2"), "MF4": ("f2", "o2_G1", "VA", "fingers_w1")}
-    for name, (drain, gate, source, fingers) in table.items():
+    params = section_params()
+    fuse, cascode = params["fuse"], params["cascode"]
+    table = {"MF1": ("c1", "o2_G1", "f1", fuse, "fingers_w2"), "MF2": ("f1", "o2_G2", "VA", fuse, "fingers_w1"),
+             "MF3": ("c3", "o2_G2", "f2", fuse, "fingers_w2"), "MF4": ("f2", "o2_G1", "VA", fuse, "fingers_w1"),
+             "MC1": ("o1_PM", "VCAS", "c1", cascode, "fingers"), "MC3": ("V1", "VCAS", "c3", cascode, "fingers")}
+    for name, (drain, gate, source, sizes, fingers) in table.items():
         active = [device for device in block.devices if device.name.startswith(f"{name}_") and "dummy" not in device.name]
-        assert len(active) == fuse[fingers], name
+        assert len(active) == sizes[fingers], name
         # fingers alternate their drain and source columns
         assert {frozenset((device.drain, device.source)) for device in active} == {frozenset((drain, source))}, name
         assert {(device.gate, device.body, device.kind) for device in active} == {(gate, "VSS", "nfet")}, name
         assert {(device.width_nm, device.length_nm) for device in active} == {
-            (round(fuse["width_um"] * 1000), round(fuse["length_um"] * 1000))}, name
+            (round(sizes["width_um"] * 1000), round(sizes["length_um"] * 1000))}, name
+
+
+def test_cascode_bias_is_a_copy_of_mt_into_a_diode(cells):
+    block, _ = cells["fuse_section"]
+    params = section_params()
+    copy, diode = params["cascode_bias"], params["cascode_diodes"]["upper"]
+    for name, sizes, kind, gate, ends in (("MQ", copy, "pfet", "VT", {"VCAS", "VDD"}),
+                                          ("MD1", diode, "nfet", "VCAS", {"VCAS", "VSS"})):
+        active = [device for device in block.devices if device.name.startswith(f"{name}_") and "dummy" not in device.name]
+        assert len(active) == sizes.get("stack", 1), name
+        assert {(device.gate, device.kind) for device in active} == {(gate, kind)}, name
+        assert {(device.width_nm, device.length_nm) for device in active} == {
+            (round(sizes["width_um"] * 1000), round(sizes["length_um"] * 1000))}, name
+        # a series chain from one end to the other
+        ends_seen = Counter(net for device in active for net in (device.drain, device.source))
+        assert {net for net, count in ends_seen.items() if count == 1} == ends, name
 
 
 def test_fuse_section_capacitors_hold_v1_and_vout(cells):

@@ -237,8 +237,11 @@ def test_chosen_trial_gives_todays_files():
     for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode", "operating_point"):
         for key, value in today_ota[table].items():
             assert ota[table][key] == value, (table, key)
-    for table in ("c1", "c2", "fuse", "operating_point"):
+    for table in ("c1", "c2"):
         assert section[table] == today_section[table], table
+    # the DC gain work after the study set the fuse fingers and V_A0 anew, for the cascoded arms
+    for key in ("width_um", "length_um", "dummy_length_um"):
+        assert section["fuse"][key] == today_section["fuse"][key], key
 
 
 def test_fuse_source_follows_the_fuse_gain():

@@ -125,11 +125,6 @@ def test_a_search_that_misses_prints_no_figure(tmp_path):
 # drawn section
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: the drawn section settles in 24.43 ms at tt, 27 C against the 20 ms limit (vop_v 0.9726 V, "
-    "I_ref 2.83 nA). VOUT rings down by about 1.9 times every 5 ms, 18.2 mV from its .op value in the 20th ms, "
-    "which is a Q near 24; the section bench reads q_ss = 24.3 on this netlist, where the sizing study read "
-    "2.67 at tt on the extracted section of trial 755"))
 def test_fuse_section_settles_at_tt_27c(tmp_path):
     spice.run(tmp_path, bench_deck([ROOT / "views" / "fuse_section.spice"]), ["startup.dat"])
     printed = figures(tmp_path)
