@@ -39,7 +39,7 @@ def fuse_arms(sizes):
 
 def cascode_bias(sizes):
     """VCAS from VT: MQ, a narrow copy of MT, feeds the diodes MD1 and MD2 in series, so the cascodes' bias
-    follows I_B over the tuning range at about a tenth of it."""
+    follows I_B over the tuning range at about a twentieth of it."""
     copy, diodes = sizes["cascode_bias"], sizes["cascode_diodes"]
     mq = single_stripe("MQ", "pfet", copy["width_um"], copy["length_um"], 1, "VCAS", "VT", "VDD", "VDD",
                        dummy_gate="VDD", dummy_length_um=copy.get("dummy_length_um"), stack=copy.get("stack", 1))
@@ -73,6 +73,8 @@ def fuse_section(ota_sizes, sizes, name="fuse_section"):
         rows.append(row)
     # the capacitors fill the end of the shortest OTA row, next to the fuse rows
     rows[shortest_row(rows)] += capacitors
-    rows += [[arm] for arm in fuse_arms(sizes)]
-    rows[shortest_row(rows)] += cascode_bias(sizes)
+    # both fuse arms in one row, and each long VCAS device in whatever row is shortest then
+    rows.append(fuse_arms(sizes))
+    for bias in cascode_bias(sizes):
+        rows[shortest_row(rows)].append(bias)
     return assemble(name, rows, PORTS)

@@ -1,6 +1,7 @@
 """fuse_section's DC gain traced term by term against the section bench, with the fuse at V_A0 and off.
 
 Usage: python benches/studies/dc_gain.py [--netlist views/fuse_section.spice] [--out build/studies/dc_gain]
+                                          [--va0 V]
 
 For each V_A the section bench, its sine runs cut, finds I_ref and prints V1/VIN and VOUT/VIN at 1 Hz. A second
 deck at that I_ref has zero-volt sources spliced into the drains of the two fuse arms, and V1 and VOUT each on a
@@ -252,12 +253,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--netlist", default="views/fuse_section.spice")
     parser.add_argument("--out", default="build/studies/dc_gain")
+    parser.add_argument("--va0", type=float, help="V_A0 in V, by default the one of params/fuse_section.toml")
     args = parser.parse_args(argv)
     if not Path(args.netlist).is_file():
         print(f"dc_gain: {args.netlist}: no such file", file=sys.stderr)
         return 1
     vcm_v = load("wlr_ota")["operating_point"]["vcm_v"]
-    va0_v = load("fuse_section")["operating_point"]["va0_v"]
+    va0_v = load("fuse_section")["operating_point"]["va0_v"] if args.va0 is None else args.va0
     cases = [("fuse", args.netlist, args.out, vcm_v, va0_v), ("fuse_off", args.netlist, args.out, vcm_v, VA_OFF_V)]
     try:
         with ThreadPoolExecutor(len(cases)) as pool:
