@@ -256,7 +256,7 @@ review of the fuse filter cells plan". The rows below follow them with what cove
      - high
      - No per-follower DC gain target. The tuning bench holds the section's DC gain, and MN1's drain dependence is a sizing variable for the THD.
      - the tuning rows with their 1 dB DC gain condition, and the thd row
-     - Open. No per-follower target is set. At trial 755 the section's DC gain is -1.8 dB to -2.0 dB at the 1 kHz bias, lower than the formula gives for the OTA's output conductance at tt (about -0.55 dB), and the tuning rows have no counted range (sizing note, Conflicts).
+     - Done. No per-follower target is set. The formula left out the fuse arms' drain conductance on V1, which took the section to -1.86 dB at tt at trial 755 (N3 below). With the fuse arms and OTA1's sinks cascoded the section's DC gain is -0.004 dB to +0.134 dB at the 1 kHz bias, and the tuning rows count runs from below 100 Hz at every corner (fuse section note, DC gain and the cascodes).
    * - O4
      - A widening of 1.35 in small-signal V_L reads 1.29 to 1.31 in a tanh fit, and the bump factor 1 + w/4 does not fit the drawn circuit, so the bump-removed check had about 1.3 times of margin, not 1.5.
      - medium
@@ -269,3 +269,51 @@ review of the fuse filter cells plan". The rows below follow them with what cove
      - Each OTA is held to about 7,500 um2, and the section area is a constraint of the sizing study.
      - the area stretch row and the sizing study's area constraints
      - Partly done. The study holds the OTA to 7,500 um2 (5,662 um2 drawn) and checks the section last, since with today's assembly no point of its space reaches 20,000 um2 (20,405 um2 at the smallest devices). The section takes 24,741 um2, and the area stretch row stays missed.
+
+Review of the section repair plan (N1 to N5)
+--------------------------------------------
+
+After the sizing study's pick missed the supply and tuning rows, the plan was changed again (the V_L0 aim dropped,
+the widening held to 1.35 to 1.6, a floorplan for node load, cascodes on the fuse drains, a second sizing run), and
+a reading of that change found five faults, N1 to N5 of "Design review of the fuse filter cells plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 18 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - Each well input reads about 100 fF at 1 kHz, so V1 and VOUT hold about 200 fF before any MIM, and a rule that MIM be 60 % of each node puts V1 at 0.72 pF against the 0.44 pF that the supply allows.
+     - high
+     - The well inputs count as schematic load, and only what the schematic lacks is budgeted: the extracted-to-schematic I_ref ratio at most 1.25 and a wiring figure for each net. The dummies over each input well are a lever on the fixed load.
+     - the floorplan work's I_ref ratio and node_load figures
+     - Open. The floorplan for node load is not drawn yet. With the cascodes the section bench needs 6.3 nA of I_ref at tt on the extracted netlist against 3.5 nA on the schematic (fuse section note, Results).
+   * - N2
+     - With the bump pair each arm carries a = I_B/(2 W), so at a fixed corner the arm and fuse currents do not depend on the widening W, and a widening of 1.35 instead of 1.77 saves only about 2.5 nA of 30.2 nA.
+     - high
+     - The supply budget is written in a, W, g and rho = (w2 + w1)/(w2 - w1), and the levers are C, V_L0 and w2/w1.
+     - the second sizing run with w2/w1 from 1.5 to 8
+     - Open. The cascoded section draws 41.6 nA to 56.9 nA, and its fuse has w2/w1 of 1.67, so rho is 4 and the two arms take 26 nA of 47.6 nA at tt (fuse section note, Supply current).
+   * - N3
+     - A longer MN leaves e at 0.083 or more, a stack costs compression, a cascode costs V1's swing, and each removes MN's share of the THD cancellation, so the output devices cannot bring the section's DC gain inside the tuning bench's 1 dB.
+     - high
+     - The DC gain is taken from the fuse side, with a narrow nfet cascode on the drains of MF1 and MF3, after a trace that settles the fuse's g.
+     - benches/studies/dc_gain.py with tests/test_dc_gain.py, the tuning rows at nine corners, and the thd row with the crossing ss_cold_1v4
+     - Done, with one change to the fix. The trace matches the section bench within 0.001 dB with the fuse at V_A0 and off, and shows the fuse's g through its gates at 1.7 at DC and 1 kHz alike, with the negative arm's drain conductance on V1 taking 1.34 off the DC reading of 0.44. It also shows e1, not e2, as the lever (-0.1 dB for 0.01 of e1, while more e2 raises the gain). So OTA1's MN1 and MN2 are cascoded as well as the fuse drains, and OTA2 and the follower-integrator are left as they were, so the thd row does not move (0.379 % to 0.861 %, and 1.777 % at ss_cold_1v4 as before, which stays on the pending list). The section's DC gain is -0.004 dB to +0.134 dB at the 1 kHz bias at the nine corners, tuning_low is met at all nine (5.9 Hz to 84 Hz) and tuning_high stays open at 1.3 kHz to 6.8 kHz (``signoff run`` at commit d01a03e; fuse section note, DC gain and the cascodes, and Tuning).
+   * - N4
+     - A fuse finger of 12/14 um raises I/g_ds only from 3.8 V to 6.3 V, so the DC g goes from 0.44 to about 0.86, while the extra gate area moves the pole of G1 and G2 from 23 kHz to 7 kHz and costs 0.1 to 0.2 of g at 1 kHz.
+     - medium
+     - The cascode of N3 instead of a longer channel.
+     - tests/test_dc_gain.py: the cascoded arms keep at least 80 % of their 1 kHz g at DC, and a copy with the cascodes closed falls back
+     - Done. The fuse keeps 12/2 um fingers. Its g from the arm currents reads 1.59 at DC and 1.59 at 1 kHz on the schematic at tt (``python benches/studies/dc_gain.py`` at commit d01a03e). With MC1 and MC3 closed in a copy of the netlist the DC reading falls to -0.48, below the landed section's 0.44, which we put down to the five fingers of MF3 on V1 (not traced further); the test that expects 0.44 is a listed miss.
+   * - N5
+     - 1/Q is linear in g, so a margin of mean plus three sigma on Q passes sections above Q of 5; the pick's 80 samples give 1/Q a mean of 0.41 less three sigma of 0.090, which is 0.14.
+     - medium
+     - The margin is held on 1/Q, mean less three sigma at least 0.2 over 80 samples at tt.
+     - the 80-sample runs of the floorplan work and of the second sizing run
+     - Open. Not run on the cascoded section. Its 10 samples of the section_mismatch stretch row read Q of 2.39 to 4.44 (``signoff run`` at commit d01a03e).

@@ -6,15 +6,15 @@ Transconductance Amplifiers and Nonlinear Gain Control"). OTA1 is a follower-int
 follower-integrator from V1 onto VOUT. Four fuse transistors, MF1 to MF4, take their gates from OTA2's GM nodes and
 return a bump-shaped current into V1. Near balance the fuse is positive feedback of strength g, which sets Q, and at
 large V1 - VOUT both fuse arms shut off, which is what compresses the response at large inputs. Both OTAs are the
-wlr_ota of the OTA note with the sizes of params/wlr_ota.toml, and VT drives both of them, so one bias sets the corner
+wlr_ota of the OTA note with the sizes of params/wlr_ota.toml, OTA1 with its output sinks cascoded, and VT drives both
+of them, so one bias sets the corner
 frequency. The section's own sizes are in params/fuse_section.toml.
 
-The sizes and figures in this note are those of the design before the sizing study, unless a paragraph says otherwise.
-The study (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section capacitors, the fuse and V_A0 to its trial
-755, and the sizing note gives the drawn sizes and the sign-off figures at them.
-
-Unless a row says otherwise, every figure below comes from ``signoff run signoff/poisefilter.toml`` on the extracted
-netlist at the commit that added this note.
+The section as drawn today has nfet cascodes on the drains of the fuse arms and on OTA1's output sinks, biased from
+VT inside the section, and three and five fuse fingers at V_A0 = 14 mV. DC gain and the cascodes, Tuning and Results
+describe it, with the runs that made each figure. The other sections keep the figures of the design before the sizing
+study, unless a paragraph says otherwise. The study (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section
+capacitors, the fuse and V_A0 to its trial 755, and the sizing note gives those sizes and the sign-off figures at them.
 
 Ports
 -----
@@ -68,6 +68,137 @@ V_A0 sits at the bottom of the +30 mV to +80 mV range of design review R2. Q is 
 compression study has to raise with V_L0, w2/w1, the fuse-to-MG ratio and V_A0 together, but every step in g costs
 supply current, and the supply row is already open (below). V_A0 = 0 is the unstable case of design review R3 (g
 near 3 at tt by the same formula), and tests/test_section_bench.py runs it.
+
+DC gain and the cascodes
+------------------------
+
+A follower-integrator loses 1/(1 + e) at DC, with e = g_out/g_m of its OTA. In the section the fuse feeds V1 - VOUT
+back into V1, and the tuning bench counts a corner frequency only where the section's DC gain is within 1 dB of
+unity. Before the cascodes the section lost 1.86 dB at tt on the schematic with the fuse and 2.02 dB with it off,
+so the fuse gave back only 0.16 dB.
+
+``python benches/studies/dc_gain.py`` takes the DC gain apart. At the section bench's I_ref it splices zero-volt
+sources into the drains of the two fuse arms and puts V1 and VOUT each on a source in series with a capacitor, which
+is 1e-24 F while the section runs free and 1 F while one node is held. Each held .ac at 1 Hz moves one thing (VIN,
+V1, VOUT, a current drawn from o1_PM, or the negative arm's drain) and reads one term. poisefilter/dcgain.py puts
+the terms back together as
+
+    VOUT/VIN = 1 / ((1 + e1 + d)(1 + e2) - f (s1 (1 + e2) + s2)),    V1/VIN = (1 + e2) VOUT/VIN
+
+where f is the fuse's transconductance from o2_G1 - o2_G2 through the arms' gates over OTA1's g_m, s1 and s2 are
+OTA2's split o2_G1 - o2_G2 per volt of V1 and of VOUT, and d is the load that the arms' drains put on V1 over OTA1's
+g_m. The positive arm's part of d reaches V1 through OTA1's mirror and is small, because o1_PM is a diode node.
+
+All figures in the table are at tt, 27 C on the schematic, from ``python benches/studies/dc_gain.py --netlist
+tests/cases/dcgain/uncascoded_section.spice --va0 0.002`` for the section before the cascodes (views/ at commit
+01ba7d9) and from ``python benches/studies/dc_gain.py`` for the section as drawn.
+
+=========================================== ================= =================
+Term                                        Before            Drawn
+=========================================== ================= =================
+V_A0                                        2 mV              14 mV
+I_ref at the 1 kHz corner                   2.828 nA          3.625 nA
+e1 (OTA1, fuse on)                          0.152             0.062
+e2 (OTA2)                                   0.121             0.122
+d, negative arm / positive arm              0.144 / 0.0006    0.0185 / 0.00001
+fuse g through the gates, DC / 1 kHz        1.70 / 1.67       1.68 / 1.66
+fuse g from the arm currents, DC / 1 kHz    0.44 / 1.54       1.59 / 1.59
+V1/VIN, bench / terms (dB)                  -0.867 / -0.867   1.014 / 1.014
+VOUT/VIN, bench / terms (dB)                -1.859 / -1.860   0.018 / 0.017
+VOUT/VIN with d left out (dB)               -0.639            0.199
+VOUT/VIN per unit of e1 / of e2             -7.86 / +2.84 dB  -9.76 / +5.24 dB
+=========================================== ================= =================
+
+With the fuse off (VA at 0.4 V) the terms give the bench's VOUT/VIN of -2.020 dB and -1.117 dB to within 0.001 dB.
+tests/test_dc_gain.py runs the study on the drawn section and holds the cascoded arms' DC g at 80 % or more of its
+1 kHz g. It also compares the DC g with a .dc sweep of VIN by 5 mV either side of V_CM, within 10 %, and holds the
+expression against the bench on the terms of the section before the cascodes, where it misses by 1.22 dB once d is
+left out. With MC1 and MC3 closed in a copy of the drawn netlist (gates on VDD) the DC g from the arm currents
+falls to -0.48 against 2.42 at 1 kHz. The test also expects it near the 0.44 of the section before the cascodes,
+and that part is a listed miss, which we put down to the five fingers of MF3 on V1 (not traced further).
+
+This settles which g the section has. Through its gates the fuse had about 1.7 at DC and at 1 kHz alike. The 0.44
+and the 1.5 were both readings of the arms' net current over G1 (V1 - VOUT). The negative arm's drain sits on V1,
+which follows VIN, while V1 - VOUT at DC is only e2/(1 + e2) of V1, so its drain conductance (0.144 of G1) was
+multiplied by 9.3 in that reading and took 1.34 off it. At 1 kHz V1 - VOUT is as large as V1 and the drain part
+hardly shows. The drain term is a real load on V1, as large as e1 itself, and the plan's formula 1/((1 + e)^2 - g e)
+left it out.
+
+It also settles the lever. VOUT/VIN falls by about 0.1 dB for every 0.01 of e1, and rises with e2, because the
+fuse's g in the loop is above 1. Lowering e2 alone loses gain. Trials on copies of the schematic at tt (fuse
+cascodes of 2/1 um, VCAS from two diodes at 200 pA, V_A0 2 mV, scratch decks) read -1.08 dB with OTA2's MN1
+cascoded and +0.06 dB with OTA1's MN1 and MN2 cascoded instead.
+
+The section therefore has two kinds of nfet cascode, all gated from one internal net VCAS:
+
+============ ============ ======== ====================== ==============================================
+Device       W/L (um)     Drain    Source                 Role
+============ ============ ======== ====================== ==============================================
+MC1          8/0.5 x 2    o1_PM    c1 (MF1's drain)       positive fuse arm follows G1 - G2 alone
+MC3          8/0.5 x 2    V1       c3 (MF3's drain)       negative fuse arm follows G1 - G2 alone
+MK1          2/1          V1       o1_k1 (OTA1's MN1)     lowers e1
+MK2          2/1          o1_PM    o1_k2 (OTA1's MN2)     keeps OTA1's mirror drains matched
+MQ           0.42/80      VCAS     VDD, gate VT           a twentieth of MT's W/L, so about I_B/20
+MD1          0.42/80      VCAS     VSS, gate VCAS         diode that sets VCAS
+============ ============ ======== ====================== ==============================================
+
+MK2 is needed beside MK1: with MK1 alone OTA1's MN1 and MN2 see different drain voltages, and the section's offset
+was 92 mV in the same trials against 5 mV with both. OTA2 is left as the wlr_ota block draws it, and so is the
+follower-integrator, so the thd row, which the follower-integrator holds, does not move.
+
+VCAS comes from VT and takes about a twentieth of I_B, so the cascodes' bias follows the fuse and arm currents over
+the whole tuning range. MD1 is long and runs at about a hundred times the current density of MC1 and MC3, so the
+fuse drains sit at the difference of two V_GS of the same kind of device, with no threshold in it. At ss_cold, tt
+and ff_hot and 300 pA to 60 nA of I_ref c1 stays between 0.092 V and 0.169 V on the schematic, and MF1 keeps 2.7 U_T
+to 3.9 U_T across it (operating points of the section bench's fixture at fixed I_ref). OTA1's MN1 keeps 0.086 V to
+0.163 V. Two earlier forms of the bias were tried on the extracted section and dropped:
+
+================================================== ======================= ===============================
+VCAS                                               Q, nine corners         Why dropped
+================================================== ======================= ===============================
+ideal 0.6 V (a direction only, schematic, tt)      2.75 at -20 C to 3.44   c rises 1.4 mV/K with
+                                                   at 85 C                 the cascode's V_GS
+two diodes in series (0.42/2 and 0.42/2), I_B/10   2.33 to 4.33 at         c holds one threshold and falls
+                                                   V_A0 1 mV               with temperature, so Q spread
+                                                                           1.86 times
+one long diode 0.42/80, I_B/10, MC 8/0.5           2.91 to 3.68 at         MQ drew 0.6 nA at the 1 kHz
+                                                   V_A0 15 mV              bias; kept at a twentieth of
+                                                                           I_B with MC of two fingers
+================================================== ======================= ===============================
+
+The cascodes took part of the section's Q with them. Some of the Q of trial 755 came from the uncascoded drains
+and their coupling to G1 and G2, and with one and two fuse fingers the cascoded section reached Q of only 1.6 to
+2.7 at V_A0 of 0 V. The fuse is therefore three and five fingers of 12/2 um (w2/w1 of 1.67, 22 and 37 times MG's
+W/L) at V_A0 = 14 mV. Two and four fingers gave a wider spread of Q over the corners (2.73 to 3.98 at 16 mV) and
+missed 6 dB of compression at ff_cold where tt stayed under Q of 3.5. With three and five fingers Q at tt sits
+between 3.44 (14 mV) and 2.96 (15 mV), and 15 mV misses 6 dB at ff_cold (5.72 dB), so 14 mV is the one value on the
+1 mV grid that holds Q at tt under 3.5 and compression at every corner (the section bench at nine corners on the
+extracted netlist of scratch builds at 13 mV, 14 mV and 15 mV, through the sizing study's runner; not committed). These trials ran the section bench on the
+extracted netlist of each variant (``signoff extract`` and the sizing study's runner), and their figures are not
+repeated by a committed run.
+
+The load that the cascodes add is small against what they take off. ``python benches/studies/node_load.py`` on
+the extracted netlist of the sign-off run at commit d01a03e reads:
+
+====== ========== ======================================================= ========== =====================
+Net    Wiring     Largest neighbours                                      Diffusion  Before the cascodes
+====== ========== ======================================================= ========== =====================
+V1     190 fF     VSS 54 fF, VCAS 46 fF, VDD 15 fF, o1_mp1_0_n1 14 fF     34 um2     188 fF, 226 um2
+VOUT   118 fF     VSS 48 fF, VDD 14 fF, o1_g2 14 fF, V1 14 fF             12 um2     112 fF, 23 um2
+o1_PM  180 fF     VSS 54 fF, VDD 45 fF, o1_g2 18 fF, o1_mp1_0_n1 16 fF    19 um2     173 fF, 213 um2
+c1     15 fF      o2_g1 4 fF, o1_pm 4 fF                                  31 um2
+c3     16 fF      o2_g2 4 fF, f2 4 fF                                     31 um2
+VCAS   134 fF     V1 46 fF, VSS 46 fF, o1_m 15 fF, o2_pm 12 fF            1 um2
+====== ========== ======================================================= ========== =====================
+
+The fuse drains' diffusion left V1 and o1_PM for c1 and c3, and the wiring stayed about where it was. VCAS runs
+beside V1 for much of its length, but it is a quiet node that the section holds from VT, so its 46 fF acts on V1 as
+a capacitor to ground. With both fuse arms in one row and the two long VCAS devices in the shortest rows, the
+section is 23,178 um2, against 24,741 um2 before the cascodes, both over the 20,000 um2 stretch row.
+
+The cascodes need V1 above c3 and OTA1's o1_k1 by a few U_T. At 200 mV rms the section bench keeps V1 between
+0.348 V and 1.393 V and VOUT between 0.480 V and 1.284 V at the nine corners, against c3 and o1_k1 of at most
+0.17 V. V1's top is 13 mV over the 1.38 V that the sizing study allows it at ss_cold, as it was at trial 755.
 
 Capacitors and node load
 ------------------------
@@ -152,6 +283,15 @@ and a stand-in of two gm-C stages settles within 3 % of its hand value (tests/te
 Supply current
 --------------
 
+The cascoded section draws 41.6 nA to 56.9 nA at the 1 kHz bias (Results), against 25.8 nA to 36.7 nA at trial 755
+before the cascodes. It needs 6.68 nA of I_ref at tt against 5.32 nA, because MC1, MC3, MK1 and the VCAS wiring add
+to V1 and o1_PM, and each fuse arm carries 13.0 nA (``ifuse_na``, half the VA source's current, at tt) against
+3.4 nA on trial 755's schematic. Three and five fingers at V_A0 = 14 mV are what gave the compression back after
+the cascodes (DC gain and the cascodes), and at w2/w1 of 1.67 rho = (w2 + w1)/(w2 - w1) is 4, so the two arms
+take 26 nA of the 47.6 nA at tt. Two and four fingers (rho of 3) drew 37.7 nA at tt but left no V_A0 with Q under
+3.5 at tt and 6 dB at ff_cold. MQ adds about a twentieth of I_B. The supply row stays on the pending list for the floorplan and the second sizing
+run. The rest of this section describes the design before the sizing study.
+
 The budget of design review R1 is
 
     I_section = 2 (I_B + 2 a) + 2 I_F
@@ -201,32 +341,70 @@ study, which runs next on this section.
 Tuning
 ------
 
-The tuning bench counts few points. With GMIN lowered the section's DC gain is -1.0 dB to -1.2 dB from 100 pA to 30 nA
-at tt, just outside the 1 dB rule. The section bench prints the gain at 1 Hz of V1 and of VOUT. At tt they are -0.36
-dB and -1.04 dB, so OTA2 alone, a plain follower, loses 0.68 dB (0.58 dB to 0.70 dB over the corners), and the fuse's
-positive feedback gives OTA1 back about half of the same loss. This is finding F2 of the design review, the OTA's
-output conductance, and it is for the OTA to mend. At 85 C the DC gain falls further below 1 nA of I_ref, to -2.6 dB
-at 300 pA at ss_hot on the extracted netlist against -1.19 dB on the schematic (``signoff sim signoff/poisefilter.toml
-tuning --schematic --corner ss_hot``), which has no drain areas, so the junction leakage of the drawn diffusions takes
-it there.
+With the cascodes the tuning bench counts a run at every corner that starts below 100 Hz, so tuning_low is met.
+The run stops between 1.3 kHz and 6.8 kHz, and tuning_high stays open. ``signoff run signoff/poisefilter.toml`` at
+commit d01a03e, extracted:
 
-========= ============ ============ ================
-Corner    fc_min_hz    fc_max_hz    Points in range
-========= ============ ============ ================
-tt        none         none         0
-tt_cold   10.22        94.79        5
-tt_hot    none         none         0
-ss        14.81        236.9        6
-ss_cold   9.715        156.9        6
-ss_hot    none         none         0
-ff        12.98        92.46        5
-ff_cold   10.82        32.94        3
-ff_hot    499.9        1291         3
-========= ============ ============ ================
+========= ============ ============ ======== ==============================================================
+Corner    fc_min_hz    fc_max_hz    Points   Points past the run
+========= ============ ============ ======== ==============================================================
+tt        6.856        2289         12       Q 5.47 at 30 nA, DC gain beyond 1 dB from 95 nA
+tt_cold   7.18         2440         12       Q 6.09 at 30 nA, 13.7 at 53 nA, 52 at 95 nA
+tt_hot    30.61        3540         11       DC gain -1.32 dB at 53 nA; below 95 pA DC gain
+ss        5.854        1321         11       Q 5.40 at 16.9 nA, DC gain beyond 1 dB from 95 nA
+ss_cold   6.807        1435         11       Q 5.62 at 16.9 nA, phase lead from 53 nA
+ss_hot    84.16        2011         7        Q 5.03 at 30 nA, DC gain from 53 nA; below 533 pA DC gain
+ff        11.85        6794         14       DC gain -3.34 dB at 95 nA
+ff_cold   7.692        2522         12       Q 5.10 at 30 nA, DC gain beyond 1 dB from 95 nA
+ff_hot    41.34        3666         11       DC gain -1.38 dB at 53 nA; below 95 pA DC gain +2.5 dB to +4.7 dB
+========= ============ ============ ======== ==============================================================
 
-The crossings themselves span 9.5 Hz to 44 kHz at tt over the sweep, and Q rises from 1.0 at 1 kHz to 1.57 at 300 nA
-of I_ref, the rise that second review S2 expects as MG leaves weak inversion, well inside the limit of 5. Both tuning
-rows stay open until the DC gain has a margin to the 1 dB rule, which the OTA's output conductance decides.
+The DC gain is no longer what stops the run. The section bench reads -0.004 dB to +0.134 dB at the 1 kHz bias at
+the nine corners (Results), and the tuning bench stays within 0.4 dB from 30 pA to about 50 nA at tt. Three things
+stop it instead. We traced them on a build with two and four fuse fingers at V_A0 = 16 mV, which stops in the same
+way (1.2 kHz to 2.6 kHz), by the DUT's Y parameters at V1 and VOUT, operating points and added capacitance
+(scratch decks, not committed):
+
+- Q rises with I_ref. The fuse's feedback over OTA1's g_m rises from 1.49 at 30 pA to 1.88 at 95 nA at tt, because
+  OTA2's MG diodes, at W/L 0.80 and about I_B/4, move toward moderate inversion (g_m U_T/I_D from 0.82 to 0.68),
+  while the fuse devices run at about a sixth of that current density and stay weak (0.63 or more up to 300 nA).
+  A two-node model built from the 1 Hz conductances and capacitances alone gives the rise, and at tt_cold it puts
+  the pole pair in the right half plane at 95 nA. The inner nodes add 15 % to 60 % to Q, OTA2's mirror node o2_PM
+  the most, and bring the lead down to 53 nA. No inner node has a resonance of its own near the corner.
+- From about 95 nA OTA1's MP2 leaves saturation (0.310 V across it against 0.222 V needed at tt), because the long
+  and narrow output mirror carries the positive fuse arm, about five times the OTA's half current, on top of its own.
+  The DC gain then falls by 1 dB to 9 dB. MC1 and MK2 are still saturated there.
+- At ss_cold MT runs out of headroom near 30 nA of I_ref and carries no more than about 61 nA, so with C2 of six
+  units f_c tops out near 9.3 kHz at any V_A0.
+
+At the 100 Hz end the hot corners lose DC gain below 100 pA to 500 pA of I_ref. At 85 C the n+ junctions on V1 leak
+48 pA and those on VOUT 20 pA (Magic lumps each node's diffusion onto one dummy finger, MC3's on V1), against OTA
+branch currents of 14 pA to 40 pA at 30 pA of I_ref, which moves V1 to 0.75 V at ss_hot and 169 pA. The counted runs
+still start at 84 Hz at ss_hot and lower elsewhere.
+
+Three attempts on tuning_high are recorded:
+
+=== ================================================================= ===================================================
+No. Section                                                           Result
+=== ================================================================= ===================================================
+1   trial 755 of the sizing study, no cascodes (sizing note)          no counted point at six corners, DC gain -1.8 dB to
+                                                                      -2.0 dB at the 1 kHz bias
+2   cascoded arms, three and five fingers, V_A0 15 mV, VCAS at         1488 Hz (ss_cold) to 4135 Hz, ``signoff run`` at
+    I_B/10 (commit 6fd4008)                                           that commit
+3   V_A0 raised to 35 mV on the build of the trace; then one and six  at 35 mV six corners reach 10 kHz, but ss_cold
+    fingers with C2 of two units at 37 mV                             tops out at 9265 Hz and the hot bottoms pass 100 Hz;
+                                                                      one and six fingers reach 100 Hz to 10 kHz at all
+                                                                      nine corners with Q of 1.2 to 1.35 at 1 kHz, and
+                                                                      compression falls to 0.36 dB to 0.84 dB
+=== ================================================================= ===================================================
+
+The third attempt shows the conflict. The range wants a low Q at 1 kHz, so that the rise to 10 kHz stays under 5,
+and the compression row wants Q near 3 at 1 kHz. The levers lie outside the section's own sizes: MG and MN wide
+enough to stay in weak inversion over the range, an output mirror for OTA1 that carries the fuse arm with
+headroom, and a V_CM or core that leaves MT room at ss_cold. They belong to the second sizing run.
+
+Q is read by linear interpolation between points 12 % apart, which reads 13 % low for a Q of 5 halfway between two
+points. tests/test_tuning_post.py keeps that case as a listed miss.
 
 Start-up
 --------
@@ -252,19 +430,37 @@ adds 2.8 pA at this bias.
 Results
 -------
 
+The section as drawn, ``signoff run signoff/poisefilter.toml`` at commit d01a03e on the extracted netlist, nine
+corners. The schematic netlist of the same section reads Q of 29.5 at tt against 3.44 extracted, with 3.63 nA
+of I_ref against 6.68 nA (``signoff sim signoff/poisefilter.toml section --corner tt --schematic`` at commit
+d01a03e). The extracted V1 and VOUT carry about 240 fF and 150 fF more than the schematic's (Y parameters of a build
+with two and four fuse fingers, scratch decks), so Q still rests on the stray load (design review O1), and the
+schematic and extracted Q are far from the 30 % that the plan asks of the floorplan and the second sizing run.
+
 ==================== ================================== ========= ========= ========= ==========================
 Figure               Condition                          Least     tt        Greatest  Limit
 ==================== ================================== ========= ========= ========= ==========================
-idd_na (nA)          1 kHz corner, nine corners         19.93     24.63     32.22     at most 25
-q_ss                 1 kHz corner, nine corners         0.936     1.014     1.187     at most 5
-settle_ms (ms)       10 us ramp from 0 V, nine corners  1.251     1.333     1.557     at most 20
-gain_drop_db (dB)    10 mV against 200 mV rms           0.18      0.22      0.44      at least 6
-fc_min_hz (Hz)       six corners with a range           9.715     none      499.9     at most 100
-fc_max_hz (Hz)       six corners with a range           32.94     none      1291      at least 10,000
-thd_pct (%)          100 mV rms at the peak             1.59      2.21      2.75      at most 1 (stretch)
-offset_abs_mv (mV)   VOUT - VIN at DC                   15.7      34.4      46.1      at most 20 (stretch)
-q_ss, 10 samples     mismatch at tt                     0.977               1.056     at most 5 (stretch)
-area_um2             bounding box                                 28,086              at most 20,000 (stretch)
+idd_na (nA)          1 kHz corner, nine corners         41.63     47.64     56.89     at most 25
+q_ss                 1 kHz corner, nine corners         2.949     3.437     3.861     at most 5
+gain_drop_db (dB)    10 mV against 200 mV rms           6.670     8.019     9.408     at least 6
+dc_gain_db (dB)      1 Hz at the 1 kHz bias             -0.004    0.102     0.134
+settle_ms (ms)       10 us ramp from 0 V, nine corners  3.039     3.507     4.088     at most 20
+fc_min_hz (Hz)       counted run, nine corners          5.854     6.856     84.16     at most 100
+fc_max_hz (Hz)       counted run, nine corners          1321      2289      6794      at least 10,000
+thd_pct (%)          100 mV rms at the peak             5.068     6.676     7.566     at most 1 (stretch)
+offset_abs_mv (mV)   VOUT - VIN at DC                   8.09      11.61     22.72     at most 20 (stretch)
+q_ss, 10 samples     mismatch at tt                     2.387               4.442     at most 5 (stretch)
+area_um2             bounding box                                 23,178              at most 20,000 (stretch)
 ==================== ================================== ========= ========= ========= ==========================
 
-The section is 200.5 um by 140.1 um.
+The least and greatest fall at ff_cold and ss_hot for the supply, ff_cold and ss for Q, ff_cold and ss_cold for
+compression, ss_hot and ff_cold for the DC gain, and tt_hot for the offset. The section is 206.5 um by 112.2 um.
+
+The thd row is held by the follower-integrator, whose OTA the cascodes do not touch: 0.379 % to 0.861 % at the nine
+corners in the same run. At the locked crossings (``signoff sim signoff/crossings.toml fi`` at commit 6fd4008) it
+reads 1.777 % at ss_cold_1v4 as before, which stays on the pending list with the other crossing misses.
+
+The locked crossings (``signoff sim signoff/crossings.toml`` with the section, tuning and startup benches at commit
+d01a03e, extracted) read Q of 2.87 to 3.89, compression of 8.02 dB to 10.7 dB, start-up in 2.93 ms to 4.03 ms and
+fc_min of 6.7 Hz to 66.2 Hz, all met, while the supply (40.7 nA to 53.6 nA) and fc_max (1411 Hz to 3517 Hz) miss at
+all five.

@@ -280,3 +280,9 @@ The analysis is in Conflicts: the widening that the plan asks for sets V_L, and 
 conductance relative to g_m, and no run found a size of MW, MS, MG, MB or MS3, a capacitor or a fuse that brings
 the supply under 25 nA together with 6 dB of compression once the pair widens by 1.35. The next steps are outside
 the study's variables: a core with less degeneration (V_L0 near 0.6 V), or a cascode on MN1 and MN2 for the DC gain.
+
+After the study the fuse arms and OTA1's output sinks were cascoded, and the fuse went to three and five fingers at
+V_A0 = 14 mV, so the section drawn today is no longer trial 755 as the study scored it (fuse section note, DC gain and
+the cascodes). That change met tuning_low at all nine corners and left tuning_high at 1321 Hz to 6794 Hz and the supply
+at 41.6 nA to 56.9 nA (``signoff run signoff/poisefilter.toml`` at commit d01a03e). The figures above are those of
+trial 755 at commit b470e35.

@@ -17,6 +17,7 @@ _spec.loader.exec_module(study)
 
 VCM = load("wlr_ota")["operating_point"]["vcm_v"]
 VA0 = load("fuse_section")["operating_point"]["va0_v"]
+CASCODE_FINGERS = load("fuse_section")["cascode"]["fingers"]
 
 
 def terms(name):
@@ -106,8 +107,9 @@ def test_splice_moves_the_top_of_each_arm_alone():
     assert "XMC3_0 c3 VCAS fuse_neg_d VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5" in spliced
     assert "XMC1_dummy_0 o1_PM VSS o1_PM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5" in spliced
     assert "VFPOS o1_PM fuse_pos_d dc 0 ac 0" in spliced
-    assert sum("fuse_pos_d" in line for line in spliced) == 2
-    assert sum("fuse_neg_d" in line for line in spliced) == 2
+    # every finger of each cascode, and the source
+    assert sum("fuse_pos_d" in line for line in spliced) == CASCODE_FINGERS + 1
+    assert sum("fuse_neg_d" in line for line in spliced) == CASCODE_FINGERS + 1
 
 
 def test_splice_takes_the_fuse_device_where_the_arm_has_no_cascode():
@@ -144,7 +146,7 @@ def closed_switches(path, folder):
             words[2] = "VDD"
             lines[index] = " ".join(words)
             moved += 1
-    assert moved == 2, "the current section has no MC1 and MC3 to close"
+    assert moved == 2 * CASCODE_FINGERS, "the current section has no MC1 and MC3 to close"
     copy = folder / "switches.spice"
     copy.write_text("\n".join(lines) + "\n")
     return copy
@@ -186,9 +188,8 @@ def test_cascoded_arms_keep_the_fuse_g_at_dc(section):
 
 @pytest.mark.simulation
 def test_fuse_g_at_dc_falls_back_with_the_cascodes_closed(section):
-    """The landed section, without arm cascodes, read 0.44 at DC. This copy keeps OTA1's cascodes and today's sizes,
-    under which the arms carry more current per G1 and the gates' g is higher, so its reading sits above 0.44; the
-    band of 0.2 either side still lies far below the cascoded arms' 1.4."""
+    """With MC1 and MC3 closed the arms' drains follow V1 and o1_PM again, so the DC g falls well below both its own
+    1 kHz g and the cascoded arms' DC g."""
     netlist, folder, _, readings = section
     switches = closed_switches(netlist, folder)
     # The bench finds no -90 degree crossing for this copy, whose phase leads at 1 kHz, so it runs at the
@@ -201,9 +202,10 @@ def test_fuse_g_at_dc_falls_back_with_the_cascodes_closed(section):
 
 @pytest.mark.simulation
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: with MC1 and MC3 closed the drawn section reads a DC g of -0.43 at its own I_ref, not near the "
-    "landed section's 0.44. Its arms have three and five fingers against one and two, so the negative arm's drain "
-    "conductance on V1 is larger against G1 and outweighs the gates' part (fuse section note, DC gain)"))
+    "listed miss: with MC1 and MC3 closed the drawn section reads a DC g of -0.48 at its own I_ref, not near the "
+    "landed section's 0.44. We put it down to the five fingers of MF3 on V1 against two, whose drain conductance "
+    "outweighs the gates' part more than before; this was not traced further (fuse section note, DC gain and the "
+    "cascodes)"))
 def test_fuse_g_at_dc_falls_back_near_the_landed_reading(section):
     netlist, folder, _, readings = section
     switches = closed_switches(netlist, folder)
