@@ -38,21 +38,15 @@ def fuse_arms(sizes):
 
 
 def cascode_bias(sizes):
-    """VCAS from VT: MQ, a narrow copy of MT, feeds the diodes MD1 and MD2 in series, so the cascodes' bias
-    follows I_B over the tuning range at about a twentieth of it."""
-    copy, diodes = sizes["cascode_bias"], sizes["cascode_diodes"]
+    """VCAS from VT: MQ, a narrow copy of MT, feeds the long diode MD1, so the cascodes' bias follows I_B over the
+    tuning range at about a twentieth of it."""
+    copy, diode = sizes["cascode_bias"], sizes["cascode_diode"]
     mq = single_stripe("MQ", "pfet", copy["width_um"], copy["length_um"], 1, "VCAS", "VT", "VDD", "VDD",
                        dummy_gate="VDD", dummy_length_um=copy.get("dummy_length_um"), stack=copy.get("stack", 1))
-    stack = [diodes[key] for key in ("upper", "lower") if key in diodes]
-    nodes = ["VCAS"] + [f"q{index}" for index in range(1, len(stack))] + ["VSS"]
-    stripes = []
-    for index, diode in enumerate(stack):
-        name, drain, source = f"MD{index + 1}", nodes[index], nodes[index + 1]
-        stripes.append(single_stripe(name, "nfet", diode["width_um"], diode["length_um"], 1, drain, drain, source,
-                                     "VSS", dummy_gate="VSS", dummy_length_um=diode.get("dummy_length_um"),
-                                     stack=diode.get("stack", 1)))
+    md = single_stripe("MD1", "nfet", diode["width_um"], diode["length_um"], 1, "VCAS", "VCAS", "VSS", "VSS",
+                       dummy_gate="VSS", dummy_length_um=diode.get("dummy_length_um"), stack=diode.get("stack", 1))
     return [group("cascode_copy", [mq], body="VDD", tap="ntap"),
-            group("cascode_diodes", stripes, body="VSS", tap="ptap")]
+            group("cascode_diode", [md], body="VSS", tap="ptap")]
 
 
 def fuse_section(ota_sizes, sizes, name="fuse_section"):

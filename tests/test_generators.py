@@ -188,7 +188,7 @@ def test_fuse_devices_follow_the_table_and_the_parameter_file(cells):
 def test_cascode_bias_is_a_copy_of_mt_into_a_diode(cells):
     block, _ = cells["fuse_section"]
     params = section_params()
-    copy, diode = params["cascode_bias"], params["cascode_diodes"]["upper"]
+    copy, diode = params["cascode_bias"], params["cascode_diode"]
     for name, sizes, kind, gate, ends in (("MQ", copy, "pfet", "VT", {"VCAS", "VDD"}),
                                           ("MD1", diode, "nfet", "VCAS", {"VCAS", "VSS"})):
         active = [device for device in block.devices if device.name.startswith(f"{name}_") and "dummy" not in device.name]
