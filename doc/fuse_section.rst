@@ -198,7 +198,11 @@ section is 23,178 um2, against 24,741 um2 before the cascodes, both over the 20,
 
 The cascodes need V1 above c3 and OTA1's o1_k1 by a few U_T. At 200 mV rms the section bench keeps V1 between
 0.348 V and 1.393 V and VOUT between 0.480 V and 1.284 V at the nine corners, against c3 and o1_k1 of at most
-0.17 V. V1's top is 13 mV over the 1.38 V that the sizing study allows it at ss_cold, as it was at trial 755.
+0.17 V. At the 1.4 V crossings V1 stays between 0.398 V and 1.298 V and VOUT between 0.531 V and 1.184 V
+(``signoff sim signoff/crossings.toml section`` at commit d01a03e). The cascodes hold the bottom of the swing, and
+the top is set by V_CM. V1's top is 13 mV over VDD - 0.12 V at ss_cold on 1.5 V and 18 mV over it at ss_cold_1v4,
+as it was at trial 755 (1.398 V at tt), so that part of the swing rule is not met and stays with the V_CM choice
+of the second sizing run.
 
 Capacitors and node load
 ------------------------
