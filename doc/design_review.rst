@@ -10,7 +10,7 @@ What exists today
 
 Only some of the covering items have been built. The primitives well_pair, degeneration_pair, mirror (nfet and pfet, 1:1 and 1:n), guard_ring (a p+ ring to VSS and an n+ ring in n-well to VDD) and mim_array are drawn at three parameter sets each from params/primitives.toml, and their 21 cells go through DRC, LVS and extraction in the sign-off command. The wlr_ota and follower_integrator layouts go through DRC, LVS and extraction in the sign-off command. The dc bench runs on wlr_ota with a post script that fits the transfer, the offset bench runs wlr_ota as a follower over 40 mismatch samples, and the fi and range benches run on follower_integrator with post scripts for THD and the 1 % amplitude. Two unit tests belong to the dc bench. One feeds the fit a curve that never crosses zero and expects a failure. The other compares the fitted V_L with a schematic run that probes MT's current, and with I_B/g_m. The fi bench has its own tests against an RC and against eq. (5) by hand.
 
-The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The rings-and-wells check runs on every block with input devices and on the three well pairs, and it catches the guard_ring_deleted fault, while LVS catches input_wells_merged (primitives note). The sizing study (sizing note) sized the OTA and the section on their own benches over 800 seeded trials, and its pick, trial 755, is the drawn design. The other three faults, the fuse DC check and the eq. (3) check are still to be built.
+The OTA's operating point was set by three studies among the bench studies, written up in the OTA note: the bump candidate study (a dc sweep of each bump connection at tt, 27 C), the V_CM study (tt 27 C and ff 85 C, with the follower at the 100 Hz bias) and the mirror copy study (the nine corners at balance). The OTA figures quoted from the dc bench come from ``signoff sim signoff/poisefilter.toml dc`` on the extracted netlist at the nine corners, and the CI budget table has every bench timed on 2 cores. The matching work added the mismatch-share study (each device group's share of the offset, 40 seeds at tt) and the follower excess-phase study (the OTA as a follower with 1 pF). The follower-integrator work added the noise split study (each device's share of the output noise). The fuse section is drawn and signed off through DRC, LVS and extraction, with its section, tuning and startup benches, the fuse tracking study, the node load study and the well leakage study (fuse section note). The rings-and-wells check runs on every block with input devices and on the three well pairs, and it catches the guard_ring_deleted fault, while LVS catches input_wells_merged (primitives note). The sizing study (sizing note) sized the OTA and the section on their own benches over 800 seeded trials, and its pick, trial 755, is the drawn design. The DC gain study (fuse section note, DC gain and the cascodes) traces the section's DC gain term by term, and the fuse arms and OTA1's output sinks are cascoded since. The other three faults, the fuse DC check and the eq. (3) check are still to be built.
 
 Findings on the plan
 --------------------
@@ -292,7 +292,7 @@ a reading of that change found five faults, N1 to N5 of "Design review of the fu
      - high
      - The well inputs count as schematic load, and only what the schematic lacks is budgeted: the extracted-to-schematic I_ref ratio at most 1.25 and a wiring figure for each net. The dummies over each input well are a lever on the fixed load.
      - the floorplan work's I_ref ratio and node_load figures
-     - Open. The floorplan for node load is not drawn yet. With the cascodes the section bench needs 6.3 nA of I_ref at tt on the extracted netlist against 3.5 nA on the schematic (fuse section note, Results).
+     - Open. The floorplan for node load is not drawn yet. With the cascodes the section bench needs 6.68 nA of I_ref at tt on the extracted netlist against 3.63 nA on the schematic, a ratio of 1.84 (fuse section note, Results).
    * - N2
      - With the bump pair each arm carries a = I_B/(2 W), so at a fixed corner the arm and fuse currents do not depend on the widening W, and a widening of 1.35 instead of 1.77 saves only about 2.5 nA of 30.2 nA.
      - high

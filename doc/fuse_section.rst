@@ -151,18 +151,20 @@ the whole tuning range. MD1 is long and runs at about a hundred times the curren
 fuse drains sit at the difference of two V_GS of the same kind of device, with no threshold in it. At ss_cold, tt
 and ff_hot and 300 pA to 60 nA of I_ref c1 stays between 0.092 V and 0.169 V on the schematic, and MF1 keeps 2.7 U_T
 to 3.9 U_T across it (operating points of the section bench's fixture at fixed I_ref). OTA1's MN1 keeps 0.086 V to
-0.163 V. Two earlier forms of the bias were tried on the extracted section and dropped:
+0.163 V. Earlier forms of the bias were tried and dropped. The first row is a schematic trial, the second the section
+bench on the extracted netlist of a scratch build with one and two fuse fingers (neither committed), and the
+third ``signoff run`` at commit 6fd4008:
 
 ================================================== ======================= ===============================
-VCAS                                               Q, nine corners         Why dropped
+VCAS                                               Q                       Why dropped
 ================================================== ======================= ===============================
-ideal 0.6 V (a direction only, schematic, tt)      2.75 at -20 C to 3.44   c rises 1.4 mV/K with
-                                                   at 85 C                 the cascode's V_GS
-two diodes in series (0.42/2 and 0.42/2), I_B/10   2.33 to 4.33 at         c holds one threshold and falls
-                                                   V_A0 1 mV               with temperature, so Q spread
+ideal 0.6 V (a direction only, schematic, tt,      2.75 at -20 C to 3.44   c rises about 1.4 mV/K with
+V_A0 6 mV)                                         at 85 C                 the cascode's V_GS
+two diodes in series (0.42/2 and 0.42/2), I_B/10   2.33 to 4.33 at nine    c holds one threshold and falls
+                                                   corners, V_A0 1 mV      with temperature, so Q spread
                                                                            1.86 times
-one long diode 0.42/80, I_B/10, MC 8/0.5           2.91 to 3.68 at         MQ drew 0.6 nA at the 1 kHz
-                                                   V_A0 15 mV              bias; kept at a twentieth of
+one long diode 0.42/80, I_B/10, MC 8/0.5           2.91 to 3.68 at nine    MQ drew 0.6 nA at the 1 kHz
+                                                   corners, V_A0 15 mV     bias; kept at a twentieth of
                                                                            I_B with MC of two fingers
 ================================================== ======================= ===============================
 
@@ -393,7 +395,7 @@ No. Section                                                           Result
 === ================================================================= ===================================================
 1   trial 755 of the sizing study, no cascodes (sizing note)          no counted point at six corners, DC gain -1.8 dB to
                                                                       -2.0 dB at the 1 kHz bias
-2   cascoded arms, three and five fingers, V_A0 15 mV, VCAS at         1488 Hz (ss_cold) to 4135 Hz, ``signoff run`` at
+2   cascoded arms, three and five fingers, V_A0 15 mV, VCAS at        1488 Hz (ss_cold) to 4135 Hz, ``signoff run`` at
     I_B/10 (commit 6fd4008)                                           that commit
 3   V_A0 raised to 35 mV on the build of the trace; then one and six  at 35 mV six corners reach 10 kHz, but ss_cold
     fingers with C2 of two units at 37 mV                             tops out at 9265 Hz and the hot bottoms pass 100 Hz;

@@ -211,19 +211,19 @@ bench's V1 extremes with a 30 ms run at the same bias and tone, within 20 mV.
 ``signoff run signoff/poisefilter.toml`` at commit b470e35 (trial 755 with the follower-integrator's load array moved
 beside the sinks, design review P1), extracted netlists, nine corners:
 
-=================== =================== ================ ======================================
-Row                 Least               Greatest         Status
-=================== =================== ================ ======================================
-linear_range        1.298 V (ff_cold)   1.713 V (ss_hot) met
-noise               0.449 mV            0.622 mV         met
-thd                 0.379 %             0.861 % (ss_cold) met
-supply_current      25.78 nA (ff_cold)  36.71 nA (ss_hot) missed at all nine corners
-compression         6.34 dB (ff_cold)   8.04 dB (ss_cold) met
-stability (Q)       2.45 (ff)           3.05 (ss_cold)   met
-startup             2.98 ms             4.01 ms          met
-tuning_low, _high                                        no counted point at six corners, one point
-                                                         at tt_hot, ss_hot and ff_hot
-=================== =================== ================ ======================================
+=================== =================== ================== ======================================
+Row                 Least               Greatest           Status
+=================== =================== ================== ======================================
+linear_range        1.298 V (ff_cold)   1.713 V (ss_hot)   met
+noise               0.449 mV            0.622 mV           met
+thd                 0.379 %             0.861 % (ss_cold)  met
+supply_current      25.78 nA (ff_cold)  36.71 nA (ss_hot)  missed at all nine corners
+compression         6.34 dB (ff_cold)   8.04 dB (ss_cold)  met
+stability (Q)       2.45 (ff)           3.05 (ss_cold)     met
+startup             2.98 ms             4.01 ms            met
+tuning_low, _high                                          no counted point at six corners, one point
+                                                           at tt_hot, ss_hot and ff_hot
+=================== =================== ================== ======================================
 
 Before the study the thd and compression rows were missed (1.142 % at ss_cold, 0.18 dB at tt_cold) and the supply
 row at four corners (19.93 nA to 32.22 nA). Among the stretch rows the offset sigma went from 18.7 mV to 47.9 mV
