@@ -121,8 +121,8 @@ This settles which g the section has. Through its gates the fuse had about 1.7 a
 and the 1.5 were both readings of the arms' net current over G1 (V1 - VOUT). The negative arm's drain sits on V1,
 which follows VIN, while V1 - VOUT at DC is only e2/(1 + e2) of V1, so its drain conductance (0.144 of G1) was
 multiplied by 9.3 in that reading and took 1.34 off it. At 1 kHz V1 - VOUT is as large as V1 and the drain part
-hardly shows. The drain term is a real load on V1, as large as e1 itself, and the plan's formula 1/((1 + e)^2 - g e)
-left it out.
+hardly shows. The drain term is a real load on V1, as large as e1 itself, and the formula 1/((1 + e)^2 - g e) of
+design review O3 left it out.
 
 It also settles the lever. VOUT/VIN falls by about 0.1 dB for every 0.01 of e1, and rises with e2, because the
 fuse's g in the loop is above 1. Lowering e2 alone loses gain. Trials on copies of the schematic at tt (fuse
