@@ -174,10 +174,10 @@ and their coupling to G1 and G2, and with one and two fuse fingers the cascoded 
 W/L) at V_A0 = 14 mV. Two and four fingers gave a wider spread of Q over the corners (2.73 to 3.98 at 16 mV) and
 missed 6 dB of compression at ff_cold where tt stayed under Q of 3.5. With three and five fingers Q at tt sits
 between 3.44 (14 mV) and 2.96 (15 mV), and 15 mV misses 6 dB at ff_cold (5.72 dB), so 14 mV is the one value on the
-1 mV grid that holds Q at tt under 3.5 and compression at every corner (the section bench at nine corners on the
-extracted netlist of scratch builds at 13 mV, 14 mV and 15 mV, through the sizing study's runner; not committed). These trials ran the section bench on the
-extracted netlist of each variant (``signoff extract`` and the sizing study's runner), and their figures are not
-repeated by a committed run.
+1 mV grid that holds Q at tt under 3.5 and compression at every corner (4.13 at tt for 13 mV). Every figure of this
+paragraph comes from the section bench at nine corners on the extracted netlist of a scratch build of that
+variant, run through the sizing study's runner (``signoff extract`` and the committed deck), and no committed run
+repeats them.
 
 The load that the cascodes add is small against what they take off. ``python benches/studies/node_load.py`` on
 the extracted netlist of the sign-off run at commit d01a03e reads:
@@ -291,12 +291,14 @@ Supply current
 
 The cascoded section draws 41.6 nA to 56.9 nA at the 1 kHz bias (Results), against 25.8 nA to 36.7 nA at trial 755
 before the cascodes. It needs 6.68 nA of I_ref at tt against 5.32 nA, because MC1, MC3, MK1 and the VCAS wiring add
-to V1 and o1_PM, and each fuse arm carries 13.0 nA (``ifuse_na``, half the VA source's current, at tt) against
-3.4 nA on trial 755's schematic. Three and five fingers at V_A0 = 14 mV are what gave the compression back after
-the cascodes (DC gain and the cascodes), and at w2/w1 of 1.67 rho = (w2 + w1)/(w2 - w1) is 4, so the two arms
-take 26 nA of the 47.6 nA at tt. Two and four fingers (rho of 3) drew 37.7 nA at tt but left no V_A0 with Q under
-3.5 at tt and 6 dB at ff_cold. MQ adds about a twentieth of I_B. The supply row stays on the pending list for the floorplan and the second sizing
-run. The rest of this section describes the design before the sizing study.
+to V1 and o1_PM, and each fuse arm carries 13.0 nA (``ifuse_na``, half the VA source's current, at tt). On the
+schematic at tt an arm carries 7.09 nA against 3.39 nA at trial 755 (``signoff sim signoff/poisefilter.toml section
+--corner tt --schematic`` at commits d01a03e and bb26f3f). Three and five fingers at V_A0 = 14 mV are what gave the
+compression back after the cascodes (DC gain and the cascodes), and at w2/w1 of 1.67 rho = (w2 + w1)/(w2 - w1) is
+4, so the two arms take 26 nA of the 47.6 nA at tt. Two and four fingers (rho of 3) drew 37.7 nA at tt but left no
+V_A0 with Q under 3.5 at tt and 6 dB at ff_cold (scratch builds, as in DC gain and the cascodes). MQ adds about a
+twentieth of I_B. The supply row stays on the pending list for the floorplan and the second sizing run. The rest
+of this section describes the design before the sizing study.
 
 The budget of design review R1 is
 

@@ -101,7 +101,7 @@ def denominator(terms):
 def gains_db(terms):
     """(V1/VIN, VOUT/VIN) at DC in dB."""
     vout = 1 / denominator(terms)
-    e2 = terms["gout2_s"] / terms["gm2_s"]
+    e2 = ratios(terms)[1]
     return DB_PER_NEPER * math.log((1 + e2) * vout), DB_PER_NEPER * math.log(vout)
 
 
