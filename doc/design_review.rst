@@ -292,13 +292,13 @@ a reading of that change found five faults, N1 to N5 of "Design review of the fu
      - high
      - The well inputs count as schematic load, and only what the schematic lacks is budgeted: the extracted-to-schematic I_ref ratio at most 1.25 and a wiring figure for each net. The dummies over each input well are a lever on the fixed load.
      - the floorplan work's I_ref ratio and node_load figures
-     - Open. The floorplan for node load is not drawn yet. With the cascodes the section bench needs 6.68 nA of I_ref at tt on the extracted netlist against 3.63 nA on the schematic, a ratio of 1.84 (fuse section note, Results).
+     - Partly done. The floorplan for node load is drawn and the dummies over the input wells are 0.5 um. The ratio is 1.44 at tt (5.23 nA extracted against 3.63 nA on the schematic), and VOUT, OTA1's G1 and the fuse nets meet their wiring figures while V1 (80.7 fF), PM, OTA2's G1 and G2 and the source nets do not. The ratio splits about evenly into junction areas and wiring (fuse section note, Floorplan and node load).
    * - N2
      - With the bump pair each arm carries a = I_B/(2 W), so at a fixed corner the arm and fuse currents do not depend on the widening W, and a widening of 1.35 instead of 1.77 saves only about 2.5 nA of 30.2 nA.
      - high
      - The supply budget is written in a, W, g and rho = (w2 + w1)/(w2 - w1), and the levers are C, V_L0 and w2/w1.
      - the second sizing run with w2/w1 from 1.5 to 8
-     - Open. The cascoded section draws 41.6 nA to 56.9 nA, and its fuse has w2/w1 of 1.67, so rho is 4 and the two arms take 26 nA of 47.6 nA at tt (fuse section note, Supply current).
+     - Open. The branch study reads the budget at tt on the schematic: 29.63 nA by the formula against 30.18 nA drawn, the rest OTA2's uncascoded copies and MQ, and the two fuse arms take 18.3 nA (rho 4, g 2.29). The section draws 36.0 nA to 53.5 nA extracted (fuse section note, Supply current).
    * - N3
      - A longer MN leaves e at 0.083 or more, a stack costs compression, a cascode costs V1's swing, and each removes MN's share of the THD cancellation, so the output devices cannot bring the section's DC gain inside the tuning bench's 1 dB.
      - high

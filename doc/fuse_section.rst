@@ -11,10 +11,11 @@ of them, so one bias sets the corner
 frequency. The section's own sizes are in params/fuse_section.toml.
 
 The section as drawn today has nfet cascodes on the drains of the fuse arms and on OTA1's output sinks, biased from
-VT inside the section, and three and five fuse fingers at V_A0 = 14 mV. DC gain and the cascodes, Tuning and Results
-describe it, with the runs that made each figure. The other sections keep the figures of the design before the sizing
-study, unless a paragraph says otherwise. The study (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section
-capacitors, the fuse and V_A0 to its trial 755, and the sizing note gives those sizes and the sign-off figures at them.
+VT inside the section, three and five fuse fingers at V_A0 = 7.25 mV, and a floorplan drawn for node load. DC gain
+and the cascodes, Floorplan and node load, Tuning and Results describe it, with the runs that made each figure. The
+other sections keep the figures of the design before the sizing study, unless a paragraph says otherwise. The study
+(sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section capacitors, the fuse and V_A0 to its trial 755, and
+the sizing note gives those sizes and the sign-off figures at them.
 
 Ports
 -----
@@ -206,35 +207,118 @@ the top is set by V_CM. V1's top is 13 mV over VDD - 0.12 V at ss_cold on 1.5 V 
 as it was at trial 755 (1.398 V at tt), so that part of the swing rule is not met and stays with the V_CM choice
 of the second sizing run.
 
-Capacitors and node load
-------------------------
+Floorplan and node load
+-----------------------
 
-C1 on V1 is one cap_mim_m3_1 unit of 4.8 um and C2 on VOUT is a 2 x 2 array of the same unit, each inside its own
-ring of dummy units. At the kit's 2 fF/um2 with the 0.15 um edge of the follower note that is 49 fF and 196 fF at
-tt. Both arrays sit at the end of the shortest OTA row, next to the fuse rows.
+The section's rows are, from the top: both OTAs' common wells (MS1, MS2, MS3), both input rows, one row with the
+sinks and the fuse, both output mirrors over two rows, and the VCAS pair (MQ, MD1). Each row then shares a channel
+with every row that it has nets with: the common wells with the inputs (a1, a2, vc), the inputs with the sinks (G1,
+G2, the well taps of V1 and VOUT) and the sinks with the mirrors (PM, OUT). OTA1's bias well leads its input row, so
+its V1 wells (MB2, MW2) meet OTA2's (MW1, MB1) in the middle of the block. The middle row holds, from the left, the
+positive fuse arm with MC1 at its right end, OTA1's sinks with MK2 at the left end and MK1 at the right, C1, the
+negative fuse arm with MC3 at its left end, OTA2's sinks and C2. So MC1 meets MK2 on o1_PM and MK1, C1 and MC3 meet
+on V1, and the fuse gates share the channel of OTA2's MG diodes. MP2 of each folded mirror is drawn right to left,
+so OUT leaves at the outer end of the first mirror row and each device's fold node is short.
 
-The drawn capacitors are small because the rest of each node is not. ``python benches/studies/node_load.py`` on the
-extracted netlist of the sign-off run reads:
+The router changed in three ways, all in poisefilter/assembly.py:
 
-====== ================= ======================================================== ============ =========
-Net    Wiring            Largest neighbours                                        Diffusion    MIM
-====== ================= ======================================================== ============ =========
-V1     262 fF            VSS 70 fF, o2_g2 45 fF, o1_g1 34 fF, f2 24 fF             226 um2      23 um2
-VOUT   120 fF            VSS 54 fF, o2_g2 21 fF, VDD 12 fF, o1_pm 11 fF            23 um2       92 um2
-o1_pm  251 fF            VSS 65 fF, o2_g1 63 fF, VDD 32 fF, f1 25 fF               213 um2
-====== ================= ======================================================== ============ =========
+- A net in more than one channel is carried over the rows by one met3 feed near its median stub, not by a met1 feed
+  at the block's right edge. The feed lands on each of its channel tracks with a via2 alone, and keeps 1.54 um from
+  any group that holds a MIM array, in the rows it crosses and the rows beside its end channels.
+- A group lower than its row has the bottom stubs of each net joined by a met2 strap just below the group, and only
+  the middle stub goes on to the channel. A net that its strap closes inside the group (OTA1's k1 and k2) needs no
+  channel at all.
+- The dummies over each input well are 0.5 um long, not 2 um (MW) and 1.69 um (MB), which takes 23 um2 of gate off
+  each input (finding N1 of the design review). They still give the end fingers their diffusion edge.
 
-The diffusion on V1 is MF3's drains, which Magic lumps onto one dummy finger (122.5 um2 and 866 um of perimeter),
-and o1_pm carries MF1's drains the same way. The wiring is long because the channel router carries every net that
-appears in more than one channel on a feed at the right edge of the block, so each of V1's channels holds a wire
-across most of the 200 um width. Design review R1 budgets about 0.5 pF for each node in all, and V1 is there with
-only one MIM unit. C2 takes four units so that VOUT's time constant stays near V1's, which keeps Q from falling. With
-three units on each node (0.3 pF of MIM), the sign-off run of the first layout of this block needed 5.26 nA of I_ref
-at tt and drew 40.7 nA at ss_hot.
+The section is 14,629 um2, under the 20,000 um2 stretch row, against 23,178 um2 before.
 
-The section reads 1.66 for Q at tt on its schematic netlist (tests/test_section_bench.py), where the wiring and
-the drain areas are absent, against 1.014 extracted. The extracted V1 carries more of the load than VOUT, and
-unequal time constants lower Q.
+``python benches/studies/node_load.py`` on the extracted netlist of ``signoff run`` (wiring in fF, the wells' own
+area capacitance included), before on the section at commit d01a03e and drawn at this note's commit:
+
+======== ======== ======= ===========================================================
+Net      Before   Drawn   Largest neighbours, drawn
+======== ======== ======= ===========================================================
+V1       190      80.7    VSS 53.0, o1_g2 6.3, VA 4.1, VDD 3.4
+VOUT     118      45.7    VSS 33.2, o2_g2 4.2, o2_a3 3.7
+o1_pm    180      51.6    VSS 21.6, VDD 16.9, VA 4.5
+o2_pm    113      52.2    VSS 24.2, VDD 15.0, o2_g1 4.1
+o1_g1    130      24.6    VSS 12.3, o1_a1 2.3, VIN 2.1
+o1_g2    129      32.2    VSS 12.7, V1 6.3, o1_a2 3.2
+o2_g1    136      78.9    VSS 23.6, o2_g2 12.5, VDD 11.0
+o2_g2    120      76.6    VSS 23.5, o2_g1 12.5, f2 4.6
+o1_a1    137      35.0    o1_vc 17.4, VSS 6.0, VDD 4.4
+o1_a2    125      37.0    o1_vc 10.7, VSS 9.9, VT 5.6
+o2_a1    96       37.0    o2_vc 16.7, VSS 5.9, VDD 3.8
+o2_a2    83       30.1    o2_vc 10.2, VSS 6.6, o2_a3 4.3
+o1_vc    203      133.4   VSS 87.6, o1_a1 17.4, o1_a2 10.7
+o2_vc    177      121.8   VSS 82.8, o2_a1 16.7, o2_a2 10.2
+c1, c3   15, 16   14, 14  o2_g1 4.3, f1 3.6 and o2_g2 4.5, VSS 3.1
+VCAS     134      66.6    VSS 38.9, VDD 10.9, o2_g1 2.9
+======== ======== ======= ===========================================================
+
+VOUT, OTA1's G1 and the fuse nets meet their figures (60 fF and 30 fF). These do not:
+
+- V1 at 80.7 fF. Its four input wells are 136.5 um2 of n-well (16 fF at 0.12 fF/um2), and C1's met4 and its
+  edges over the bottom plate add about 10 fF. With C1 at one unit of 3.6 um the same floorplan read 63.3 fF.
+- PM of both OTAs at 52 fF. PM runs on the gates of MP1 and MP2, which are 13.4 um long and stacked four deep, so
+  each mirror row is 66 um wide and PM reaches across it twice, over the VDD well (15 fF to 17 fF).
+- OTA2's G1 and G2 at 77 fF to 79 fF. They reach the fuse gates of the positive arm on the far side of OTA1's
+  sinks, which is the price of MC1 sitting beside MK2.
+- The source nets a1 and a2 at 30 fF to 37 fF, half of it to vc, and vc itself at 122 fF to 133 fF, most of which is
+  the common n-well (about 600 um2). vc is the OTA's tail and sees only common-mode signal.
+
+The hand estimate of ``python benches/studies/net_metal.py build/gds/fuse_section.gds V1`` traces V1 from its label
+and takes the kit's area and fringe values from Magic's technology file: 56.9 fF against the 80.7 fF that Magic
+extracts, a ratio of 1.42. The estimate leaves out coupling to other nets. tests/test_net_metal.py holds the ratio
+within 1.5 on every build.
+
+Q and the capacitors
+~~~~~~~~~~~~~~~~~~~~
+
+With the stray load gone the extracted Q moved toward the schematic's, and both were then set from what the schematic
+holds. Q = sqrt(r)/(r + 1 - g) falls as r = tau1/tau2 rises, and the layout adds more to V1 than to VOUT, so the
+extracted r is larger than the schematic's and the extracted Q lower. On a scratch build of this floorplan with the
+old capacitors (one unit of 3.6 um on V1 and six of 3.2 um on VOUT) the schematic read Q of 4.69 and the extracted
+2.67 at V_A0 = 20 mV. The section bench on copies of that extracted netlist read 4.34 nA of I_ref with every
+parasitic capacitor, 4.23 nA with those on V1 and VOUT alone, 3.57 nA with all but those, 3.46 nA with none, and
+2.78 nA with none and the junction areas removed as well, which is the schematic's figure to four digits. So the
+extracted netlist differs from the schematic only by its capacitors and junction areas, and most of the difference
+sits on V1 and VOUT.
+
+C1 and C2 were therefore drawn in about the ratio of the stray load that the layout adds to V1 and VOUT (about 1.6),
+so that r is nearly the same on both netlists. Three units on V1 and one on VOUT (3.6 um and 3.2 um) gave Q of 3.48
+extracted and 3.80 on the schematic at 8.5 mV, and 4.08 nA of I_ref (scratch builds as in DC gain and the cascodes,
+and ``signoff run`` on that build). That section missed tuning_low at ss_hot (134.8 Hz), and so did every smaller
+pair. At ss_hot and the bottom of the tuning range the extracted section loses more than 1 dB at DC below 0.5 nA of
+I_ref, while the schematic loses 0.37 dB at 30 pA (``signoff sim signoff/poisefilter.toml tuning --corner ss_hot
+--schematic``). The loss comes from Magic's booking of the n+ taps of V1's and VOUT's input wells (23.1 um2 and 165
+um of perimeter on V1, 8.0 um2 and 58 um on VOUT) as the source junction of one nfet dummy to VSS, which leaks at 85
+C: with those two junctions zeroed in a copy of the extracted netlist of that sign-off run the section reaches 83.6
+Hz at ss_hot.
+The taps sit in the wells of their own net, and what they stand for is the well's diode to the substrate, which
+Magic does not extract. With that diode put in by hand in the same copy (the kit's ps2nw card, 136.5 um2 and 95.4
+um on V1, 68.2 um2 and 47.7 um on VOUT, as drawn by net_metal.py) the low end reads 74.7 Hz at ss_hot and 110 Hz at
+ff_hot, so a real section needs the capacitance as well. The low end of the range, not the supply, sets the
+capacitors.
+
+Larger arrays are fragile in a second way. Magic gives the whole p+ tap area of VSS (about 290 um2) to the first
+pfet terminal on VSS that its netlister visits, and the shorted pfet MVSS in the top VDD well is there to take it
+(OTA note, Layout). Of six larger pairs whose netlists we checked, five moved it onto a dummy of OTA2's MB2, whose
+well is VOUT, and the extracted section then had no -90 degree crossing at 1 kHz. tests/test_fi_bench.py fails on
+such a build. The drawn pair is three units of 5.4 um on V1 and two of 4.8 um on VOUT (87.5 um2 and 46.1 um2 of
+MIM), with the lump on MVSS.
+
+V_A0 then sets g. At 7 mV the extracted Q at tt is 3.68, at 7.5 mV the low end at ss_hot reads 101.4 Hz, one
+point of the bench's grid too high, and at 7.25 mV it reads 61.5 Hz with Q of 3.51 extracted and 3.23 on the
+schematic at tt (``signoff sim`` with ``--at va0=...`` on this build, and the sign-off run in Results). The two Q are
+within 9 % of each other, and the extracted one is 0.01 over the 3.5 that the plan asks for. The low end holds by one
+point of the grid: at ss_hot the 0.3 nA point counts and its DC gain is close to the 1 dB bound.
+
+At tt the extracted section needs 5.23 nA of I_ref against 3.63 nA on the schematic, a ratio of 1.44 against the
+1.25 that the plan asks for. In the scratch build with the old capacitors the ratio split into 1.25 for the
+junction areas, which the schematic leaves out, and 1.25 for the wiring, and zeroing the two lumped taps alone took
+I_ref from 4.34 nA to 4.08 nA.
 
 The benches
 -----------
@@ -288,6 +372,39 @@ and a stand-in of two gm-C stages settles within 3 % of its hand value (tests/te
 
 Supply current
 --------------
+
+``python benches/studies/supply_branches.py --bench build/fp/sch_tt`` splits the section's VDD current at tt on
+the schematic into its branches. It splices a zero-volt source into every branch of a copy of the netlist and runs
+one .op of the section bench's circuit at the bench's I_ref (3.632 nA, from ``signoff sim
+signoff/poisefilter.toml section --corner tt --schematic --out build/fp/sch_tt``). The VDD branches sum to the
+bench's 30.18 nA to five digits, and tests/test_supply_branches.py holds that sum within 2 % of a plain .op of the
+section with VT on an ideal source.
+
+=================== ========== ==========================================================
+Branch              nA         Where it goes
+=================== ========== ==========================================================
+MT, OTA1 and OTA2   3.67 each  I_B: the two arms (MG1, MG2) and the bump branch (MS3)
+MP1 of OTA1         10.10      OTA1's arm copy (0.99 nA) and the positive fuse arm (9.12)
+MP2 of OTA1         10.10      its copy onto V1, sunk by MK1 (0.92) and the negative arm (9.18)
+MP1, MP2 of OTA2    1.19 each  OTA2's arm copies
+MQ                  0.24       VCAS
+wells, MVSS         0.0005
+=================== ========== ==========================================================
+
+The budget of design review R1, 2 (I_B + 2 a) + 2 I_F with a = 0.997 nA (the mean of the four MG) and I_F = 9.15
+nA, gives 29.63 nA, and its form a (4 W + 4 + 2 g rho) gives 29.34 nA at W = 1.768 and rho = 4. The 0.55 nA that
+the first leaves out is OTA2's copies running 18 % above their arms, because MN1 and MN2 of OTA2 have no cascode and
+their drains sit near 0.95 V against 0.25 V on the MG diodes (0.39 nA), and MQ (0.24 nA). The fuse arms carry 18.3
+nA, 61 % of the section, because g is 2.29 by I_F/(rho a) at rho = 4. That is where the second sizing run can still
+take current: a lower rho (w2/w1 over 1.67) or a smaller g with the compression won back elsewhere. The OTAs' own
+branches are 2 (I_B + 2 a) = 11.3 nA.
+
+On the extracted netlist the section draws 36.0 nA to 53.5 nA over the nine corners (Results), against 41.6 nA to
+56.9 nA before the floorplan. The floorplan took the stray load off, but the low end of the tuning range at ss_hot
+needs most of it back as MIM (Q and the capacitors), and V_A0 came down from 14 mV to 7.25 mV to hold Q with the
+new capacitor ratio. This floorplan is one recorded attempt on the supply row, which stays open.
+
+The paragraphs below are from the design before the floorplan.
 
 The cascoded section draws 41.6 nA to 56.9 nA at the 1 kHz bias (Results), against 25.8 nA to 36.7 nA at trial 755
 before the cascodes. It needs 6.68 nA of I_ref at tt against 5.32 nA, because MC1, MC3, MK1 and the VCAS wiring add
@@ -435,40 +552,47 @@ ss_hot in the tuning bench) and V_L about 1 V: 1.9 pA against g_m = I_B/V_L move
 rerun the tuning bench at the new sizes. GMIN has to stay far below these currents in that deck, since its default
 adds 2.8 pA at this bias.
 
+With the 0.5 um dummies of the floorplan work the wells are 38.1 um2 and 25.6 um (MW) and 30.2 um2 and 22.1 um
+(MB), and the same study reads 1.37 pA a node by hand and 1.84 pA in ngspice (``python
+benches/studies/well_leakage.py`` at this note's commit). The low end of the tuning range at the hot corners is where
+this matters (Q and the capacitors).
+
 Results
 -------
 
-The section as drawn, ``signoff run signoff/poisefilter.toml`` at commit d01a03e on the extracted netlist, nine
-corners. The schematic netlist of the same section reads Q of 29.5 at tt against 3.44 extracted, with 3.63 nA
-of I_ref against 6.68 nA (``signoff sim signoff/poisefilter.toml section --corner tt --schematic`` at commit
-d01a03e). The extracted V1 and VOUT carry about 240 fF and 150 fF more than the schematic's (Y parameters of a build
-with two and four fuse fingers, scratch decks), so Q still rests on the stray load (design review O1), and the
-schematic and extracted Q are far from the 30 % that the plan asks of the floorplan and the second sizing run.
+The section as drawn, ``signoff run signoff/poisefilter.toml`` on the extracted netlist, nine corners, at this note's
+commit. The schematic of the same section reads Q of 3.23 at tt with 3.63 nA of I_ref and 30.18 nA of supply
+(``signoff sim signoff/poisefilter.toml section --corner tt --schematic``), against 3.51, 5.23 nA and 43.2 nA
+extracted.
 
 ==================== ================================== ========= ========= ========= ==========================
 Figure               Condition                          Least     tt        Greatest  Limit
 ==================== ================================== ========= ========= ========= ==========================
-idd_na (nA)          1 kHz corner, nine corners         41.63     47.64     56.89     at most 25
-q_ss                 1 kHz corner, nine corners         2.949     3.437     3.861     at most 5
-gain_drop_db (dB)    10 mV against 200 mV rms           6.670     8.019     9.408     at least 6
-dc_gain_db (dB)      1 Hz at the 1 kHz bias             -0.004    0.102     0.134
-settle_ms (ms)       10 us ramp from 0 V, nine corners  3.039     3.507     4.088     at most 20
-fc_min_hz (Hz)       counted run, nine corners          5.854     6.856     84.16     at most 100
-fc_max_hz (Hz)       counted run, nine corners          1321      2289      6794      at least 10,000
-thd_pct (%)          100 mV rms at the peak             5.068     6.676     7.566     at most 1 (stretch)
-offset_abs_mv (mV)   VOUT - VIN at DC                   8.09      11.61     22.72     at most 20 (stretch)
-q_ss, 10 samples     mismatch at tt                     2.387               4.442     at most 5 (stretch)
-area_um2             bounding box                                 23,178              at most 20,000 (stretch)
+idd_na (nA)          1 kHz corner, nine corners         36.16     43.23     53.75     at most 25
+q_ss                 1 kHz corner, nine corners         3.191     3.509     3.631     at most 5
+gain_drop_db (dB)    10 mV against 200 mV rms           6.932     7.594     7.910     at least 6
+dc_gain_db (dB)      1 Hz at the 1 kHz bias             0.323     0.442     0.483
+settle_ms (ms)       10 us ramp from 0 V, nine corners  3.505     3.942     3.942     at most 20
+fc_min_hz (Hz)       counted run, nine corners          7.177     8.586     61.49     at most 100
+fc_max_hz (Hz)       counted run, nine corners          2856      2856      8117      at least 10,000
+thd_pct (%)          100 mV rms at the peak             5.438     6.593     7.152     at most 1 (stretch)
+offset_abs_mv (mV)   VOUT - VIN at DC                   9.21      20.13     35.55     at most 20 (stretch)
+area_um2             bounding box                                 14,629              at most 20,000 (stretch)
 ==================== ================================== ========= ========= ========= ==========================
 
-The least and greatest fall at ff_cold and ss_hot for the supply, ff_cold and ss for Q, ff_cold and ss_cold for
-compression, ss_hot and ff_cold for the DC gain, and tt_hot for the offset. The section is 206.5 um by 112.2 um.
+The least and greatest fall at ff_cold and ss_hot for the supply, ss_cold and ff for Q, ff_cold and ff_hot for
+compression, and ss_cold and ff_hot for the offset. tuning_low is met by one point of the bench's grid at ss_hot
+(Q and the capacitors). One of the ten samples of the section_mismatch stretch row (sample 10) gives no figure
+(Mismatch, below), so that row is printed as not measured. The offset went from 8.1 mV to 22.7 mV before to 9.2 mV to
+35.5 mV, with the stronger fuse at 7.25 mV. V1 swings between 0.323 V and 1.385 V at 200 mV rms.
 
-The thd row is held by the follower-integrator, whose OTA the cascodes do not touch: 0.379 % to 0.861 % at the nine
-corners in the same run. At the locked crossings (``signoff sim signoff/crossings.toml fi`` at commit 6fd4008) it
-reads 1.777 % at ss_cold_1v4 as before, which stays on the pending list with the other crossing misses.
+The thd row is held by the follower-integrator. Its OTA now has the shorter input dummies and the new routing, and
+it reads 0.372 % to 0.847 % at the nine corners in the same run, against 0.379 % to 0.861 % before. The OTA's
+offset_sigma stretch row went from 47.9 mV to 61.6 mV in the same run, which we have not traced. At the locked
+crossings (``signoff sim signoff/crossings.toml fi`` at commit 6fd4008) the thd read 1.777 % at ss_cold_1v4, which
+stays on the pending list with the other crossing misses. The crossings were not run again on this floorplan.
 
-The locked crossings (``signoff sim signoff/crossings.toml`` with the section, tuning and startup benches at commit
-d01a03e, extracted) read Q of 2.87 to 3.89, compression of 8.02 dB to 10.7 dB, start-up in 2.93 ms to 4.03 ms and
-fc_min of 6.7 Hz to 66.2 Hz, all met, while the supply (40.7 nA to 53.6 nA) and fc_max (1411 Hz to 3517 Hz) miss at
-all five.
+Before the floorplan, the locked crossings (``signoff sim signoff/crossings.toml`` with the section, tuning and
+startup benches at commit d01a03e, extracted) read Q of 2.87 to 3.89, compression of 8.02 dB to 10.7 dB, start-up
+in 2.93 ms to 4.03 ms and fc_min of 6.7 Hz to 66.2 Hz, all met, while the supply (40.7 nA to 53.6 nA) and fc_max
+(1411 Hz to 3517 Hz) missed at all five.

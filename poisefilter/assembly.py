@@ -1,5 +1,7 @@
 """Groups of devices in wells and rings, and the channel routing between rows of groups."""
 
+from collections import Counter
+
 from .layout import SD, Component, Terminal, tap_column
 from .tech import RULES, snap
 
@@ -17,8 +19,10 @@ TRACK_PITCH = 560
 CHANNEL_MARGIN = 400
 CLEAR = 420  # stubs closer than this from opposite sides must not cross
 LEFT_MARGIN = 1500
-FEED_MARGIN = 1000
-FEED_PITCH = 700
+RIGHT_MARGIN = 1000
+FEED_WIDTH = RULES["via2"] + 2 * RULES["met3_via2_enclosure"]
+FEED_PITCH = 800  # met3 feeds of nets that share channels, over the 300 nm met3 spacing
+MIM_CLEAR = RULES["capm_met3_space"] + 200  # a feed to a group that holds a MIM array
 
 
 class RoutingError(RuntimeError):
@@ -179,8 +183,8 @@ def _jog_x(low, high, stubs):
 def _route_channel(points, tops, bottoms, name, through=()):
     """Tracks of a channel's nets, with doglegs where the stub order is cyclic.
 
-    points maps each routed net to the x of its stubs, and through holds the x of feeds that cross the
-    channel. Returns the segments as (net, xs, track), the jogs as (net, x, track, track) and the track count.
+    points maps each routed net to the x of its stubs and feed, and through holds the x of the feeds that
+    land in the channel. Returns the segments as (net, xs, track), the jogs as (net, x, track, track) and the track count.
     A dogleg splits a segment between two of its stubs. Both halves end at the jog's x, and the jog is a met1
     stub between their tracks, CLEAR from every other stub, so it adds no constraint of its own."""
     for t in tops + bottoms:
@@ -237,11 +241,71 @@ def _route_channel(points, tops, bottoms, name, through=()):
     return routed, [(net, x, order[upper], order[lower]) for net, x, upper, lower in jogs], count
 
 
+def _gather(comp, room):
+    """Bottom stubs of each net of a group joined by a met2 strap in the room below the group, one stub going on.
+
+    A group lower than its row leaves its bottom stubs to cross the rest of the row, so each net with several of
+    them is strapped just below the group and carries one stub, its middle one, down to the channel. Returns the
+    terminals that reach the channel and the straps as (net, xs, y, x of the stub that goes on)."""
+    levels = max(0, (room - CHANNEL_MARGIN) // TRACK_PITCH)
+    bottom = comp.outline[1]
+    by_net = {}
+    for t in comp.terminals:
+        if t.side == "bottom":
+            by_net.setdefault(t.net, []).append(t.x)
+    nets = sorted((net for net, xs in by_net.items() if len(xs) > 1), key=lambda net: (-len(by_net[net]), net))
+    straps, dropped = [], set()
+    for level, net in enumerate(nets[:levels]):
+        xs = sorted(by_net[net])
+        keep = xs[len(xs) // 2]
+        straps.append((net, xs, bottom - CHANNEL_MARGIN - TRACK_PITCH // 2 - level * TRACK_PITCH, keep))
+        dropped |= {(net, x) for x in xs if x != keep}
+    kept = [t for t in comp.terminals if t.side == "top" or (t.net, t.x) not in dropped]
+    return kept, straps
+
+
+def _strap(comp, xs, y):
+    """A met2 strap at y with a via on each stub."""
+    comp.rect("met2", min(xs) - PAD // 2, y - PAD // 2, max(xs) + PAD // 2, y + PAD // 2)
+    for x in xs:
+        comp.rect("via", x - 75, y - 75, x + 75, y + 75)
+        comp.rect("met1", x - STUB // 2, y - PAD // 2, x + STUB // 2, y + PAD // 2)
+
+
+def _mim_spans(entries):
+    """x spans of the groups of a placed row that hold a MIM array."""
+    spans = []
+    for g, dx in entries:
+        if any(layer in ("capm", "met3") for layer, _ in g.shapes):
+            x0, _, x1, _ = g.bbox(["capm", "met3", "met4"])
+            spans.append((x0 + dx, x1 + dx))
+    return spans
+
+
+def _feed_x(xs, blocked, width, net):
+    """The x nearest the median stub of a net, inside the rows' width and outside every blocked span."""
+    middle = snap(xs[len(xs) // 2])
+    candidates = [middle] + [edge for span in blocked for edge in span]
+    free = [x for x in candidates if 0 <= x <= width and all(not a < x < b for a, b in blocked)]
+    if not free:
+        raise RoutingError(f"no free x for the feed of {net}", [net])
+    return min(free, key=lambda x: (abs(x - middle), x))
+
+
+def _via2(comp, x, y):
+    """A via2 on a channel track, with met2 beyond it along the track."""
+    half = RULES["via2"] // 2
+    comp.rect("via2", x - half, y - half, x + half, y + half)
+    along, across = half + RULES["via2_enclosure_end"], half + RULES["via2_enclosure"]
+    comp.rect("met2", x - along, y - across, x + along, y + across)
+
+
 def assemble(name, rows, ports, ring="VSS"):
     """Stack rows of groups, route every net through the channels between them and ring the block.
 
     rows is a list of rows from the top, each a list of groups. A net that
-    appears in more than one channel is carried by a met1 feed on the right."""
+    appears in more than one channel is carried over the rows by one met3 feed
+    near the middle of its stubs, clear of the MIM arrays."""
     comp = Component(name)
     comp.ports = list(ports)
 
@@ -263,21 +327,38 @@ def assemble(name, rows, ports, ring="VSS"):
     channels = [[] for _ in range(len(rows) + 1)]
     if ring:
         channels[0].append(Terminal(ring, ring_stub_x, "top", 0))
+    straps = {}
     for r, (entries, height, _) in enumerate(placed_rows):
         for g, dx in entries:
-            for t in g.terminals:
+            kept, straps[id(g)] = _gather(g, height - (g.outline[3] - g.outline[1]))
+            for t in kept:
                 c = r if t.side == "top" else r + 1
                 side = "bottom" if t.side == "top" else "top"
                 channels[c].append(Terminal(t.net, t.x + dx, side, 0))
 
-    # feeds for nets in more than one channel
-    where = {}
+    # a net that its strap closes within one group needs no channel
+    count = Counter(t.net for terms in channels for t in terms)
+    local = {(key, net) for key, group_straps in straps.items() for net, *_ in group_straps if count[net] == 1}
+    for key, net in local:
+        straps[key] = [(n, xs, y, None if n == net else keep) for n, xs, y, keep in straps[key]]
+    closed = {net for _, net in local}
+    channels = [[t for t in terms if t.net not in closed] for terms in channels]
+
+    # a met3 feed over the rows for each net in more than one channel, near the middle of its stubs
+    where, stubs_x = {}, {}
     for c, terms in enumerate(channels):
         for t in terms:
             where.setdefault(t.net, set()).add(c)
+            stubs_x.setdefault(t.net, []).append(t.x)
     feeds = {}
-    for net in sorted(n for n, cs in where.items() if len(cs) > 1):
-        feeds[net] = (width + FEED_MARGIN + len(feeds) * FEED_PITCH, min(where[net]), max(where[net]))
+    for net in sorted((n for n, cs in where.items() if len(cs) > 1), key=lambda n: (-len(stubs_x[n]), n)):
+        first, last = min(where[net]), max(where[net])
+        # the rows it crosses and the rows beside its end channels
+        blocked = [(x0 - MIM_CLEAR, x1 + MIM_CLEAR) for r in range(max(first - 1, 0), min(last + 1, len(rows)))
+                   for x0, x1 in _mim_spans(placed_rows[r][0])]
+        blocked += [(fx - FEED_PITCH, fx + FEED_PITCH) for fx, f0, f1 in feeds.values()
+                    if f0 <= last and first <= f1]
+        feeds[net] = (_feed_x(sorted(stubs_x[net]), blocked, width, net), first, last)
 
     # tracks of each channel
     layouts = []
@@ -294,13 +375,8 @@ def assemble(name, rows, ports, ring="VSS"):
         routed = {net: xs for net, xs in points.items() if len(xs) > 1}
         tops = [t for t in terms if t.side == "top"]
         bottoms = [t for t in terms if t.side == "bottom"]
-        for f in feeds.items():
-            net, (fx, first, last) = f
-            if first < c <= last and net in routed:
-                tops.append(Terminal(net, fx, "top", 0))
-            if first <= c < last and net in routed:
-                bottoms.append(Terminal(net, fx, "bottom", 0))
-        through = [fx for net, (fx, first, last) in feeds.items() if first < c < last and net not in routed]
+        # a dogleg's met1 jog at a feed's x would put a second via2 on the feed
+        through = [fx for net, (fx, first, last) in feeds.items() if net in routed]
         segments, jogs, count = _route_channel(routed, tops, bottoms, f"{name} channel {c}", through)
         layouts.append((routed, segments, count, jogs, tops, bottoms))
 
@@ -322,11 +398,16 @@ def assemble(name, rows, ports, ring="VSS"):
     for r, (entries, height, _) in enumerate(placed_rows):
         for g, dx in entries:
             dy = row_tops[r] - g.outline[3]
+            ends = {}
+            for net, xs, y, keep in straps[id(g)]:
+                _strap(comp, [x + dx for x in xs], y + dy)
+                ends.update({x + dx: y + dy for x in xs if x != keep})
             for t in comp.place(g, dx=dx, dy=dy):
-                edge = row_tops[r] if t.side == "top" else row_tops[r] - height
+                edge = row_tops[r] if t.side == "top" else ends.get(t.x, row_tops[r] - height)
                 _extend(comp, t, edge)
 
     # channels
+    feed_ys = {}
     for c, (routed, segments, count, jogs, tops, bottoms) in enumerate(layouts):
         top = channel_tops[c]
         low = top - channel_height(count)
@@ -339,7 +420,10 @@ def assemble(name, rows, ports, ring="VSS"):
             ty = track_y(track)
             comp.rect("met2", min(xs) - PAD // 2, ty - PAD // 2, max(xs) + PAD // 2, ty + PAD // 2)
             last = None
-            for x in sorted(set(xs)):
+            # the feed lands on a via2 alone, since met1 there would meet other nets' stubs
+            stub_xs = {t.x for t in tops + bottoms if t.net == net}
+            feed_only = {feeds[net][0]} - stub_xs if net in feeds else set()
+            for x in sorted(set(xs) - feed_only):
                 # Two stubs of a net closer than this share one via and a met1 bridge.
                 if last is not None and x - last < MERGE_PITCH:
                     comp.rect("met1", last, ty - PAD // 2, x + STUB // 2, ty + PAD // 2)
@@ -357,24 +441,25 @@ def assemble(name, rows, ports, ring="VSS"):
             for t in bottoms:
                 if t.net == net and t.x in xs:
                     comp.rect("met1", t.x - STUB // 2, low, t.x + STUB // 2, ty)
+            if net in feeds and feeds[net][0] in xs:
+                feed_ys.setdefault(net, []).append(ty)
+                _via2(comp, feeds[net][0], ty)
         for net, x, upper, lower in jogs:
             comp.rect("met1", x - STUB // 2, track_y(lower), x + STUB // 2, track_y(upper))
-        for net, (fx, first, last) in feeds.items():
-            if first < c < last and net not in routed:
-                comp.rect("met1", fx - STUB // 2, low, fx + STUB // 2, top)
         for t in channels[c]:
             if t.net not in routed:
                 raise RoutingError(f"{name}: {t.net} has a single unrouted stub in channel {c}")
 
-    # feeds through the rows
+    # feeds over the rows
+    end = RULES["met3_via2_enclosure"] + RULES["via2"] // 2
     for net, (fx, first, last) in feeds.items():
-        for c in range(first, last):
-            low = channel_tops[c] - channel_height(layouts[c][2])
-            high = channel_tops[c + 1]
-            comp.rect("met1", fx - STUB // 2, high, fx + STUB // 2, low)
+        ys = feed_ys.get(net, [])
+        if len(ys) != len(where[net]):
+            raise RoutingError(f"{name}: the feed of {net} meets {len(ys)} of its {len(where[net])} channels")
+        comp.rect("met3", fx - FEED_WIDTH // 2, min(ys) - end, fx + FEED_WIDTH // 2, max(ys) + end)
 
     # block ring
-    right = width + FEED_MARGIN + max(len(feeds) - 1, 0) * FEED_PITCH + FEED_MARGIN
+    right = width + RIGHT_MARGIN
     if ring:
         box = (ring_x0 + RING, bottom, right, 0)
         (x0, y0, x1, y1), ring_x = _ring(comp, box, ring)

@@ -1,6 +1,6 @@
 """The fuse second-order section: two follower-integrators in cascade with the fuse stacks feeding V1."""
 
-from .assembly import assemble, group, renamed, shortest_row
+from .assembly import assemble, group, renamed
 from .ota import wlr_ota_rows
 from .primitives import mim_core, single_stripe
 
@@ -20,7 +20,8 @@ def ota_netmap(comp, prefix, inp, inn, out):
 
 def fuse_arms(sizes):
     """MF1 to MF4 as two groups, one a fuse arm, each on its own p+ tap to VSS, with the arm's nfet cascode
-    (MC1 on OTA1's PM, MC3 on V1) in the same group."""
+    (MC1 on OTA1's PM, MC3 on V1) in the same group. MC1 ends its group on the right and MC3 starts its group
+    on the left, so that each meets its partner in the row of OTA1's sinks."""
     fuse, cascode = sizes["fuse"], sizes["cascode"]
     stripes = {}
     for name, fingers, drain, gate, source in (("MF1", "fingers_w2", "c1", "o2_G1", "f1"),
@@ -33,8 +34,8 @@ def fuse_arms(sizes):
         stripes[name] = single_stripe(name, "nfet", cascode["width_um"], cascode["length_um"], cascode["fingers"],
                                       drain, "VCAS", source, "VSS", dummy_gate="VSS",
                                       dummy_length_um=cascode.get("dummy_length_um"))
-    return [group("fuse_positive", [stripes["MC1"], stripes["MF1"], stripes["MF2"]], body="VSS", tap="ptap"),
-            group("fuse_negative", [stripes["MF4"], stripes["MF3"], stripes["MC3"]], body="VSS", tap="ptap")]
+    return [group("fuse_positive", [stripes["MF2"], stripes["MF1"], stripes["MC1"]], body="VSS", tap="ptap"),
+            group("fuse_negative", [stripes["MC3"], stripes["MF3"], stripes["MF4"]], body="VSS", tap="ptap")]
 
 
 def cascode_bias(sizes):
@@ -60,15 +61,20 @@ def fuse_section(ota_sizes, sizes, name="fuse_section"):
     # OTA1 follows VIN onto V1, OTA2 follows V1 onto VOUT
     # OTA1's output sinks are cascoded, since its output conductance is what the section loses at DC
     first, second = wlr_ota_rows(ota_sizes, cascode=sizes["output_cascode"]), wlr_ota_rows(ota_sizes)
-    rows = []
-    for upper, lower in zip(first, second):
-        row = [renamed(g, ota_netmap(g, "o1", "VIN", "V1", "V1"), prefix="O1") for g in upper]
-        row += [renamed(g, ota_netmap(g, "o2", "V1", "VOUT", "VOUT"), prefix="O2") for g in lower]
-        rows.append(row)
-    # the capacitors fill the end of the shortest OTA row, next to the fuse rows
-    rows[shortest_row(rows)] += capacitors
-    # both fuse arms in one row, and each long VCAS device in whatever row is shortest then
-    rows.append(fuse_arms(sizes))
-    for bias in cascode_bias(sizes):
-        rows[shortest_row(rows)].append(bias)
+    first = [[renamed(g, ota_netmap(g, "o1", "VIN", "V1", "V1"), prefix="O1") for g in row] for row in first]
+    second = [[renamed(g, ota_netmap(g, "o2", "V1", "VOUT", "VOUT"), prefix="O2") for g in row] for row in second]
+
+    # OTA1's bias well leads its input row, so that its V1 wells (MB2, MW2) meet OTA2's (MW1, MB1) in the middle
+    inputs = [g for g in first[-2] if g.name != "bias"]
+    first[-2] = [g for g in first[-2] if g.name == "bias"] + inputs
+
+    # OTA1's sinks between the fuse arms: MC1 beside MK2 on PM, and C1 between MK1 and MC3 on V1
+    positive, negative = fuse_arms(sizes)
+    sinks = [positive] + first[-1] + [capacitors[0], negative] + second[-1] + [capacitors[1]]
+
+    # Each row then shares a channel with every row that it has nets with: the common wells over the inputs
+    # (a1, a2, vc), the inputs over the sinks (G1, G2, V1), the sinks over the output mirrors (PM, OUT).
+    supplies = [upper + lower for upper, lower in zip(first[:-3], second[:-3])]
+    middle = [upper + lower for upper, lower in zip(first[-3:-1], second[-3:-1])]
+    rows = middle + [sinks] + supplies + [cascode_bias(sizes)]
     return assemble(name, rows, PORTS)

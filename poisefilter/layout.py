@@ -95,6 +95,16 @@ class Component:
         return placed
 
 
+def mirrored(comp):
+    """A copy of a component reflected left to right about its outline, with the same devices."""
+    x0, _, x1, _ = comp.outline
+    copy = Component(comp.name, devices=list(comp.devices), ports=list(comp.ports), outline=comp.outline)
+    copy.shapes = [(layer, (x0 + x1 - b[2], b[1], x0 + x1 - b[0], b[3])) for layer, b in comp.shapes]
+    copy.labels = [(layer, x0 + x1 - x, y, text) for layer, x, y, text in comp.labels]
+    copy.terminals = [replace(t, x=x0 + x1 - t.x) for t in comp.terminals]
+    return copy
+
+
 # contact stacks
 
 def _count(span, pitch, size, margin):

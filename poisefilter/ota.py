@@ -1,7 +1,7 @@
 """The wide-linear-range OTA with its bump pair fed through the diode MS3."""
 
 from .assembly import assemble, group
-from .layout import stripe
+from .layout import mirrored, stripe
 from .primitives import folded_device, input_device, paired_stripe, series, single_stripe
 from .tech import MODELS, to_nm
 
@@ -61,9 +61,9 @@ def wlr_ota_rows(sizes, cascode=None):
                      "G1", "G1", "a1", "INP", stack=input_stack,
                      dummy_length_um=well_input.get("dummy_length_um")),
         input_device("MB1", bump["width_um"], bump["length_um"], bump["fingers"], "m", "G1", "a3", "INP",
-                     stack=bump_stack),
+                     stack=bump_stack, dummy_length_um=bump.get("dummy_length_um")),
         input_device("MB2", bump["width_um"], bump["length_um"], bump["fingers"], "VSS", "G2", "m", "INN",
-                     stack=bump_stack),
+                     stack=bump_stack, dummy_length_um=bump.get("dummy_length_um")),
         input_device("MW2", well_input["width_um"], well_input["length_um"], well_input["fingers"],
                      "G2", "G2", "a2", "INN", stack=input_stack,
                      dummy_length_um=well_input.get("dummy_length_um")),
@@ -80,10 +80,12 @@ def wlr_ota_rows(sizes, cascode=None):
                          dummy_length_um=gd.get("dummy_length_um"))
     parts = [arm1, arm2]
     if cascode:
-        parts += [single_stripe(device, "nfet", cascode["width_um"], cascode["length_um"], cascode["fingers"],
-                                drain, "VCAS", source, "VSS", dummy_gate="VSS",
-                                dummy_length_um=cascode.get("dummy_length_um"))
-                  for device, drain, source in (("MK1", "OUT", "k1"), ("MK2", "PM", "k2"))]
+        # each cascode beside its own arm, MK2 (PM) at the left end and MK1 (OUT) at the right
+        mk1, mk2 = (single_stripe(device, "nfet", cascode["width_um"], cascode["length_um"], cascode["fingers"],
+                                  drain, "VCAS", source, "VSS", dummy_gate="VSS",
+                                  dummy_length_um=cascode.get("dummy_length_um"))
+                    for device, drain, source in (("MK1", "OUT", "k1"), ("MK2", "PM", "k2")))
+        parts = [mk2, arm2, arm1, mk1]
     sinks = group("sinks", parts, body="VSS", tap="ptap")
 
     if len(supplies) == 1:
@@ -113,6 +115,9 @@ def _folded_mirror(output):
                            output["rows"], drain, "PM", "VDD", "VDD", dummy_gate="VDD",
                            dummy_length_um=output["dummy_length_um"])
              for device, drain in (("MP1", "PM"), ("MP2", "OUT"))]
+    # MP2 drawn right to left, so that OUT leaves at the outer end of the first row and each device's fold
+    # nodes meet where the two devices trade sides
+    parts[1] = [mirrored(part) for part in parts[1]]
     supplies = []
     for row in range(output["rows"]):
         pair = [parts[0][row], parts[1][row]] if row % 2 == 0 else [parts[1][row], parts[0][row]]

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from poisefilter import primitives
+from poisefilter import assembly, primitives
 from poisefilter.assembly import assemble, group
 from poisefilter.build import all_cells, main
 from poisefilter.layout import Capacitor, Device
@@ -652,3 +652,17 @@ def test_mim_pin_list_names_the_ports(capacitors, ports):
     header = next(line for line in spice_text(comp, "params/primitives.toml").splitlines()
                   if line.startswith(".subckt"))
     assert header.split()[2:] == ports
+
+
+def test_section_feeds_keep_clear_of_the_mim_arrays(cells):
+    comp = cells["fuse_section"][0]
+    feeds = [box for layer, box in comp.shapes if layer == "met3" and box[3] - box[1] > 5000
+             and box[2] - box[0] == assembly.FEED_WIDTH]
+    plates = [box for layer, box in comp.shapes if layer == "capm"]
+    assert feeds and plates
+    gap = assembly.MIM_CLEAR - 200
+    for feed in feeds:
+        for plate in plates:
+            apart_x = feed[2] + gap <= plate[0] or plate[2] + gap <= feed[0]
+            apart_y = feed[3] + gap <= plate[1] or plate[3] + gap <= feed[1]
+            assert apart_x or apart_y, (feed, plate)

@@ -140,12 +140,59 @@ def ota_jogs(monkeypatch, gate_length_um):
 
 
 def test_ota_with_a_cyclic_channel_builds(monkeypatch):
-    jogs, comp = ota_jogs(monkeypatch, 2.0)
-    assert [jog[0] for jog in jogs] == ["G2"]
+    jogs, comp = ota_jogs(monkeypatch, 6.0)
+    assert [jog[0] for jog in jogs] == ["G1"]
     assert {"MG1_2", "MN2_2"} <= {device.name for device in comp.devices}
 
 
 def test_ota_with_no_cycle_takes_no_dogleg(monkeypatch):
-    jogs, comp = ota_jogs(monkeypatch, 3.95)
+    jogs, comp = ota_jogs(monkeypatch, 5.0)
     assert jogs == []
     assert {"MG1_2", "MN2_2"} <= {device.name for device in comp.devices}
+
+
+# met3 feeds
+
+def test_feed_takes_the_median_stub_when_it_is_free():
+    assert assembly._feed_x([0, 1000, 9000], [], 20000, "A") == 1000
+
+
+@pytest.mark.parametrize("blocked, expected", [([(500, 2000)], 500), ([(0, 1500)], 1500)])
+def test_feed_moves_to_the_nearer_edge_of_a_blocked_span(blocked, expected):
+    assert assembly._feed_x([0, 1000, 9000], blocked, 20000, "A") == expected
+
+
+def test_feed_with_no_free_x_fails():
+    with pytest.raises(RoutingError, match="no free x for the feed of A"):
+        assembly._feed_x([0, 1000, 9000], [(-100, 30000)], 20000, "A")
+
+
+# straps under a group lower than its row
+
+def strapped_group(nets):
+    group = assembly.Component("g", outline=(0, -1000, 5000, 0))
+    group.terminals = [Terminal(net, x, "bottom", -1000) for net, x in nets] + [Terminal("G", 500, "top", 0)]
+    return group
+
+
+def test_strap_joins_a_net_and_keeps_its_middle_stub():
+    group = strapped_group([("D", 0), ("S", 700), ("D", 1400), ("S", 2100), ("D", 2800)])
+    kept, straps = assembly._gather(group, 3000)
+    assert sorted((t.net, t.x) for t in kept if t.side == "bottom") == [("D", 1400), ("S", 2100)]
+    assert [(net, xs, keep) for net, xs, _, keep in straps] == [("D", [0, 1400, 2800], 1400),
+                                                               ("S", [700, 2100], 2100)]
+    assert straps[0][2] > straps[1][2] and straps[0][2] - straps[1][2] == assembly.TRACK_PITCH
+
+
+def test_strap_levels_are_limited_by_the_room():
+    group = strapped_group([("D", 0), ("S", 700), ("D", 1400), ("S", 2100), ("D", 2800)])
+    room = assembly.CHANNEL_MARGIN + assembly.TRACK_PITCH
+    assert [net for net, *_ in assembly._gather(group, room)[1]] == ["D"]
+    assert assembly._gather(group, room - 5)[1] == []
+    assert len(assembly._gather(group, room - 5)[0]) == 6
+
+
+def test_strap_order_breaks_ties_by_name_in_either_order():
+    for nets in ([("A", 0), ("B", 700), ("A", 1400), ("B", 2100)], [("B", 0), ("A", 700), ("B", 1400), ("A", 2100)]):
+        straps = assembly._gather(strapped_group(nets), 3000)[1]
+        assert [net for net, *_ in straps] == ["A", "B"]

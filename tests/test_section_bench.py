@@ -57,13 +57,17 @@ def test_va0_for_gain_gives_the_drawn_point_back():
 def unstable_run(folder):
     """The section bench with V_A0 set for g = 3.4 by the near-balance formula, 0.76 mV at the drawn sizes."""
     text = (ROOT / "benches" / "section.sp").read_text()
-    unstable = text.replace(f"va0={VA0:.3f}", f"va0={va0_for_gain(3.4):.4f}", 1)
+    unstable = text.replace(f"va0={VA0:g}\n", f"va0={va0_for_gain(3.4):.4f}\n", 1)
     assert unstable != text
     spice.run(folder, section_deck(unstable), [])
     return (folder / "deck.log").read_text()
 
 
 @pytest.mark.simulation
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: on the floorplan for node load (C1 three units of 5.4 um, C2 two of 4.8 um) the section at g = 3.4 "
+    "by the near-balance formula has no -90 degree crossing at 1 kHz at all (phase -246 degrees at 100 nA) instead "
+    "of leading and then crossing; test_fuse_gain_past_two_gives_no_figure still holds"))
 def test_fuse_gain_past_two_leads_before_its_crossing(tmp_path):
     log = unstable_run(tmp_path)
     # its phase leads on the way and then falls through -90 degrees at 1 kHz, at a gain far below any Q

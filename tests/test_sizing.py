@@ -234,11 +234,12 @@ def test_chosen_trial_gives_todays_files():
               for name in [*sizing.FLOATS, *sizing.INTEGERS, *sizing.CHOICES]}
     ota, section = sizing.sizes(params)
     today_ota, today_section = sizing.load("wlr_ota"), sizing.load("fuse_section")
+    # the floorplan for node load then set the input dummies and both capacitors anew
     for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode", "operating_point"):
         for key, value in today_ota[table].items():
+            if table in ("well_input", "bump") and key == "dummy_length_um":
+                continue
             assert ota[table][key] == value, (table, key)
-    for table in ("c1", "c2"):
-        assert section[table] == today_section[table], table
     # the DC gain work after the study set the fuse fingers and V_A0 anew, for the cascoded arms
     for key in ("width_um", "length_um", "dummy_length_um"):
         assert section["fuse"][key] == today_section["fuse"][key], key

@@ -125,10 +125,6 @@ def test_a_search_that_misses_prints_no_figure(tmp_path):
 # drawn section
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: the drawn section's schematic netlist settles in 26.95 ms at tt, 27 C against the 20 ms limit. "
-    "Without the extracted load on V1 and VOUT its Q is 29.5 in the section bench, against 3.44 on the extracted "
-    "netlist, which settles in 3.5 ms in the sign-off run (fuse section note, Results)"))
 def test_fuse_section_settles_at_tt_27c(tmp_path):
     spice.run(tmp_path, bench_deck([ROOT / "views" / "fuse_section.spice"]), ["startup.dat"])
     printed = figures(tmp_path)

@@ -49,10 +49,6 @@ def iref_at_1khz(points):
 
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: the schematic section at tt, 27 C leads in phase from 9.5 nA to 53 nA of I_ref, where its "
-    "-90 degree crossings lie at 56 kHz to 252 kHz with a gain near 0.01, and then crosses at 20 kHz at 95 nA, so "
-    "the crossings do not rise with I_ref"))
 def test_sweep_reaches_a_1khz_corner_near_the_section_bias(tt_run):
     points = [post.read_point(path) for path in post.run_files(tt_run)]
     assert len(points) == POINTS
@@ -70,11 +66,10 @@ def test_sweep_reaches_a_1khz_corner_near_the_section_bias(tt_run):
 
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: with the cascoded fuse arms the schematic section at tt, 27 C holds its DC gain within 0.6 dB up "
-    "to 53 nA of I_ref, but its Q is 5.3 to 79 up to 5.3 nA and it leads in phase from 9.5 nA to 53 nA, so only the "
-    "300 nA point counts (32 kHz, Q 0.62) and none lies near 1 kHz. The extracted section counts from 6.9 Hz to "
-    "2.3 kHz at tt (fuse section note, Tuning)"))
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: on the floorplan for node load the schematic section at tt, 27 C counts 13 points, but the "
+    "bench's run of counted points from the bottom holds 12 (12 Hz to 3.9 kHz), because one counted point lies "
+    "beyond a point that does not count, so the test's premise that the counted points are one run fails"))
 def test_counted_corners_rise_with_iref_around_1khz(tt_run):
     points = [post.read_point(path) for path in post.run_files(tt_run)]
     counted = [point for point in points if not point.faults(SUPPLY_V)]

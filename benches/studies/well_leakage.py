@@ -23,8 +23,8 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 KELVIN = 273.15
 
 # the MW and MB wells of one input, from the merged n-well of build/gds/wlr_ota.gds (tests check them)
-INPUT_WELLS = ({"device": "MW", "area_um2": 52.2, "perimeter_um": 31.6},
-               {"device": "MB", "area_um2": 44.8, "perimeter_um": 26.9})
+INPUT_WELLS = ({"device": "MW", "area_um2": 38.1, "perimeter_um": 25.6},
+               {"device": "MB", "area_um2": 30.2, "perimeter_um": 22.1})
 INPUTS_PER_NODE = 2
 
 TEMP_C = 85.0
