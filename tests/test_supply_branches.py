@@ -225,24 +225,24 @@ def test_widening_from_params_when_recorded_and_from_the_sizing_note_otherwise()
 # the bench result and the table
 
 def test_bench_figures_from_its_log():
-    printed = study.bench_figures(CASES / "section_tt.log")
+    printed = study.bench_figures(CASES / "section_tt.txt")
     assert printed == {"iref_na": 3.63218, "idd_na": 30.1837, "ifuse_na": 9.14679}
 
 
 def test_bench_figures_from_a_signoff_folder(tmp_path):
     log = tmp_path / "spec" / "section" / "tt" / "run.log"
     log.parent.mkdir(parents=True)
-    log.write_text(case("section_tt.log"))
+    log.write_text(case("section_tt.txt"))
     assert study.bench_figures(tmp_path)["iref_na"] == 3.63218
 
 
 def test_bench_without_a_crossing_fails_with_its_message():
     with pytest.raises(study.StudyError, match="printed no iref_na, idd_na, ifuse_na; section: no -90 degree"):
-        study.bench_figures(CASES / "section_no_crossing.log")
+        study.bench_figures(CASES / "section_no_crossing.txt")
 
 
 def test_bench_that_ran_another_netlist_fails(tmp_path):
-    (tmp_path / "run.log").write_text(case("section_tt.log"))
+    (tmp_path / "run.log").write_text(case("section_tt.txt"))
     (tmp_path / "cells.spice").write_text(case("compact_section.spice"))
     with pytest.raises(study.StudyError, match="ran another netlist"):
         study.check_bench_netlist(tmp_path / "run.log", DRAWN)
@@ -282,7 +282,7 @@ def plain_op(folder, netlist, vt_v, vcm_v, va0_v):
 @pytest.fixture(scope="module")
 def drawn_op(tmp_path_factory):
     folder = tmp_path_factory.mktemp("branches")
-    bench = study.bench_figures(CASES / "section_tt.log")
+    bench = study.bench_figures(CASES / "section_tt.txt")
     values, unclaimed = study.run_op(DRAWN, folder / "op", bench["iref_na"] * NANO)
     return folder, bench, values, unclaimed
 
@@ -306,7 +306,7 @@ def test_op_at_the_bench_iref_draws_the_bench_idd(drawn_op):
 
 @pytest.mark.simulation
 def test_study_writes_its_table(tmp_path):
-    status = study.main(["--netlist", str(DRAWN), "--out", str(tmp_path), "--bench", str(CASES / "section_tt.log")])
+    status = study.main(["--netlist", str(DRAWN), "--out", str(tmp_path), "--bench", str(CASES / "section_tt.txt")])
     assert status == 0
     rows = branches.read_table(tmp_path / "branches.txt")
     assert rows["vdd_sum_na"] == pytest.approx(rows["vdd_total_na"], rel=branches.LIMIT)
@@ -315,7 +315,7 @@ def test_study_writes_its_table(tmp_path):
 
 @pytest.mark.simulation
 def test_op_without_an_mp2_branch_fails_the_sum_check(tmp_path):
-    bench = study.bench_figures(CASES / "section_tt.log")
+    bench = study.bench_figures(CASES / "section_tt.txt")
     values, unclaimed = study.run_op(DRAWN, tmp_path, bench["iref_na"] * NANO, without("o1_mp2"))
     assert unclaimed == ["XO1MP2_0_3:3"]
     with pytest.raises(branches.SupplyError, match=r"short of .* VDD terminals in no branch: XO1MP2_0_3:3"):
@@ -326,7 +326,7 @@ def test_op_without_an_mp2_branch_fails_the_sum_check(tmp_path):
 def test_op_without_mq_passes_the_sum_check(tmp_path):
     """MQ is under 1 % of the section, inside the sum check's limit, which is why the study also fails on a VDD
     terminal that no branch reads (next test)."""
-    bench = study.bench_figures(CASES / "section_tt.log")
+    bench = study.bench_figures(CASES / "section_tt.txt")
     values, unclaimed = study.run_op(DRAWN, tmp_path, bench["iref_na"] * NANO, without("mq"))
     assert unclaimed == ["XMQ_0_3:3"]
     left = values["total"] - branches.check_supply(values, values["total"], without("mq"))
