@@ -316,4 +316,4 @@ a reading of that change found five faults, N1 to N5 of "Design review of the fu
      - medium
      - The margin is held on 1/Q, mean less three sigma at least 0.2 over 80 samples at tt.
      - the 80-sample runs of the floorplan work and of the second sizing run
-     - Open. Not run on the cascoded section. Its 10 samples of the section_mismatch stretch row read Q of 2.39 to 4.44 (``signoff run`` at commit d01a03e).
+     - Open. The 80-sample run on the floorplan for node load reads 1/Q of 0.319 less three sigma of 0.074, which is 0.098, with Q of 1.90 to 6.85 and six samples refused by the bench for a DC gain loss from OTA1's offset (fuse section note, Mismatch). The second sizing run holds 0.2 as a constraint.

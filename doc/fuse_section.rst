@@ -536,6 +536,36 @@ Start-up
 
 Every corner settles in 1.25 ms to 1.56 ms, against the 20 ms row, and ends within 10 mV of its .op value.
 
+Mismatch
+--------
+
+``signoff sim signoff/poisefilter.toml section --corner tt --samples 80 -j 4 --out build/fp/mc80`` on the extracted
+netlist of this note's commit (the tool's fixed seed) gives a figure for 74 of the 80 samples:
+
+=============================== ===========================
+Figure                          80 samples at tt
+=============================== ===========================
+Q, least and greatest           1.90 and 6.85
+Q, mean and sigma               3.31 and 0.85
+samples with Q above 5          3 (samples 14, 21 and 60)
+1/Q, mean and sigma             0.319 and 0.074
+1/Q, mean less three sigma      0.098, against 0.2
+samples with no figure          6 (10, 11, 38, 68, 72, 76)
+=============================== ===========================
+
+The margin that the plan holds on 1/Q is missed, and by more than at trial 755 (0.14), because the drawn Q at tt is
+higher (3.51 against 2.67) and g sits nearer its limit. The spread of g comes from the matching of the fuse devices
+against OTA2's MG, and the second sizing run has the plan's 0.2 as a constraint on its candidates.
+
+The six samples without a figure are refused by the section bench, which reads their DC gain at 1 Hz at -4.4 dB to
+-13.5 dB and calls the operating point latched. Their operating points, from an .op added to copies of the samples'
+decks at the searched bias, say otherwise for the three that we looked at. In samples 10, 11 and 76 V1 sits 149 mV
+above, 145 mV below and 295 mV above VIN, while the arm nodes of both OTAs stay within 15 mV of each other (o1_G1
+against o1_G2, o2_G1 against o2_G2), so neither OTA has latched. OTA1's offset moves V1 far from V_CM, and the section
+loses its DC gain there. That is a DC gain loss from the offset (the OTA's offset sigma is 61.6 mV in the
+offset_sigma stretch row), and a design fault to mend with the offset in the second sizing run. The bench's -3 dB
+threshold stays as it is. The other three were not looked at.
+
 Well leakage at ff, 85 C
 ------------------------
 
@@ -583,7 +613,7 @@ area_um2             bounding box                                 14,629        
 The least and greatest fall at ff_cold and ss_hot for the supply, ss_cold and ff for Q, ff_cold and ff_hot for
 compression, and ss_cold and ff_hot for the offset. tuning_low is met by one point of the bench's grid at ss_hot
 (Q and the capacitors). One of the ten samples of the section_mismatch stretch row (sample 10) gives no figure
-(Mismatch, below), so that row is printed as not measured. The offset went from 8.1 mV to 22.7 mV before to 9.2 mV to
+(Mismatch, above), so that row is printed as not measured. The offset went from 8.1 mV to 22.7 mV before to 9.2 mV to
 35.5 mV, with the stronger fuse at 7.25 mV. V1 swings between 0.323 V and 1.385 V at 200 mV rms.
 
 The thd row is held by the follower-integrator. Its OTA now has the shorter input dummies and the new routing, and
