@@ -185,8 +185,8 @@ def _route_channel(points, tops, bottoms, name, through=()):
 
     points maps each routed net to the x of its stubs and feed, and through holds the x of the feeds that
     land in the channel. Returns the segments as (net, xs, track), the jogs as (net, x, track, track) and the
-    track count. A dogleg splits a segment between two of its stubs. Both halves end at the jog's x, and the jog is a met1
-    stub between their tracks, CLEAR from every other stub, so it adds no constraint of its own."""
+    track count. A dogleg splits a segment between two of its stubs. Both halves end at the jog's x, and the jog
+    is a met1 stub between their tracks, CLEAR from every other stub, so it adds no constraint of its own."""
     for t in tops + bottoms:
         if t.net in points and t.x not in points[t.net]:
             raise ValueError(f"{name}: the stub of {t.net} at x {t.x} is not among the net's points")
