@@ -234,7 +234,7 @@ The router changed in three ways, all in poisefilter/assembly.py:
 The section is 14,629 um2, under the 20,000 um2 stretch row, against 23,178 um2 before.
 
 ``python benches/studies/node_load.py`` on the extracted netlist of ``signoff run`` (wiring in fF, the wells' own
-area capacitance included), before on the section at commit d01a03e and drawn at this note's commit:
+area capacitance included), before on the section at commit d01a03e and drawn at commit 4eb2469:
 
 ======== ======== ======= ===========================================================
 Net      Before   Drawn   Largest neighbours, drawn
@@ -540,7 +540,7 @@ Mismatch
 --------
 
 ``signoff sim signoff/poisefilter.toml section --corner tt --samples 80 -j 4 --out build/fp/mc80`` on the extracted
-netlist of this note's commit (the tool's fixed seed) gives a figure for 74 of the 80 samples:
+netlist at commit 4eb2469 (the tool's fixed seed) gives a figure for 74 of the 80 samples:
 
 =============================== ===========================
 Figure                          80 samples at tt
@@ -584,14 +584,14 @@ adds 2.8 pA at this bias.
 
 With the 0.5 um dummies of the floorplan work the wells are 38.1 um2 and 25.6 um (MW) and 30.2 um2 and 22.1 um
 (MB), and the same study reads 1.37 pA a node by hand and 1.84 pA in ngspice (``python
-benches/studies/well_leakage.py`` at this note's commit). The low end of the tuning range at the hot corners is where
+benches/studies/well_leakage.py`` at commit 4eb2469). The low end of the tuning range at the hot corners is where
 this matters (Q and the capacitors).
 
 Results
 -------
 
-The section as drawn, ``signoff run signoff/poisefilter.toml`` on the extracted netlist, nine corners, at this note's
-commit. The schematic of the same section reads Q of 3.23 at tt with 3.63 nA of I_ref and 30.18 nA of supply
+The section as drawn, ``signoff run signoff/poisefilter.toml`` on the extracted netlist, nine corners, at commit
+4eb2469. The schematic of the same section reads Q of 3.23 at tt with 3.63 nA of I_ref and 30.18 nA of supply
 (``signoff sim signoff/poisefilter.toml section --corner tt --schematic``), against 3.51, 5.23 nA and 43.2 nA
 extracted.
 
