@@ -31,14 +31,19 @@ import section_post  # noqa: E402
 import tuning_post  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "poisefilter.limits.toml"
+CROSSING_LIMITS = ROOT / "signoff" / "crossings.limits.toml"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SWING_CORNERS = ("tt", "ss_cold", "ff_hot")
+# the locked crossing whose THD the first run's pick missed (1.777 %), run beside the fi bench at ss_cold
+THD_CROSSING = "ss_cold_1v4"
 
 ROWS = ("supply_current", "stability", "tuning_low", "tuning_high", "compression", "thd", "noise", "linear_range")
 ROW_MARGIN = 0.10
 SWING_LOW_V = 0.10
 SWING_HEADROOM_V = 0.12
 WIDENING_MIN = 1.35
+WIDENING_MAX = 1.6
+Q_AGREEMENT_MAX = 0.30  # |Q schematic - Q extracted| / Q extracted at tt
 FIT_RMS_MAX = 0.04
 OTA_AREA_MAX_UM2 = 7500.0
 SECTION_AREA_MAX_UM2 = 20000.0
@@ -60,7 +65,8 @@ class NoFigure(RuntimeError):
 
 # the specification's rows and corners, read from the locked limits
 
-def limits(path=LIMITS):
+def limits(path=LIMITS, crossings=CROSSING_LIMITS):
+    """The corners and rows of the locked limits, with the THD crossing's corner from the crossings' lock."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     corners = {corner["name"]: corner for corner in table.get("corner", [])}
@@ -68,6 +74,11 @@ def limits(path=LIMITS):
     missing = [name for name in CORNERS if name not in corners] + [name for name in ROWS if name not in rows]
     if missing:
         raise ValueError(f"{path}: no corner or row named {', '.join(missing)}")
+    with open(crossings, "rb") as handle:
+        crossing = {corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])}
+    if THD_CROSSING not in crossing:
+        raise ValueError(f"{crossings}: no corner named {THD_CROSSING}")
+    corners[THD_CROSSING] = crossing[THD_CROSSING]
     return corners, rows
 
 
@@ -139,17 +150,20 @@ class Record:
     @property
     def score(self):
         """What the sampler maximises: the stages passed, plus the least row margin when feasible, or else the
-        worst slack s of the stage that stopped the trial, squashed into -1 to 0 as s / (1 + |s|).
+        total miss m of the stage that stopped the trial (the sum of its missed constraints' slacks), squashed into
+        -1 to 0 as -m / (1 + m).
 
         Counting stages first makes a trial that gets further always score higher, so a near miss of the first
         stage never beats a trial that reached the section. The squash keeps every miss ordered; a plain clip at
-        -1 left the sampler nothing to climb where the compression and supply misses are both larger than 1."""
+        -1 left the sampler nothing to climb where the compression and supply misses are both larger than 1. The
+        stage's sum, where the first run took its worst slack, still orders trials whose tuning bench at tt has no
+        counted point, a miss of the whole limit that would otherwise be the worst slack of them all."""
         if self.failed is not None:
             return None
         if self.feasible and self.least_row_margin is not None:
             return self.stages + self.least_row_margin
-        worst = min(c.slack for c in self.constraints)
-        return self.stages + worst / (1 + abs(worst))
+        miss = self.total_miss
+        return self.stages - miss / (1 + miss)
 
 
 def best_feasible(records):
@@ -168,9 +182,145 @@ def least_miss(records):
     return min(missed, key=lambda record: (-record.stages, record.total_miss, record.number))
 
 
+# the pick among feasible trials: the largest least margin, then within PICK_BAND of it the least offset sigma,
+# refusing a candidate whose Q under mismatch comes too near 5 (Q from the drawn capacitors)
+
+PICK_BAND = 0.05
+OFFSET_SAMPLES = 40
+Q_SAMPLES = 80
+Q_MARGIN_MIN = 0.2  # mean of 1/Q less three sigma, that is Q of 5
+
+
+def candidates(records, band=PICK_BAND):
+    """The feasible records within band of the best least row margin, best first."""
+    best = best_feasible(records)
+    if best is None:
+        return []
+    floor = best.least_row_margin - band
+    return sorted((record for record in records if record.feasible and record.least_row_margin >= floor),
+                  key=lambda record: (-record.least_row_margin, record.number))
+
+
+def sigma(values):
+    """The sample standard deviation (n - 1)."""
+    if len(values) < 2:
+        raise ValueError("a sigma needs two samples or more")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def q_margin(q_values):
+    """Mean of 1/Q less three sigma of 1/Q over the samples that gave a Q, and the count of those that gave none.
+
+    A sample without a Q (None: the bench refused it or its run broke) is a failed sample and never a Q."""
+    inverse = [1.0 / q for q in q_values if q is not None]
+    failed = sum(1 for q in q_values if q is None)
+    if any(q is not None and q <= 0 for q in q_values):
+        raise ValueError("a Q of zero or less is no figure")
+    if len(inverse) < 2:
+        return None, failed
+    return sum(inverse) / len(inverse) - 3 * sigma(inverse), failed
+
+
+@dataclass
+class Candidate:
+    record: Record
+    offset_sigma_mv: float | None = None  # None: the run is missing or garbled
+    offset_note: str = ""
+    q_margin: float | None = None
+    q_failed: int = 0
+    q_note: str = ""
+
+    @property
+    def refused(self):
+        """Why the candidate cannot be picked, or None."""
+        if self.offset_sigma_mv is None:
+            return f"offset run failed: {self.offset_note or 'no figure'}"
+        if self.q_failed:
+            return f"{self.q_failed} of the Q samples gave no Q"
+        if self.q_margin is None:
+            return f"Q samples failed: {self.q_note or 'no figure'}"
+        if self.q_margin < Q_MARGIN_MIN:
+            return f"1/Q margin {self.q_margin:.3f} under {Q_MARGIN_MIN}"
+        return None
+
+
+def choose(found):
+    """Of the candidates not refused, the one with the least offset sigma (the larger margin, then the lower trial
+    number on a tie); None when every one is refused."""
+    kept = [candidate for candidate in found if candidate.refused is None]
+    if not kept:
+        return None
+    return min(kept, key=lambda c: (c.offset_sigma_mv, -c.record.least_row_margin, c.record.number))
+
+
+def sample_figures(folder, bench, figure, count, corner="tt"):
+    """Each sample's printed figure from a `signoff sim --samples` run: None for a sample that printed none.
+
+    A sample folder without its log means the run did not happen, which fails."""
+    values = []
+    for index in range(1, count + 1):
+        log = Path(folder) / "spec" / bench / f"{corner}_sample_{index}" / "run.log"
+        if not log.is_file():
+            raise TrialFailed(f"{bench}: no log for sample {index} in {folder}")
+        values.append(printed(log.read_text()).get(figure))
+    return values
+
+
+def offset_sigma_mv(values):
+    """Offset sigma over the samples; a sample without a figure fails the run, never reads as zero."""
+    missing = [index + 1 for index, value in enumerate(values) if value is None]
+    if missing:
+        raise TrialFailed(f"offset: no vos_mv in sample {', '.join(map(str, missing))}")
+    try:
+        return sigma(values)
+    except ValueError as error:
+        raise TrialFailed(f"offset: {error}") from None
+
+
+def run_candidate(record, folder, jobs=1):
+    """The candidate's offset over 40 samples and the section over 80 samples at tt, through `signoff sim` on the
+    trial's layouts with its V_CM and V_A0 on the decks' .param lines."""
+    folder = Path(folder).resolve()
+    relative = folder.relative_to(ROOT)
+    candidate = Candidate(record)
+    decks = folder / "decks"
+    decks.mkdir(parents=True, exist_ok=True)
+    va0 = record.derived["va0_v"]
+    (decks / "offset.sp").write_text(set_params((ROOT / "benches" / "offset.sp").read_text(),
+                                                vcm=record.params["vcm_v"]))
+    (decks / "section.sp").write_text(set_params((ROOT / "benches" / "section.sp").read_text(),
+                                                 vcm=record.params["vcm_v"], va0=va0))
+    config = folder / "candidate.toml"
+    config.write_text(
+        f'include = "signoff/poisefilter.limits.toml"\nname = "sizing_candidate_{folder.name}"\n'
+        f'[library]\ncells = ["wlr_ota", "follower_integrator", "fuse_section"]\n'
+        f'layout = "{relative}/gds/{{cell}}.gds"\nschematic = "{relative}/spice/{{cell}}.spice"\n'
+        f'[[bench]]\nname = "offset"\ndeck = "{relative}/decks/offset.sp"\ncell = "wlr_ota"\n'
+        f'[[bench]]\nname = "section"\ndeck = "{relative}/decks/section.sp"\n'
+        f'post = ".venv/bin/python benches/section_post.py"\ncell = "fuse_section"\n')
+    for bench, count in (("offset", OFFSET_SAMPLES), ("section", Q_SAMPLES)):
+        out = folder / f"samples_{bench}"
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--samples",
+                   str(count), "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (folder / f"samples_{bench}.txt").write_text(result.stdout + result.stderr)
+        try:
+            if bench == "offset":
+                candidate.offset_sigma_mv = offset_sigma_mv(sample_figures(out, "offset", "vos_mv", count))
+            else:
+                candidate.q_margin, candidate.q_failed = q_margin(sample_figures(out, "section", "q_ss", count))
+        except (TrialFailed, ValueError) as error:
+            setattr(candidate, "offset_note" if bench == "offset" else "q_note", str(error))
+    return candidate
+
+
 # variables
 
 # A finger wider than 14 um puts the far corner of its diffusion more than 15 um from the group's taps (LU.3).
+# The second run added the fuse cascodes (MC1, MC3) and the dummy length over the input wells, widened w2/w1 from
+# 1.5 to 6 to 1.5 to 8, and g0 from 0.8 to 1.95 to 1.0 to 3.2, since the cascoded arms need a larger near-balance
+# g for the same Q (the drawn section's V_A0 of 7.25 mV is g0 of 2.65).
 FLOATS = {  # name: (low, high, step); step None is a log scale
     "mw_width_um": (1.0, 12.0, 0.01), "mw_length_um": (0.5, 6.0, 0.01),
     "ms_width_um": (1.0, 14.0, 0.01), "ms_length_um": (1.0, 12.0, 0.01),
@@ -179,8 +329,10 @@ FLOATS = {  # name: (low, high, step); step None is a log scale
     "ms3_width_um": (0.42, 8.0, 0.01), "ms3_length_um": (0.5, 16.0, 0.01),
     "vcm_v": (0.5, 1.0, 0.01),
     "c1_unit_um": (3.0, 6.5, 0.1), "c2_unit_um": (3.0, 6.5, 0.1),
-    "w2_over_w1": (1.5, 6.0, None), "fuse_to_mg": (3.0, 60.0, None),
-    "g0": (0.8, 1.95, 0.01),
+    "w2_over_w1": (1.5, 8.0, None), "fuse_to_mg": (3.0, 60.0, None),
+    "g0": (1.0, 3.2, 0.01),
+    "mc_width_um": (1.0, 12.0, 0.01), "mc_length_um": (0.5, 4.0, 0.01),
+    "mw_dummy_um": (0.35, 2.0, 0.01),  # pfet_01v8_lvt's least L is 0.35 um
 }
 INTEGERS = {  # name: (low, high)
     "mw_fingers": (1, 2), "mw_stack": (1, 2),
@@ -188,19 +340,32 @@ INTEGERS = {  # name: (low, high)
     "mg_fingers": (1, 4), "mg_stack": (1, 2),
     "mb_fingers": (1, 2), "mb_stack": (1, 2),
     "ms3_fingers": (1, 2),
+    "mc_fingers": (1, 4),
 }
-# columns and rows of MIM units, up to about 0.5 pF, since the supply row allows about 0.5 pF on a node in all
-ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2))
+# columns and rows of MIM units, up to about 0.5 pF, since the supply row allows about 0.5 pF on a node in all;
+# three units in a row came with the second run and stand last, so that the first run's table reads as it did
+ARRAYS = ((1, 1), (2, 1), (2, 2), (3, 2), (3, 1))
 CHOICES = {"c1_array": len(ARRAYS), "c2_array": len(ARRAYS)}
 
-# the point drawn before the study, enqueued as trial 0
-DRAWN = {"mw_width_um": 6.0, "mw_length_um": 3.0, "mw_fingers": 1, "mw_stack": 1,
-         "ms_width_um": 13.2, "ms_length_um": 9.9, "ms_fingers": 3, "ms_stack": 1,
-         "mg_width_um": 10.5, "mg_length_um": 3.95, "mg_fingers": 3, "mg_stack": 1,
-         "mb_width_um": 1.0, "mb_length_um": 1.0, "mb_fingers": 1, "mb_stack": 1,
-         "ms3_width_um": 0.42, "ms3_length_um": 16.0, "ms3_fingers": 1,
-         "vcm_v": 0.70, "c1_unit_um": 4.8, "c1_array": 0, "c2_unit_um": 4.8, "c2_array": 2,
-         "w2_over_w1": 52 / 14, "fuse_to_mg": 10.54, "g0": 1.50}
+# the point drawn before the second run (the floorplan for node load), enqueued as trial 0; fuse_to_mg 22.41 gives
+# its three w1 fingers and g0 2.646 its V_A0 of 7.25 mV
+DRAWN = {"mw_width_um": 3.66, "mw_length_um": 2.29, "mw_fingers": 2, "mw_stack": 1,
+         "ms_width_um": 2.37, "ms_length_um": 8.86, "ms_fingers": 3, "ms_stack": 1,
+         "mg_width_um": 2.94, "mg_length_um": 3.66, "mg_fingers": 1, "mg_stack": 1,
+         "mb_width_um": 5.11, "mb_length_um": 1.69, "mb_fingers": 1, "mb_stack": 1,
+         "ms3_width_um": 7.68, "ms3_length_um": 2.52, "ms3_fingers": 2,
+         "vcm_v": 0.97, "c1_unit_um": 5.4, "c1_array": 4, "c2_unit_um": 4.8, "c2_array": 1,
+         "w2_over_w1": 5 / 3, "fuse_to_mg": 22.41, "g0": 2.646,
+         "mc_width_um": 8.0, "mc_length_um": 0.5, "mc_fingers": 2, "mw_dummy_um": 0.5}
+
+# the point drawn before the first run, its trial 0
+DRAWN_FIRST = {"mw_width_um": 6.0, "mw_length_um": 3.0, "mw_fingers": 1, "mw_stack": 1,
+               "ms_width_um": 13.2, "ms_length_um": 9.9, "ms_fingers": 3, "ms_stack": 1,
+               "mg_width_um": 10.5, "mg_length_um": 3.95, "mg_fingers": 3, "mg_stack": 1,
+               "mb_width_um": 1.0, "mb_length_um": 1.0, "mb_fingers": 1, "mb_stack": 1,
+               "ms3_width_um": 0.42, "ms3_length_um": 16.0, "ms3_fingers": 1,
+               "vcm_v": 0.70, "c1_unit_um": 4.8, "c1_array": 0, "c2_unit_um": 4.8, "c2_array": 2,
+               "w2_over_w1": 52 / 14, "fuse_to_mg": 10.54, "g0": 1.50}
 
 
 def suggest(trial):
@@ -234,13 +399,13 @@ def fuse_fingers(params):
 
 def va0_v(params):
     """V_A0 for the near-balance fuse gain g0, from g = exp(-V_A/U_T) w1 w2 (w2 - w1)/(w1 + w2)^2 with w1 and w2
-    relative to MG's W/L, held at 0 V or above and rounded to 1 mV.
+    relative to MG's W/L, held at 0 V or above and rounded to 0.25 mV (1 mV in the first run).
 
     V_A0 moves g by a factor e every 26 mV, so the study searches g0 and derives V_A0 from it."""
     mg = params["mg_width_um"] * params["mg_fingers"] / (params["mg_length_um"] * params["mg_stack"])
     w1, w2 = (fingers * fuse_finger_ratio() / mg for fingers in fuse_fingers(params))
     factor = w1 * w2 * (w2 - w1) / (w1 + w2) ** 2
-    return round(max(0.0, THERMAL_VOLTAGE_V * math.log(factor / params["g0"])), 3)
+    return round(max(0.0, THERMAL_VOLTAGE_V * math.log(factor / params["g0"])) * 4000) / 4000
 
 
 def sizes(params, ota_base=None, section_base=None):
@@ -255,6 +420,12 @@ def sizes(params, ota_base=None, section_base=None):
         if f"{prefix}_stack" in params:
             ota[table]["stack"] = params[f"{prefix}_stack"]
     ota["operating_point"]["vcm_v"] = params["vcm_v"]
+    # variables that the second run added; a row of the first run's table leaves them as the files draw them
+    if "mw_dummy_um" in params:
+        ota["well_input"]["dummy_length_um"] = params["mw_dummy_um"]
+    if "mc_width_um" in params:
+        section["cascode"].update(width_um=params["mc_width_um"], length_um=params["mc_length_um"],
+                                  fingers=params["mc_fingers"])
     for index in (1, 2):
         columns, rows = ARRAYS[params[f"c{index}_array"]]
         section[f"c{index}"] = {"unit_um": params[f"c{index}_unit_um"], "columns": columns, "rows": rows}
@@ -357,8 +528,8 @@ class Runner:
             raise TrialFailed(f"fi at {corner}: {error}") from None
         return figures
 
-    def section(self, cell_file, corner):
-        folder, log = self.run(f"section_{corner}",
+    def section(self, cell_file, corner, tag=""):
+        folder, log = self.run(f"section_{tag}{corner}",
                                self.deck("section", cell_file, corner, vcm=self.vcm_v, va0=self.va0_v))
         figures = printed(log)
         if "q_ss" not in figures:
@@ -436,6 +607,24 @@ def bump_widening(runner, schematic):
     return with_pair.vl_small_v / without_pair.vl_small_v, with_pair, without_pair
 
 
+def widening_constraints(widening):
+    """The bump pair's widening at tt on the schematic, between 1.35 and 1.6 (Linear range target)."""
+    return [Constraint("widening", "tt", widening, WIDENING_MIN, "min"),
+            Constraint("widening_max", "tt", widening, WIDENING_MAX, "max")]
+
+
+def q_agreement(q_schematic, q_extracted):
+    """|Q schematic - Q extracted| / Q extracted; a section without a Q on either netlist has no figure."""
+    if any(q is None or math.isnan(q) or q <= 0 for q in (q_schematic, q_extracted)):
+        return math.nan
+    return abs(q_schematic - q_extracted) / q_extracted
+
+
+def q_agreement_constraint(q_schematic, q_extracted, note=""):
+    return Constraint("q_agreement", "tt", q_agreement(q_schematic, q_extracted), Q_AGREEMENT_MAX, "max",
+                      note=note)
+
+
 def stage(record, name, constraints):
     record.constraints += constraints
     if any(not constraint.met for constraint in constraints):
@@ -465,6 +654,34 @@ def evaluate(record, folder, corners=None, rows=None):
     return record
 
 
+def section_checks(runner, rows, cell_file, corner, vdd):
+    """The section bench's constraints at one corner, and its figures (None for a section without a figure)."""
+    try:
+        figures = need(runner.section(cell_file, corner),
+                       ("q_ss", "idd_na", "gain_drop_db", "v1_min_v", "v1_max_v", "vout_min_v", "vout_max_v"),
+                       f"section at {corner}")
+    except NoFigure as error:
+        return [row_constraint(rows["stability"], math.nan, corner, str(error))], None
+    checks = [row_constraint(rows["stability"], figures["q_ss"], corner),
+              row_constraint(rows["supply_current"], figures["idd_na"], corner),
+              row_constraint(rows["compression"], figures["gain_drop_db"], corner)]
+    if corner in SWING_CORNERS:
+        checks += [Constraint("v1_min_v", corner, figures["v1_min_v"], SWING_LOW_V, "min"),
+                   Constraint("v1_max_v", corner, figures["v1_max_v"], vdd - SWING_HEADROOM_V, "max"),
+                   Constraint("vout_min_v", corner, figures["vout_min_v"], SWING_LOW_V, "min"),
+                   Constraint("vout_max_v", corner, figures["vout_max_v"], vdd - SWING_HEADROOM_V, "max")]
+    return checks, figures
+
+
+def tuning_checks(runner, rows, cell_file, corner):
+    try:
+        tuning = runner.tuning(cell_file, corner)
+    except NoFigure as error:
+        return [row_constraint(rows[name], math.nan, corner, str(error)) for name in ("tuning_low", "tuning_high")]
+    return [row_constraint(rows["tuning_low"], tuning["fc_min_hz"], corner),
+            row_constraint(rows["tuning_high"], tuning["fc_max_hz"], corner)]
+
+
 def _evaluate(record, folder, corners, rows, runner, ota, section):
     areas = build(folder, ota, section)
     record.derived.update({f"{name}_area_um2": round(area, 1) for name, area in areas.items()})
@@ -475,7 +692,7 @@ def _evaluate(record, folder, corners, rows, runner, ota, section):
     # bump widening on the schematic, then the extracted netlists
     widening, _, without_pair = bump_widening(runner, folder / "spice" / "wlr_ota.spice")
     record.derived["vl_small_v_no_bump"] = round(without_pair.vl_small_v, 4)
-    if not stage(record, "widening", [Constraint("widening", "tt", widening, WIDENING_MIN, "min")]):
+    if not stage(record, "widening", widening_constraints(widening)):
         return
     files = extract(folder)
 
@@ -487,34 +704,35 @@ def _evaluate(record, folder, corners, rows, runner, ota, section):
                 row_constraint(rows["linear_range"], fit.vl_v, corner)]):
             return
         fi = runner.fi(files["follower_integrator"], corner)
-        if not stage(record, f"fi {corner}", [row_constraint(rows["thd"], fi["thd_pct"], corner),
-                                              row_constraint(rows["noise"], fi["vn_rms_mv"], corner)]):
+        checks = [row_constraint(rows["thd"], fi["thd_pct"], corner),
+                  row_constraint(rows["noise"], fi["vn_rms_mv"], corner)]
+        if corner == "ss_cold":
+            # the locked crossing at 1.4 V and -20 C, where the first run's pick missed THD
+            crossing = runner.fi(files["follower_integrator"], THD_CROSSING)
+            checks.append(row_constraint(rows["thd"], crossing["thd_pct"], THD_CROSSING))
+        if not stage(record, f"fi {corner}", checks):
             return
-        try:
-            figures = need(runner.section(files["fuse_section"], corner),
-                           ("q_ss", "idd_na", "gain_drop_db", "v1_min_v", "v1_max_v", "vout_min_v", "vout_max_v"),
-                           f"section at {corner}")
-        except NoFigure as error:
-            stage(record, f"section {corner}", [row_constraint(rows["stability"], math.nan, corner, str(error))])
-            return
-        checks = [row_constraint(rows["stability"], figures["q_ss"], corner),
-                  row_constraint(rows["supply_current"], figures["idd_na"], corner),
-                  row_constraint(rows["compression"], figures["gain_drop_db"], corner)]
-        if corner in SWING_CORNERS:
-            checks += [Constraint("v1_min_v", corner, figures["v1_min_v"], SWING_LOW_V, "min"),
-                       Constraint("v1_max_v", corner, figures["v1_max_v"], vdd - SWING_HEADROOM_V, "max"),
-                       Constraint("vout_min_v", corner, figures["vout_min_v"], SWING_LOW_V, "min"),
-                       Constraint("vout_max_v", corner, figures["vout_max_v"], vdd - SWING_HEADROOM_V, "max")]
+        checks, figures = section_checks(runner, rows, files["fuse_section"], corner, vdd)
+        if corner == "tt":
+            # at tt the schematic's Q and the tuning bench run whatever the section's figures, so that the supply,
+            # compression and tuning conflict is seen in every trial that reaches the section
+            note = ""
+            try:
+                q_schematic = runner.section(folder / "spice" / "fuse_section.spice", corner, "schematic_")["q_ss"]
+            except NoFigure as error:
+                q_schematic, note = math.nan, f"schematic: {error}"
+            if figures is None:
+                note = "; ".join(filter(None, [note, "extracted: no Q"]))
+            q_extracted = math.nan if figures is None else figures["q_ss"]
+            record.derived["tt_q_schematic"] = "none" if math.isnan(q_schematic) else round(q_schematic, 4)
+            checks.append(q_agreement_constraint(q_schematic, q_extracted, note))
+            checks += tuning_checks(runner, rows, files["fuse_section"], corner)
+            if not stage(record, "section and tuning tt", checks):
+                return
+            continue
         if not stage(record, f"section {corner}", checks):
             return
-        try:
-            tuning = runner.tuning(files["fuse_section"], corner)
-        except NoFigure as error:
-            stage(record, f"tuning {corner}", [row_constraint(rows[name], math.nan, corner, str(error))
-                                               for name in ("tuning_low", "tuning_high")])
-            return
-        if not stage(record, f"tuning {corner}", [row_constraint(rows["tuning_low"], tuning["fc_min_hz"], corner),
-                                                  row_constraint(rows["tuning_high"], tuning["fc_max_hz"], corner)]):
+        if not stage(record, f"tuning {corner}", tuning_checks(runner, rows, files["fuse_section"], corner)):
             return
 
     # last, because the channels and the bias and mirror rows alone hold the section above it

@@ -220,8 +220,8 @@ def test_bump_pair_removal_keeps_the_dummies():
 
 # the point drawn before the study, and the chosen trial
 
-def test_trial_zero_is_the_point_drawn_before_the_study():
-    ota, section = sizing.sizes(sizing.DRAWN)
+def test_first_run_trial_zero_is_the_point_drawn_before_it():
+    ota, section = sizing.sizes(sizing.DRAWN_FIRST)
     assert (ota["well_input"]["width_um"], ota["well_input"]["length_um"]) == (6.0, 3.0)
     assert (ota["bump_diode"]["width_um"], ota["bump_diode"]["length_um"]) == (0.42, 16.0)
     assert (section["fuse"]["fingers_w1"], section["fuse"]["fingers_w2"]) == (14, 52)
@@ -231,7 +231,7 @@ def test_trial_zero_is_the_point_drawn_before_the_study():
 def test_chosen_trial_gives_todays_files():
     chosen = trial_row(755)
     params = {name: (int(chosen[name]) if name in sizing.INTEGERS or name in sizing.CHOICES else float(chosen[name]))
-              for name in [*sizing.FLOATS, *sizing.INTEGERS, *sizing.CHOICES]}
+              for name in [*sizing.FLOATS, *sizing.INTEGERS, *sizing.CHOICES] if name in chosen}
     ota, section = sizing.sizes(params)
     today_ota, today_section = sizing.load("wlr_ota"), sizing.load("fuse_section")
     # the floorplan for node load then set the input dummies and both capacitors anew
