@@ -213,10 +213,10 @@ def q_margin(q_values):
     """Mean of 1/Q less three sigma of 1/Q over the samples that gave a Q, and the count of those that gave none.
 
     A sample without a Q (None: the bench refused it or its run broke) is a failed sample and never a Q."""
-    inverse = [1.0 / q for q in q_values if q is not None]
-    failed = sum(1 for q in q_values if q is None)
     if any(q is not None and q <= 0 for q in q_values):
         raise ValueError("a Q of zero or less is no figure")
+    inverse = [1.0 / q for q in q_values if q is not None]
+    failed = sum(1 for q in q_values if q is None)
     if len(inverse) < 2:
         return None, failed
     return sum(inverse) / len(inverse) - 3 * sigma(inverse), failed

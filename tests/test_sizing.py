@@ -228,6 +228,16 @@ def test_first_run_trial_zero_is_the_point_drawn_before_it():
     assert section["operating_point"]["va0_v"] == 0.030
 
 
+def test_second_run_trial_zero_is_todays_section():
+    ota, section = sizing.sizes(sizing.DRAWN)
+    today_ota, today_section = sizing.load("wlr_ota"), sizing.load("fuse_section")
+    for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode", "operating_point"):
+        for key, value in today_ota[table].items():
+            assert ota[table][key] == value, (table, key)
+    for table in ("c1", "c2", "fuse", "cascode", "operating_point"):
+        assert section[table] == today_section[table], table
+
+
 def test_chosen_trial_gives_todays_files():
     chosen = trial_row(755)
     params = {name: (int(chosen[name]) if name in sizing.INTEGERS or name in sizing.CHOICES else float(chosen[name]))

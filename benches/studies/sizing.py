@@ -30,7 +30,7 @@ def tell(study, trial, record):
         study.tell(trial, record.score)
 
 
-def run_study(trials, seed, workers, out, evaluate=sizing.evaluate, log=print):
+def run_study(trials, seed, workers, out, evaluate=sizing.evaluate, log=print, told=None):
     """Trials asked in a window of twice the worker count and told back in trial order.
 
     Trial k is asked just after trial k - window is told, so the sampler sees the same history whatever order
@@ -52,6 +52,8 @@ def run_study(trials, seed, workers, out, evaluate=sizing.evaluate, log=print):
             tell(study, trial, record)
             records.append(record)
             log(sizing.describe(record))
+            if told is not None:
+                told(records)
     return study, records
 
 
@@ -95,8 +97,15 @@ def main(argv=None):
         parser.error(f"--workers must lie between 1 and the machine's {os.cpu_count()} cores")
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    _, records = run_study(args.trials, args.seed, args.workers, args.out, log=lambda line: print(line, flush=True))
-    sizing.write_table(args.table, records, f"{GENERATOR} --trials {args.trials} --seed {args.seed}")
+    generator = f"{GENERATOR} --trials {args.trials} --seed {args.seed}"
+
+    def told(records):
+        # the table is written after every trial, so that a run that stops early still leaves what it told
+        sizing.write_table(args.table, records, f"{generator} (after {len(records)} of {args.trials} trials)")
+
+    _, records = run_study(args.trials, args.seed, args.workers, args.out, log=lambda line: print(line, flush=True),
+                           told=told)
+    sizing.write_table(args.table, records, generator)
 
     core_min = sum(record.core_s for record in records) / 60
     print(f"{len(records)} trials, {core_min:.0f} core-minutes of ngspice")
