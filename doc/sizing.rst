@@ -286,3 +286,52 @@ V_A0 = 14 mV, so the section drawn today is no longer trial 755 as the study sco
 the cascodes). That change met tuning_low at all nine corners and left tuning_high at 1321 Hz to 6794 Hz and the supply
 at 41.6 nA to 56.9 nA (``signoff run signoff/poisefilter.toml`` at commit d01a03e). The figures above are those of
 trial 755 at commit b470e35.
+
+Second run
+==========
+
+The second run is the last of three planned attempts on the supply and tuning rows (the first run and the floorplan
+for node load are the other two). It runs the same trial code on the section that the DC gain work and the floorplan
+left: cascoded fuse arms and output sinks, met3 feeds at each net's median stub, three and two MIM units, V_A0 of
+7.25 mV. Its trial 0 is that drawn section. The plan's paragraphs on the linear range target, the supply current,
+node load, Q from the drawn capacitors and sizing the section ("Fuse filter cells: architecture", Operating point
+and budgets) set what changed.
+
+What changed
+------------
+
+Variables. Every variable of the first run stays, with these changes:
+
+========================== =========================== ==================================================
+Variable                   Range                       Note
+========================== =========================== ==================================================
+w2/w1                      1.5 to 8, log scale         was 1.5 to 6; rho = (w2 + w1)/(w2 - w1) sets the fuse's
+                                                       current per unit of g
+g0                         1.0 to 3.2                  was 0.8 to 1.95; the drawn section's V_A0 is g0 of 2.65
+MC1, MC3 W, L per finger   1 to 12 um, 0.5 to 4 um     fingers 1 to 4, the fuse cascodes
+input dummy length         0.35 to 2 um                the dummies over MW's well, pfet_01v8_lvt's least L
+C1, C2 arrays              adds 3 x 1                  the drawn C1; it stands last among the choices so that
+                                                       the first run's table reads as it did
+========================== =========================== ==================================================
+
+V_A0 is rounded to 0.25 mV, where the first run rounded it to 1 mV, so that trial 0 draws the section's 7.25 mV.
+
+Constraints. The widening of vl_small_v at tt on the schematic must lie between 1.35 and 1.6 (the first run had
+only the floor). The fi bench at ss_cold also runs at the locked crossing ss_cold_1v4 (ss, 1.4 V, -20 C, high
+passives, from the crossings' lock), and its THD must hold with the rows' 10 % of margin. At tt the section bench
+also runs on the schematic netlist, and |Q schematic - Q extracted| / Q extracted must be at most 0.30. The tt stage
+holds the section bench, the schematic's Q and the tuning bench together, so that every trial that reaches the
+section bench at tt runs the tuning bench at tt whatever its supply figure, and the table records both.
+
+Score. A trial that misses now scores its stages passed less m/(1 + m), where m is the stopping stage's total miss
+(the sum of its missed constraints' slacks); the first run used the stage's worst slack. The tuning bench at tt gives
+no counted point in many trials, a miss of the whole limit (slack -1.1) that would be the worst slack of every such
+trial and leave the sampler nothing to climb on the supply and compression (tests/test_sizing_pick.py).
+
+Pick. Of the feasible trials, the candidates are those within 0.05 of the largest least row margin. Each runs the
+offset bench over 40 samples and the section bench over 80 samples at tt on its own layouts
+(``signoff sim`` with the trial's V_CM and V_A0 on the decks' ``.param`` lines). A candidate is refused when its
+mean of 1/Q less three sigma is under 0.2, when any of its 80 samples gives no Q (a latched or unstable sample is a
+failed sample, never a Q), or when its offset run is missing or garbled (never a zero sigma). The pick is the kept
+candidate with the least offset sigma, and the candidates' table records every one. tests/test_sizing_pick.py holds
+the bounds, the band and the refusals.

@@ -182,6 +182,25 @@ def least_miss(records):
     return min(missed, key=lambda record: (-record.stages, record.total_miss, record.number))
 
 
+# the rows that were pending before the second run; where no trial is feasible, the point drawn is one that
+# misses nothing else, so that no row met today is traded for them
+PENDING_ROWS = ("supply_current", "tuning_low", "tuning_high")
+
+
+def nearest_on_pending(records, pending=PENDING_ROWS):
+    """Of the infeasible records whose every miss is on a pending row, the one that got furthest, then with the
+    least total miss; None when there is none."""
+    def only_pending(record):
+        misses = [c for c in record.constraints if not c.met]
+        return bool(misses) and all(c.row and c.name in pending for c in misses)
+
+    # a table's four digits can round a near miss onto its limit, so a record without a miss is not taken
+    found = [record for record in records if record.failed is None and not record.feasible and only_pending(record)]
+    if not found:
+        return None
+    return min(found, key=lambda record: (-record.stages, record.total_miss, record.number))
+
+
 # the pick among feasible trials: the largest least margin, then within PICK_BAND of it the least offset sigma,
 # refusing a candidate whose Q under mismatch comes too near 5 (Q from the drawn capacitors)
 
@@ -451,6 +470,23 @@ def set_params(text, **values):
     raise TrialFailed("the deck has no .param line")
 
 
+Q_ONLY_AFTER = 'echo "v1_gain_db = $&v1_gain_db"'
+
+
+def q_only(text):
+    """The section deck stopped after it prints its small-signal figures, before the tone transients.
+
+    At tt the study reads only Q from the schematic netlist, and the schematic's tones, at its higher Q, took
+    minutes a trial."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip() == Q_ONLY_AFTER]
+    if len(found) != 1:
+        raise TrialFailed(f"the section deck has {len(found)} lines that print v1_gain_db, not one")
+    index = found[0]
+    indent = lines[index][:len(lines[index]) - len(lines[index].lstrip())]
+    return "\n".join(lines[:index + 1] + [f"{indent}quit"] + lines[index + 1:]) + "\n"
+
+
 def without_bump_pair(netlist):
     """wlr_ota's schematic netlist with the gates of MB1 and MB2 removed; their dummies stay."""
     kept = [line for line in netlist.splitlines() if not re.match(r"XMB[12]_\d+(_\d+)?\s", line)]
@@ -527,6 +563,18 @@ class Runner:
         except fi_post.SpectrumError as error:
             raise TrialFailed(f"fi at {corner}: {error}") from None
         return figures
+
+    def section_q(self, cell_file, corner, tag):
+        """The section's small-signal Q alone, from the section deck stopped before its tones."""
+        folder, log = self.run(f"section_{tag}{corner}", q_only(
+            self.deck("section", cell_file, corner, vcm=self.vcm_v, va0=self.va0_v)))
+        figures = printed(log)
+        if "q_ss" not in figures:
+            said = complaints(log, "section")
+            if not said:
+                raise TrialFailed(f"section ({tag}) at {corner}: no figure and nothing said")
+            raise NoFigure(" ".join(said))
+        return figures["q_ss"]
 
     def section(self, cell_file, corner, tag=""):
         folder, log = self.run(f"section_{tag}{corner}",
@@ -718,7 +766,7 @@ def _evaluate(record, folder, corners, rows, runner, ota, section):
             # compression and tuning conflict is seen in every trial that reaches the section
             note = ""
             try:
-                q_schematic = runner.section(folder / "spice" / "fuse_section.spice", corner, "schematic_")["q_ss"]
+                q_schematic = runner.section_q(folder / "spice" / "fuse_section.spice", corner, "schematic_")
             except NoFigure as error:
                 q_schematic, note = math.nan, f"schematic: {error}"
             if figures is None:
@@ -773,6 +821,53 @@ def write_table(path, records, generator):
         writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         writer.writerows(rows)
+
+
+def constraint_of(key, text, corners, rows):
+    """One constraint of the trial table back from its column (corner.name) and printed value."""
+    corner, _, name = key.partition(".")
+    value = math.nan if text == "none" else float(text)
+    if name in rows:
+        return row_constraint(rows[name], value, corner)
+    if name.startswith(("v1_", "vout_")):
+        if name.endswith("_min_v"):
+            return Constraint(name, corner, value, SWING_LOW_V, "min")
+        return Constraint(name, corner, value, corners[corner]["vdd"] - SWING_HEADROOM_V, "max")
+    bounds = {"widening": (WIDENING_MIN, "min"), "widening_max": (WIDENING_MAX, "max"),
+              "fit_rms": (FIT_RMS_MAX, "max"), "q_agreement": (Q_AGREEMENT_MAX, "max"),
+              "ota_area_um2": (OTA_AREA_MAX_UM2, "max"), "section_area_um2": (SECTION_AREA_MAX_UM2, "max")}
+    if name not in bounds:
+        raise ValueError(f"the trial table has a column {key} that names no constraint")
+    return Constraint(name, corner, value, *bounds[name])
+
+
+def records_from_table(path, corners=None, rows=None):
+    """The records of a trial table as the study wrote it, with their constraints, stages and states; the notes
+    that say why a figure is missing are not in the table."""
+    if corners is None or rows is None:
+        corners, rows = limits()
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    whole = set(INTEGERS) | set(CHOICES)
+    records = []
+    for line in csv.DictReader(lines):
+        params = {name: int(line[name]) if name in whole else float(line[name])
+                  for name in [*FLOATS, *INTEGERS, *CHOICES] if line.get(name, "") != ""}
+        record = Record(int(line["trial"]), params, failed=line["reason"] or None,
+                        stopped_at=line["stopped_at"] or None, stages=int(line["stages"]),
+                        core_s=float(line["core_s"]))
+        for key, text in line.items():
+            if key in params or "." not in key or text in ("", None):
+                continue
+            record.constraints.append(constraint_of(key, text, corners, rows))
+        record.derived = {key: line[key] for key in ("fingers_w1", "fingers_w2", "va0_v") if line.get(key)}
+        if "va0_v" in record.derived:
+            record.derived["va0_v"] = float(record.derived["va0_v"])
+        state = "failed" if record.failed else ("feasible" if record.feasible else "infeasible")
+        if state != line["state"]:
+            raise ValueError(f"{path}: trial {record.number} reads {state} against the table's {line['state']}")
+        records.append(record)
+    return records
 
 
 def describe(record):

@@ -251,3 +251,72 @@ def test_q_margin_refuses_the_lower_in_both_orders():
     assert sizing.choose([low, high]) is high
     assert sizing.choose([high, low]) is high
     assert sizing.choose([low]) is None
+
+
+# where no trial is feasible, the point drawn misses only the rows that were pending before the run
+
+def test_nearest_on_pending_skips_a_smaller_miss_on_a_met_row():
+    supply_only = staged(1, ("section and tuning tt", [row("supply_current", 30.0), row("compression", 7.0)]))
+    compression = staged(2, ("section and tuning tt", [row("supply_current", 23.0), row("compression", 5.5)]))
+    assert compression.total_miss < supply_only.total_miss
+    assert sizing.least_miss([supply_only, compression]) is compression
+    assert sizing.nearest_on_pending([supply_only, compression]) is supply_only
+    assert sizing.nearest_on_pending([compression, supply_only]) is supply_only
+
+
+def test_nearest_on_pending_takes_the_smaller_miss_in_both_orders():
+    near = staged(1, ("section and tuning tt", [row("supply_current", 26.0), row("tuning_high", 9000.0)]))
+    far = staged(2, ("section and tuning tt", [row("supply_current", 40.0), row("tuning_high", 9000.0)]))
+    assert sizing.nearest_on_pending([near, far]) is near
+    assert sizing.nearest_on_pending([far, near]) is near
+
+
+def test_nearest_on_pending_refuses_widening_and_failed_trials():
+    widening = staged(1, ("widening", sizing.widening_constraints(1.7)))
+    failed = Record(2, {}, failed="section at tt: no q_ss printed")
+    assert sizing.nearest_on_pending([widening, failed]) is None
+
+
+def test_trial_table_reads_back_with_its_misses(tmp_path):
+    near = staged(1, ("section and tuning tt", [row("supply_current", 26.0), row("tuning_high", 9000.0)]))
+    near.params = dict(sizing.DRAWN)
+    wide = staged(2, ("widening", sizing.widening_constraints(1.7)))
+    wide.params = dict(sizing.DRAWN)
+    failed = Record(3, dict(sizing.DRAWN), failed="build: refused")
+    table = tmp_path / "trials.csv"
+    sizing.write_table(table, [near, wide, failed], "tests")
+    back = sizing.records_from_table(table, CORNERS, ROWS)
+    assert [r.total_miss for r in back] == pytest.approx([r.total_miss for r in (near, wide, failed)], abs=1e-3)
+    assert [r.stopped_at for r in back] == ["section and tuning tt", "widening", None]
+    assert back[2].failed == "build: refused"
+    assert sizing.nearest_on_pending(back).number == 1
+
+
+def test_trial_table_with_an_unknown_column_fails(tmp_path):
+    table = tmp_path / "trials.csv"
+    table.write_text("# generated\ntrial,state,stopped_at,reason,stages,core_s,tt.gremlin\n"
+                     "1,infeasible,x,,0,1,2.0\n")
+    with pytest.raises(ValueError, match="names no constraint"):
+        sizing.records_from_table(table, CORNERS, ROWS)
+
+
+def test_nearest_on_pending_takes_no_record_without_a_miss():
+    rounded = Record(4, {}, stopped_at="widening", constraints=[Constraint("widening_max", "tt", 1.6, 1.6, "max")])
+    assert sizing.nearest_on_pending([rounded]) is None
+
+
+# the schematic's Q at tt comes from the section deck stopped before its tones
+
+def test_q_only_stops_after_the_small_signal_figures():
+    deck = (sizing.ROOT / "benches" / "section.sp").read_text()
+    lines = sizing.q_only(deck).splitlines()
+    index = lines.index("    quit")
+    assert lines[index - 1].strip() == sizing.Q_ONLY_AFTER
+    assert 'echo "q_ss = $&q"' in "\n".join(lines[:index])
+    assert "tran" not in "\n".join(lines[:index])
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_q_only_without_a_single_anchor_fails(count):
+    with pytest.raises(TrialFailed, match=f"has {count} lines"):
+        sizing.q_only("* deck\n" + f"    {sizing.Q_ONLY_AFTER}\n" * count)

@@ -21,6 +21,9 @@ import optuna
 from poisefilter import sizing
 
 GENERATOR = "benches/studies/sizing.py"
+# Trials are told in order, so one long trial holds back the asks behind it; a window of six asks a worker keeps
+# the workers busy past a long run (two a worker left six of seven idle behind one schematic section run).
+WINDOW_PER_WORKER = 6
 
 
 def tell(study, trial, record):
@@ -31,14 +34,14 @@ def tell(study, trial, record):
 
 
 def run_study(trials, seed, workers, out, evaluate=sizing.evaluate, log=print, told=None):
-    """Trials asked in a window of twice the worker count and told back in trial order.
+    """Trials asked in a window of six times the worker count and told back in trial order.
 
     Trial k is asked just after trial k - window is told, so the sampler sees the same history whatever order
-    the runs finish in, and the same seed and trial count give the same study."""
+    the runs finish in, and the same seed, trial count and worker count give the same study."""
     corners, rows = sizing.limits()
     study = optuna.create_study(direction="maximize", sampler=optuna.samplers.TPESampler(seed=seed, multivariate=True))
     study.enqueue_trial(sizing.DRAWN)
-    window = 2 * workers
+    window = WINDOW_PER_WORKER * workers
     running, records = {}, []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         while len(records) < trials:
@@ -92,6 +95,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/studies/sizing")
     parser.add_argument("--table", default="benches/studies/sizing_trials.csv")
     parser.add_argument("--candidates", default="benches/studies/sizing_candidates.csv")
+    parser.add_argument("--from-table", action="store_true",
+                        help="read the trials from --table instead of running them, then pick or report")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= (os.cpu_count() or 1):
         parser.error(f"--workers must lie between 1 and the machine's {os.cpu_count()} cores")
@@ -103,9 +108,14 @@ def main(argv=None):
         # the table is written after every trial, so that a run that stops early still leaves what it told
         sizing.write_table(args.table, records, f"{generator} (after {len(records)} of {args.trials} trials)")
 
-    _, records = run_study(args.trials, args.seed, args.workers, args.out, log=lambda line: print(line, flush=True),
-                           told=told)
-    sizing.write_table(args.table, records, generator)
+    if args.from_table:
+        # the trials of a table that a run wrote, for its pick or report without running them again
+        records = sizing.records_from_table(args.table)
+        generator = f"{GENERATOR} --trials {len(records)} --seed {args.seed}"
+    else:
+        _, records = run_study(args.trials, args.seed, args.workers, args.out,
+                               log=lambda line: print(line, flush=True), told=told)
+        sizing.write_table(args.table, records, generator)
 
     core_min = sum(record.core_s for record in records) / 60
     print(f"{len(records)} trials, {core_min:.0f} core-minutes of ngspice")
@@ -118,6 +128,9 @@ def main(argv=None):
         return 0
     nearest = sizing.least_miss(records)
     print("no feasible trial" + (f"; least miss: {sizing.describe(nearest)}" if nearest else ", and none ran"))
+    pending = sizing.nearest_on_pending(records)
+    print(f"least miss on the pending rows alone: {sizing.describe(pending)}" if pending
+          else "no trial misses the pending rows alone")
     return 0 if nearest else 1
 
 
