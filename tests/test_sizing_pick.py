@@ -88,7 +88,10 @@ class FakeRunner(sizing.Runner):
         return {"thd_pct": 0.5, "vn_rms_mv": 0.5}
 
     def section(self, cell_file, corner, tag=""):
-        return dict(self.section_figures, q_ss=2.4 if tag else 2.6)
+        return dict(self.section_figures)
+
+    def section_q(self, cell_file, corner, tag):
+        return 2.4
 
     def tuning(self, cell_file, corner):
         return {"fc_min_hz": 60.0, "fc_max_hz": 4100.0}
@@ -115,6 +118,9 @@ def test_supply_miss_at_tt_keeps_the_tuning_figures(tmp_path, monkeypatch):
 def test_unstable_section_at_tt_still_runs_the_tuning_bench(tmp_path, monkeypatch):
     class Unstable(FakeRunner):
         def section(self, cell_file, corner, tag=""):
+            raise sizing.NoFigure("section: the phase leads")
+
+        def section_q(self, cell_file, corner, tag):
             raise sizing.NoFigure("section: the phase leads")
 
     record = fake_trial(tmp_path, monkeypatch, Unstable)
