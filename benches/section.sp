@@ -1,5 +1,5 @@
 * fuse_section Q, supply, offset, compression and THD at a 1 kHz corner
-.param vcm=0.97 va0=0.00725
+.param vcm=0.97 va0=0.00575
 
 * ngspice puts GMIN across every junction, and its default of 1 pS is as large as g_m at the 100 Hz bias
 .option gmin=1e-15

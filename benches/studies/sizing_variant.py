@@ -1,6 +1,10 @@
 """One trial of the sizing table with some variables changed, through the section and tuning benches at one corner.
 
 Usage: python benches/studies/sizing_variant.py TRIAL NAME '{"mg_length_um": 7.32}' [--corner tt]
+                                                [--table benches/studies/sizing_trials.csv] [--stages]
+
+With --stages the changed point runs the study's own stages (poisefilter.sizing.evaluate) instead, and every
+constraint it reached is printed.
 """
 
 import argparse
@@ -32,17 +36,27 @@ def main(argv=None):
     parser.add_argument("name")
     parser.add_argument("changes")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--stages", action="store_true")
     args = parser.parse_args(argv)
 
-    params = trial_params(args.trial)
+    params = trial_params(args.trial, args.table)
     changes = json.loads(args.changes)
     unknown = sorted(set(changes) - set(params))
     if unknown:
         parser.error(f"no variable named {', '.join(unknown)}")
     params.update(changes)
 
-    corners, _ = sizing.limits()
+    corners, rows = sizing.limits()
     folder = Path("build/studies/variants") / args.name
+    if args.stages:
+        record = sizing.evaluate(sizing.Record(args.trial, params), folder, corners, rows)
+        print(f"{args.name}: {sizing.describe(record)}")
+        for constraint in record.constraints:
+            value = constraint.note or f"{constraint.value:.4g}"
+            print(f"{args.name}: {constraint.key} {value} (slack {constraint.slack:+.3f})")
+        print(f"{args.name}: " + ", ".join(f"{key} {value}" for key, value in record.derived.items()))
+        return 0 if record.failed is None else 1
     ota, section = sizing.sizes(params)
     va0 = section["operating_point"]["va0_v"]
     try:
