@@ -335,3 +335,108 @@ mean of 1/Q less three sigma is under 0.2, when any of its 80 samples gives no Q
 failed sample, never a Q), or when its offset run is missing or garbled (never a zero sigma). The pick is the kept
 candidate with the least offset sigma, and the candidates' table records every one. tests/test_sizing_pick.py holds
 the bounds, the band and the refusals.
+
+Runs
+----
+
+The run as committed is ``python benches/studies/sizing.py --trials 400 --seed 25 --workers 7 --out
+build/studies/sizing2 --table benches/studies/sizing_second_trials.csv`` at commit 72c034d, in 50 minutes on 7
+workers of the 8-core machine, 230 core-minutes of ngspice (the sum of the table's ``core_s``). The wall time on 7
+workers, 350 core-minutes, puts about 120 more on builds, extractions and workers waiting behind a trial still
+running. Its trial table is benches/studies/sizing_second_trials.csv, written by the study. Two runs came before it,
+and they are why the study writes its table after every trial, reads the schematic's Q from a deck stopped before
+its tones, and asks six trials ahead a worker:
+
+- A run of 480 trials at commit 154556c, stopped after 50, to write the table after every trial.
+- A run of 400 trials at commit 1bcfd30, stopped after 117 in 47 minutes. With two asks a worker, one trial's
+  schematic section bench (its tones at the schematic's higher Q, over 4 minutes) held back the asks behind it, and
+  the load average stood at 1.1 on 7 workers.
+
+Neither table is committed.
+
+Result
+------
+
+No trial is feasible, and no trial misses the pending rows (supply_current, tuning_low, tuning_high) alone:
+
+======================== ======
+Stopped at               Trials
+======================== ======
+OTA area                 27
+widening                 172 (109 under 1.35, 63 over 1.6)
+fi at tt                 24 (thd)
+section and tuning tt    172
+failed                   5
+======================== ======
+
+The five failed trials are dc fits of the OTA without its bump pair that refused the sweep (I_out swings 0.37 to
+0.43 of I_B across the window). Of the 166 trials with section figures at tt, the supply missed 22.5 nA in 165,
+compression missed 6.6 dB in 155, the Q agreement missed in 104, tuning_high missed 11 kHz in 66 and V1 passed
+VDD - 0.12 V in 47. The worst slack was compression in 101, the Q agreement in 28, tuning_high in 18, the supply in 17
+and stability in 8 (``python benches/studies/sizing.py --from-table --table benches/studies/sizing_second_trials.csv``
+reads the table back). The ten trials with the least total miss:
+
+===== ========== ========= =========== ==== ======= ========== ======== ======== ===== ======= ======
+Trial Total miss I_DD (nA) Compression Q    f_c max Q          Widening V_CM (V) w2/w1 V_A0    V1 max
+                           (dB)             (Hz)    agreement                          (mV)    (V)
+===== ========== ========= =========== ==== ======= ========== ======== ======== ===== ======= ======
+290   1.061      22.71     0.29        1.39 26140   0.012      1.428    0.77     8     6.25    1.186
+390   1.066      22.99     0.32        1.42 26490   0.001      1.400    0.78     8     6.25    1.209
+280   1.066      24.19     0.61        1.64 15570   0.030      1.357    0.77     7     21.25   1.254
+295   1.075      22.91     0.25        1.31 43000   0.025      1.520    0.78     7     5.75    1.174
+356   1.077      22.36     0.14        1.17 44520   0.018      1.379    0.75     7     5.75    1.095
+235   1.084      22.81     0.17        1.25 42660   0.027      1.486    0.75     8     3.75    1.118
+287   1.087      22.76     0.14        1.21 43660   0.002      1.385    0.76     8     5.50    1.117
+352   1.088      24.87     0.64        1.66 14800   0.031      1.402    0.76     7     20.50   1.251
+394   1.092      23.02     0.17        1.26 42490   0.012      1.454    0.73     8     3.50    1.100
+298   1.093      23.65     0.32        1.41 25860   0.032      1.415    0.78     8     5.25    1.204
+===== ========== ========= =========== ==== ======= ========== ======== ======== ===== ======= ======
+
+All figures are at tt, on each trial's extracted netlists but the widening and the schematic's Q. w2/w1 is the drawn
+finger ratio (one w1 finger and seven or eight w2 fingers, two and fourteen in trials 280 and 352). Each of them
+meets the supply and both tuning rows at tt and gives up compression: the sampler went where the supply and tuning
+misses vanish and compression's stays at about one.
+
+Conflicts
+---------
+
+Compression against the supply and against the top of the tuning range. Of the 166 trials with section figures,
+11 compress by 6.6 dB or more. The least supply among them is 32.33 nA (trial 397) and the highest corner frequency
+1369 Hz (trial 397), with their Q at 3.9 to 4.8. 12 trials draw 25 nA or less, and the most compression among them is
+0.64 dB (trial 352); one draws under 22.5 nA (trial 356, 22.36 nA, 0.14 dB). 106 trials meet both tuning rows with
+their margin at tt, and the most compression among them is 2.11 dB (trial 246). Compression needs a fuse gain near
+its peak, which holds Q near 3 at the 1 kHz bias. The fuse's g against OTA1's g_m rises with the bias, as OTA2's MG
+diodes leave weak inversion (fuse section note, Tuning), so the same g that compresses at 1 kHz takes Q past 5 before
+10 kHz, and the tuning bench stops counting there. A large w2/w1 lowers rho and with it the fuse current, which is
+how the ten best reach 22 nA to 25 nA, but the fuse's peak moves out to ln(w2/w1)/4 of V_L0 and its arms still
+conduct at 200 mV rms, so it compresses little.
+
+The Q agreement. 104 trials read a schematic Q more than 30 % away from the extracted one, mostly with few MIM units
+against the wells and wiring that the schematic leaves out.
+
+Variants of the drawn section
+-----------------------------
+
+Trial 0, the section drawn before the run, stopped at the widening's ceiling (1.768). The drawn section with MB alone
+narrowed to 1.5 um widens by 1.592, and V_A0 then sets the trade between compression and the top of the tuning
+range (``python benches/studies/sizing_variant.py 0 NAME '{"mb_width_um": 1.5, "g0": G}' --table
+benches/studies/sizing_second_trials.csv --stages`` with the script as committed in 412e21e, the study's own stages at tt):
+
+====== ======== ===== ========= ============= ======== =========================
+g0     V_A0     Q     I_DD (nA) Compression   f_c max  Stopped at tt on
+       (mV)                     (dB)          (Hz)
+====== ======== ===== ========= ============= ======== =========================
+2.646  7.25     2.75  36.24     5.54          6355     supply, compression, f_c
+2.72   6.50     3.07  36.83     6.37          6373     supply, compression, f_c
+2.76   6.25     3.20  37.02     6.68          6380     supply, f_c
+2.78   6.00     3.34  37.22     7.00          3685     supply, f_c
+2.80   5.75     3.49  37.42     7.35          3686     supply, f_c
+2.86   5.25     3.85  37.82     8.10          2185     supply, f_c
+3.05   3.75     6.13  39.26     11.68         454      stability, supply, f_c
+====== ======== ===== ========= ============= ======== =========================
+
+Every one of them misses the supply and the top of the tuning range, and from 2.76 up nothing else at tt. Each
+tt figure here beats the drawn section's (43.2 nA from ``signoff sim signoff/crossings.toml section`` at commit 477ccc4, and
+2856 Hz from the sign-off run at commit 4eb2469) at equal compression, because the narrower widening takes only MT's share of the
+supply (Supply current in the plan). No trial of the run reached that point, since the sampler traded compression
+away first.

@@ -328,9 +328,9 @@ def fuse_fingers(text, where="netlist"):
     return {"positive": (count("MF2"), count("MF1")), "negative": (count("MF4"), count("MF3"))}
 
 
-# The widening sits in a comment of params/wlr_ota.toml (1.77, on [bump_diode]). The measured figure of the
-# sizing study note, The chosen point, is used unless a widening key is added there.
-WIDENING_NOTE = 1.768
+# The widening sits in a comment of params/wlr_ota.toml (1.59, above [bump]). The measured figure of the sizing
+# study note, Second run, Variants of the drawn section, is used unless a widening key is added there.
+WIDENING_NOTE = 1.592
 
 
 def widening(ota):
@@ -338,7 +338,7 @@ def widening(ota):
     recorded = ota.get("bump_diode", {}).get("widening")
     if recorded is not None:
         return float(recorded), "params, bump_diode widening"
-    return WIDENING_NOTE, "sizing study note, The chosen point"
+    return WIDENING_NOTE, "sizing study note, Second run, Variants of the drawn section"
 
 
 def mean(currents, names):

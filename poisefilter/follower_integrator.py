@@ -16,7 +16,8 @@ def follower_integrator(ota_sizes, sizes, name="follower_integrator"):
                          bottom="VSS")
     rows = [[renamed(group, OTA_NETS) for group in row] for row in wlr_ota_rows(ota_sizes)]
 
-    # The array fills the end of the shortest OTA row, as in the fuse section. In a row of its own above the OTA it
-    # moved Magic's lumped VSS tap area from MVSS onto MB2's VSS dummy, whose well is OUT.
-    rows[shortest_row(rows)].append(capacitor)
+    # The array leads the shortest OTA row. In a row of its own above the OTA it moved Magic's lumped VSS tap area
+    # from MVSS onto MB2's VSS dummy, whose well is OUT, and so did the end of that row once MB was drawn at 1.5 um
+    # (sizing note, Second run); at the start of the row the lump lands on a VDD-bodied dummy.
+    rows[shortest_row(rows)].insert(0, capacitor)
     return assemble(name, rows, PORTS)

@@ -54,10 +54,11 @@ def test_va0_for_gain_gives_the_drawn_point_back():
     assert va0_for_gain(gain * math.e) == pytest.approx(VA0 - THERMAL_V)
 
 
-def unstable_run(folder):
-    """The section bench with V_A0 set for g = 3.4 by the near-balance formula, 0.76 mV at the drawn sizes."""
+def unstable_run(folder, gain=3.4):
+    """The section bench with V_A0 set for g by the near-balance formula: 0.73 mV at the drawn sizes for 3.4, and
+    -2.1 mV for 3.8, a drive below VSS that only this test case uses (the design holds V_A0 at 0 V or above)."""
     text = (ROOT / "benches" / "section.sp").read_text()
-    unstable = text.replace(f"va0={VA0:g}\n", f"va0={va0_for_gain(3.4):.4f}\n", 1)
+    unstable = text.replace(f"va0={VA0:g}\n", f"va0={va0_for_gain(gain):.5f}\n", 1)
     assert unstable != text
     spice.run(folder, section_deck(unstable), [])
     return (folder / "deck.log").read_text()
@@ -65,9 +66,10 @@ def unstable_run(folder):
 
 @pytest.mark.simulation
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: on the floorplan for node load (C1 three units of 5.4 um, C2 two of 4.8 um) the section at g = 3.4 "
-    "by the near-balance formula has no -90 degree crossing at 1 kHz at all (phase -246 degrees at 100 nA) instead "
-    "of leading and then crossing; test_fuse_gain_past_two_gives_no_figure still holds"))
+    "listed miss: on the floorplan for node load the section at g = 3.4 by the near-balance formula had no -90 "
+    "degree crossing at 1 kHz at all instead of leading and then crossing, and on the section drawn after the "
+    "second sizing run (MB 1.5 um, V_A0 5.75 mV) it reads a crossing with Q of 26.8, since the cascoded arms give "
+    "less g than the formula"))
 def test_fuse_gain_past_two_leads_before_its_crossing(tmp_path):
     log = unstable_run(tmp_path)
     # its phase leads on the way and then falls through -90 degrees at 1 kHz, at a gain far below any Q
@@ -80,8 +82,20 @@ def test_fuse_gain_past_two_leads_before_its_crossing(tmp_path):
 
 
 @pytest.mark.simulation
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: on the section drawn after the second sizing run (MB 1.5 um, V_A0 5.75 mV) g = 3.4 by the "
+    "near-balance formula reads a -90 degree crossing with Q of 26.8, so the case no longer plants a section past "
+    "g = 2; the case at 3.8 below does"))
 def test_fuse_gain_past_two_gives_no_figure(tmp_path):
     log = unstable_run(tmp_path)
+    assert re.search(r"section: (no -90 degree crossing at 1 kHz|the phase leads by)", log), log
+    assert "q_ss" not in figures(tmp_path)
+    assert not list(tmp_path.glob("section_*.dat"))
+
+
+@pytest.mark.simulation
+def test_fuse_gain_further_past_two_gives_no_figure(tmp_path):
+    log = unstable_run(tmp_path, 3.8)
     assert re.search(r"section: (no -90 degree crossing at 1 kHz|the phase leads by)", log), log
     assert "q_ss" not in figures(tmp_path)
     assert not list(tmp_path.glob("section_*.dat"))

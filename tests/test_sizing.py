@@ -228,8 +228,9 @@ def test_first_run_trial_zero_is_the_point_drawn_before_it():
     assert section["operating_point"]["va0_v"] == 0.030
 
 
-def test_second_run_trial_zero_is_todays_section():
-    ota, section = sizing.sizes(sizing.DRAWN)
+def test_second_run_variant_of_trial_zero_is_todays_section():
+    # the section drawn after the second run is its trial 0 with MB at 1.5 um and g0 of 2.80 (V_A0 5.75 mV)
+    ota, section = sizing.sizes(dict(sizing.DRAWN, mb_width_um=1.5, g0=2.80))
     today_ota, today_section = sizing.load("wlr_ota"), sizing.load("fuse_section")
     for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode", "operating_point"):
         for key, value in today_ota[table].items():
@@ -248,6 +249,9 @@ def test_chosen_trial_gives_todays_files():
     for table in ("well_input", "degeneration", "gate_degeneration", "bump", "bump_diode", "operating_point"):
         for key, value in today_ota[table].items():
             if table in ("well_input", "bump") and key == "dummy_length_um":
+                continue
+            # the second run drew MB narrower for a widening under 1.6
+            if table == "bump" and key == "width_um":
                 continue
             assert ota[table][key] == value, (table, key)
     # the DC gain work after the study set the fuse fingers and V_A0 anew, for the cascoded arms

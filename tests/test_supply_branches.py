@@ -218,22 +218,22 @@ def test_fuse_fingers_of_the_drawn_section():
 def test_widening_from_params_when_recorded_and_from_the_sizing_note_otherwise():
     assert branches.widening({"bump_diode": {"widening": 1.5}}) == (1.5, "params, bump_diode widening")
     value, source = branches.widening({"bump_diode": {"width_um": 7.68}})
-    assert value == 1.768
-    assert source == "sizing study note, The chosen point"
+    assert value == 1.592
+    assert source == "sizing study note, Second run, Variants of the drawn section"
 
 
 # the bench result and the table
 
 def test_bench_figures_from_its_log():
     printed = study.bench_figures(CASES / "section_tt.txt")
-    assert printed == {"iref_na": 3.63218, "idd_na": 30.1837, "ifuse_na": 9.14679}
+    assert printed == {"iref_na": 2.77531, "idd_na": 26.0705, "ifuse_na": 8.28178}
 
 
 def test_bench_figures_from_a_signoff_folder(tmp_path):
     log = tmp_path / "spec" / "section" / "tt" / "run.log"
     log.parent.mkdir(parents=True)
     log.write_text(case("section_tt.txt"))
-    assert study.bench_figures(tmp_path)["iref_na"] == 3.63218
+    assert study.bench_figures(tmp_path)["iref_na"] == 2.77531
 
 
 def test_bench_without_a_crossing_fails_with_its_message():

@@ -66,10 +66,6 @@ def test_sweep_reaches_a_1khz_corner_near_the_section_bias(tt_run):
 
 
 @pytest.mark.simulation
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: on the floorplan for node load the schematic section at tt, 27 C counts 13 points, but the "
-    "bench's run of counted points from the bottom holds 12 (12 Hz to 3.9 kHz), because one counted point lies "
-    "beyond a point that does not count, so the test's premise that the counted points are one run fails"))
 def test_counted_corners_rise_with_iref_around_1khz(tt_run):
     points = [post.read_point(path) for path in post.run_files(tt_run)]
     counted = [point for point in points if not point.faults(SUPPLY_V)]

@@ -24,7 +24,7 @@ KELVIN = 273.15
 
 # the MW and MB wells of one input, from the merged n-well of build/gds/wlr_ota.gds (tests check them)
 INPUT_WELLS = ({"device": "MW", "area_um2": 38.1, "perimeter_um": 25.6},
-               {"device": "MB", "area_um2": 30.2, "perimeter_um": 22.1})
+               {"device": "MB", "area_um2": 12.5, "perimeter_um": 14.9})
 INPUTS_PER_NODE = 2
 
 TEMP_C = 85.0
