@@ -40,7 +40,7 @@ run, so both shared the machine's memory and caches, and their times are a littl
 the largest part: each of its 19 runs searches its bias once and then runs seven sines of 8 ms and more, and the 10 mismatch samples of the
 section_mismatch stretch row run the whole bench. Each fault rebuilds only the OTA and runs only the check that it
 targets. The studies among the bench studies are not run by CI, only their unit tests, and neither is the sizing
-study (about 385 core-minutes for its 800 trials, sizing note) or ``signoff/crossings.toml``. Among the tests,
+study (about 385 core-minutes for the first run's 800 trials and 350 for the second run's 400, sizing note) or ``signoff/crossings.toml``. Among the tests,
 those that run ngspice or ``signoff extract`` are the dc fit against a probe of MT, the widening against eq. (4) and
 against an .ac ratio of g_m, the mirror copy against the dc sweep, one V_CM point, the MP share of the mismatch study
 against a gate step, the follower phase measurement against an RC low-pass, the fi bench against an RC and against

@@ -160,7 +160,7 @@ Found in the operating-point work
    * - P1
      - Magic's extraction of wlr_ota lumps every p+ tap of the VSS net (122 um2, 841 um of perimeter) onto one dummy of MB2, whose diffusions are on VSS and whose body is INN. Every extracted bench then sees a 42 pA reverse-biased junction from INN to VSS at ff, 85 C, where the drawn one leaks about 1.6 pA. A follower has INN on OUT, and at the 0.8 nA bias of the 100 Hz end the lump moved its offset from 106 mV to 64 mV in the V_CM study on the extracted netlist. In the follower-integrator the lump (183 um2) adds about 0.2 pF to OUT, which lowered the extracted noise and THD (1.077 % against 1.142 % at ss_cold).
      - medium
-     - Magic gives the whole p+ area of a net to the first pfet terminal on that net that its netlister visits, and MB2's drain must be on VSS. A shorted pfet MVSS with both diffusions on VSS, off, now sits in the top VDD well of the OTA, and in the drawn layouts the lump lands on it, between VSS and VDD, where it does no harm. The visiting order is not spatial, and other sizes moved the lump back onto MB2 (attempt 2 of the follower-integrator note's distortion work), so a test holds it. At the sizes of trial 755 the follower-integrator's array, then in its own row above the OTA, moved the lump onto MB2's VSS dummy, and no place or shape of MVSS that we tried brought it back. The array now fills the end of the OTA's shortest row, and the lump is on MVSS in all three blocks.
+     - Magic gives the whole p+ area of a net to the first pfet terminal on that net that its netlister visits, and MB2's drain must be on VSS. A shorted pfet MVSS with both diffusions on VSS, off, now sits in the top VDD well of the OTA, and in the drawn layouts the lump lands on it, between VSS and VDD, where it does no harm. The visiting order is not spatial, and other sizes moved the lump back onto MB2 (attempt 2 of the follower-integrator note's distortion work), so a test holds it. At the sizes of trial 755 the follower-integrator's array, then in its own row above the OTA, moved the lump onto MB2's VSS dummy, and no place or shape of MVSS that we tried brought it back. The array filled the end of the OTA's shortest row, and the lump was on MVSS in all three blocks. With MB at 1.5 um (second sizing run) the end of that row put the lump on MB2's dummy again, and the array now leads the row, where the lump lands on a dummy in a VDD well (follower-integrator note, Layout).
      - tests/test_fi_bench.py, which runs ``signoff extract`` on wlr_ota, follower_integrator and fuse_section and fails when a transistor terminal on VSS with more than 20 um2 of area has a body other than a supply. In fuse_section the lump lands on one of the two MVSS, and MF1's and MF3's drains are lumped the same way onto their own nets.
      - Fixed for the drawn layouts. A layout change that moves the lump fails that test and has to move MVSS, or the floorplan as at trial 755.
    * - P2
@@ -298,7 +298,7 @@ a reading of that change found five faults, N1 to N5 of "Design review of the fu
      - high
      - The supply budget is written in a, W, g and rho = (w2 + w1)/(w2 - w1), and the levers are C, V_L0 and w2/w1.
      - the second sizing run with w2/w1 from 1.5 to 8
-     - Open. The branch study reads the budget at tt on the schematic: 29.63 nA by the formula against 30.18 nA drawn, the rest OTA2's uncascoded copies and MQ, and the two fuse arms take 18.3 nA (rho 4, g 2.29). The section draws 36.0 nA to 53.5 nA extracted (fuse section note, Supply current).
+     - Open. The branch study reads the budget at tt on the schematic: 29.63 nA by the formula against 30.18 nA drawn, the rest OTA2's uncascoded copies and MQ, and the two fuse arms take 18.3 nA (rho 4, g 2.29). The section draws 36.0 nA to 53.5 nA extracted (fuse section note, Supply current). The second sizing run searched w2/w1 up to 8 and found no feasible trial: its trials under 25 nA at tt run at w2/w1 of 7 to 8 with at most 0.64 dB of compression. The section drawn after it (MB 1.5 um, V_A0 5.75 mV) draws 26.07 nA on the schematic at tt, 16.6 nA of it in the fuse arms, and 31.10 nA to 46.76 nA extracted (``signoff run`` at commit 2882c99; sizing note, Second run).
    * - N3
      - A longer MN leaves e at 0.083 or more, a stack costs compression, a cascode costs V1's swing, and each removes MN's share of the THD cancellation, so the output devices cannot bring the section's DC gain inside the tuning bench's 1 dB.
      - high
@@ -316,4 +316,4 @@ a reading of that change found five faults, N1 to N5 of "Design review of the fu
      - medium
      - The margin is held on 1/Q, mean less three sigma at least 0.2 over 80 samples at tt.
      - the 80-sample runs of the floorplan work and of the second sizing run
-     - Open. The 80-sample run on the floorplan for node load reads 1/Q of 0.319 less three sigma of 0.074, which is 0.098, with Q of 1.90 to 6.85 and six samples refused by the bench for a DC gain loss from OTA1's offset (fuse section note, Mismatch). The second sizing run holds 0.2 as a constraint.
+     - Open. The 80-sample run on the floorplan for node load reads 1/Q of 0.319 less three sigma of 0.074, which is 0.098, with Q of 1.90 to 6.85 and six samples refused by the bench for a DC gain loss from OTA1's offset (fuse section note, Mismatch). The second sizing run held 0.2 as a constraint on its candidates, but it had no feasible trial, and the section drawn after it reads 0.310 less three times 0.085, which is 0.054, with Q of 1.69 to 9.42 and six samples latched (sizing note, Second run, 80 samples at tt).

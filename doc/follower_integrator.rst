@@ -49,6 +49,12 @@ lump lands on MVSS (see Layout in the OTA note), and the same run at commit 5f86
 um2 (the area figure of ``signoff run`` with ``--only drc,lvs`` over the three blocks at commit 5f86c46), where the
 old floorplan's outline at the same sizes is 10,522 um2.
 
+After the second sizing run drew MB at 1.5 um, the end of that row put the lump on MB2's dummy again (on OUT, a VSS
+area of 139.8 um2 in ``signoff extract``, caught by tests/test_fi_bench.py). Of the array at the start or end of each
+of the five rows, the start of the shortest row put it on a dummy whose well is VDD, and that is where the array is
+drawn now; the cell is 7,572 um2 (``signoff run signoff/poisefilter.toml`` at commit 2882c99, sizing note, Second
+run).
+
 The fi bench
 ------------
 

@@ -11,8 +11,11 @@ of them, so one bias sets the corner
 frequency. The section's own sizes are in params/fuse_section.toml.
 
 The section as drawn today has nfet cascodes on the drains of the fuse arms and on OTA1's output sinks, biased from
-VT inside the section, three and five fuse fingers at V_A0 = 7.25 mV, and a floorplan drawn for node load. DC gain
-and the cascodes, Floorplan and node load, Tuning and Results describe it, with the runs that made each figure. The
+VT inside the section, three and five fuse fingers, and a floorplan drawn for node load. DC gain and the cascodes,
+Floorplan and node load, Tuning and Results describe it at V_A0 = 7.25 mV with MB at 5.11 um, with the runs that made
+each figure. The second sizing run then drew MB at 1.5 um, for a widening of 1.59 inside the plan's 1.35 to 1.6, and
+V_A0 at 5.75 mV, and its sign-off figures, crossings and 80 samples are in the sizing note, Second run; the figures of
+this note's sections are those of the section before that run unless a paragraph says otherwise. The
 other sections keep the figures of the design before the sizing study, unless a paragraph says otherwise. The study
 (sizing note) moved MW, MS, MS3, MB, MG and MN, V_CM, the section capacitors, the fuse and V_A0 to its trial 755, and
 the sizing note gives those sizes and the sign-off figures at them.

@@ -435,8 +435,107 @@ g0     V_A0     Q     I_DD (nA) Compression   f_c max  Stopped at tt on
 3.05   3.75     6.13  39.26     11.68         454      stability, supply, f_c
 ====== ======== ===== ========= ============= ======== =========================
 
-Every one of them misses the supply and the top of the tuning range, and from 2.76 up nothing else at tt. Each
-tt figure here beats the drawn section's (43.2 nA from ``signoff sim signoff/crossings.toml section`` at commit 477ccc4, and
-2856 Hz from the sign-off run at commit 4eb2469) at equal compression, because the narrower widening takes only MT's share of the
-supply (Supply current in the plan). No trial of the run reached that point, since the sampler traded compression
-away first.
+Every one of them misses the supply and the top of the tuning range, and from 2.76 to 2.86 nothing else at tt.
+Their supply at tt, 36.2 nA to 39.3 nA, is under the drawn section's 43.2 nA (``signoff sim signoff/crossings.toml
+section`` at commit 477ccc4), because the narrower widening takes only MT's share of the supply (Supply current in
+the plan). At V_A0 of 5.75 mV to 6.25 mV the top of the tuning range at tt, 3686 Hz to 6380 Hz, also passes the drawn
+section's 2856 Hz (the sign-off run at commit 4eb2469), with compression of 6.68 dB to 7.35 dB against its 7.59 dB.
+No trial of the run came near this point, since the sampler traded compression away first.
+
+The chosen point
+----------------
+
+No trial is feasible, and none misses the pending rows alone, so the candidates' offset and 80-sample runs had
+nothing to run on, and no candidates' table was written. The drawn point is the variant of trial 0 with MB at 1.5 um
+and g0 of 2.80 (V_A0 5.75 mV): it misses only the pending rows at tt, and of the variants that do so it has the most
+compression, since the drawn section's compression falls by up to 0.91 times from tt to its least corner. 2.76 would
+have given the top of the tuning range 6380 Hz at tt, but 6.68 dB of compression there is about 6.1 dB at the least
+corner, and the locked crossing ff_hot_high_passives read 0.85 times tt before. Everything else is the section drawn
+before the run. The follower-integrator's array moved from the end to the start of the OTA's shortest row, because
+the narrower MB put Magic's lumped VSS tap area back on MB2's dummy, whose well is OUT (tests/test_fi_bench.py
+caught it); the follower takes 7,572 um2, the OTA 3,865 um2 and the section 14,365 um2.
+
+The widening at tt on the schematic is 1.592 (vl_small_v without the pair 0.936 V, from the study's stages above).
+On the schematic at tt the section reads Q of 3.19, I_ref 2.775 nA and 26.07 nA of supply (``signoff sim
+signoff/poisefilter.toml section --corner tt --schematic`` at commit 412e21e), against 3.49, 3.993 nA and 37.42 nA
+extracted, so the Q agreement is 0.09 and the extracted I_ref 1.44 times the schematic's. The branch study on that
+schematic run (``python benches/studies/supply_branches.py --bench build/pick/sch_tt``) puts 16.6 nA of the 26.1 nA in
+the two fuse arms, with g = I_F/(rho a) of 2.42 at rho of 4.
+
+``signoff run signoff/poisefilter.toml`` at commit 2882c99, extracted netlists, nine corners:
+
+=================== =================== =================== ==========================================
+Row                 Least               Greatest            Status
+=================== =================== =================== ==========================================
+linear_range        1.205 V (ss_cold)   1.524 V (ss_hot)    met
+noise               0.462 mV            0.642 mV (ff_hot)   met
+thd                 0.387 %             0.799 % (ss_cold)   met
+supply_current      31.10 nA (ff_cold)  46.76 nA (ss_hot)   missed at all nine (36.16 to 53.75 before)
+compression         6.63 dB (tt_cold)   8.00 dB (ff_hot)    met
+tuning_low          9.1 Hz (ss)         79.0 Hz (ss_hot)    met
+tuning_high         2286 Hz (ff)        6115 Hz (ss)        missed at all nine (2856 to 8117 before)
+stability (Q)       3.04 (ss_cold)      3.72 (ff_hot)       met
+startup             3.53 ms             4.37 ms (ff_hot)    met
+=================== =================== =================== ==========================================
+
+Among the stretch rows the offset sigma reads 50.0 mV (61.6 mV before), the section area 14,365 um2, the section's
+THD at its peak 5.2 % to 7.1 % and its offset 11.4 mV to 37.4 mV, and two of the ten section_mismatch samples give
+no figure.
+
+The locked crossings (``signoff sim signoff/crossings.toml BENCH``, dc, section, tuning and startup at commit
+412e21e, fi at commit 2882c99, extracted):
+
+==================== ================================================= =============================================
+Row                  Figures                                           Status
+==================== ================================================= =============================================
+linear_range         1.205 V to 1.341 V                                met
+noise                0.460 mV to 0.639 mV                              met
+thd                  0.384 % to 1.43 % (ss_cold_1v4)                   missed at ss, -20 C on 1.4 V
+supply_current       29.75 nA to 43.06 nA (ff_hot_high_passives)       missed at all five
+compression          6.38 dB (ff_hot_high_passives) to 9.22 dB         met
+stability (Q)        3.01 to 3.74 (ss_cold_low_passives)               met
+tuning_low           10.3 Hz to 40.0 Hz (ff_hot_1v4)                   met
+tuning_high          1509 Hz (ss_cold_low_passives) to 5599 Hz         missed at all five
+startup              3.25 ms to 4.24 ms                                met
+==================== ================================================= =============================================
+
+On the section before the run (at commit 477ccc4, not committed as a table) the same crossings read thd 1.575 % at
+ss_cold_1v4 and supply 35.2 nA to 49.8 nA, with compression 6.45 dB to 9.09 dB. The crossings' misses are listed in
+signoff/pending under unbuilt:study:corner_crossings.
+
+80 samples at tt
+----------------
+
+``signoff sim signoff/poisefilter.toml section --corner tt --samples 80 -j 3 --out build/pick/mc80`` at commit
+412e21e, extracted. 74 samples give a Q, from 1.69 to 9.42 (mean 3.52, sigma 1.20), and four of them pass Q of 5.
+1/Q has a mean of 0.310 and a sigma of 0.085, so the mean less three sigma is 0.054, against the plan's 0.2 (0.098 on
+the section before the run). Six samples (1, 9, 12, 19, 31 and 58) give no figure: the bench finds VOUT 3.4 dB to
+14.2 dB below VIN at 1 Hz and refuses them as latched. The spread of g comes from the fuse devices against OTA2's MG
+and the spread of r from MT and the MIM (Q from the drawn capacitors in the plan), and neither was a variable of the
+run. The miss is listed with the crossings.
+
+What stays open
+---------------
+
+supply_current and tuning_high stay on the pending list; tuning_low is met at all nine corners since the DC gain
+cascodes, and stays met. Their best figures and the three attempts:
+
+============== ============================================ ===================================================
+Row            Best figure                                  Attempts
+============== ============================================ ===================================================
+supply_current 31.10 nA to 46.76 nA at the drawn variant    1. the first run, 25.78 nA to 36.71 nA at trial 755
+               (25.78 nA to 36.71 nA at trial 755 before    with tuning unmet at six corners; 2. the floorplan
+               the cascodes, which tuning_low needed)       for node load, 36.16 nA to 53.75 nA; 3. the second
+                                                            run, none feasible in 400 trials, and its variant
+tuning_high    2286 Hz to 6115 Hz at the drawn variant;     1. the first run, no counted point at six corners;
+               6380 Hz at tt at V_A0 6.25 mV, with too      2. the DC gain cascodes and the floorplan, 2856 Hz
+               little compression for the corners           to 8117 Hz; 3. the second run and its variants
+============== ============================================ ===================================================
+
+The conflict is compression against both. In the second run's 166 trials with section figures, the supply under
+25 nA came with at most 0.64 dB of compression, and 6.6 dB of compression with at least 32.3 nA and at most 1369 Hz
+at the top of the tuning range. Compression needs the fuse near its peak, which costs fuse current (16.6 nA of
+26.1 nA on the schematic at the drawn point), and the same fuse gain takes Q past 5 as the bias rises. Closing the
+supply needs the fuse's current per unit of g to fall without moving its peak out, or a g that does not rise with
+the bias: neither is a size in the study's variables. The next step is in the section's structure, a fuse whose
+gates follow OTA2's arm currents at a fixed current density over the tuning range.
