@@ -576,8 +576,8 @@ class Runner:
             raise NoFigure(" ".join(said))
         return figures["q_ss"]
 
-    def section(self, cell_file, corner, tag=""):
-        folder, log = self.run(f"section_{tag}{corner}",
+    def section(self, cell_file, corner):
+        folder, log = self.run(f"section_{corner}",
                                self.deck("section", cell_file, corner, vcm=self.vcm_v, va0=self.va0_v))
         figures = printed(log)
         if "q_ss" not in figures:

@@ -87,7 +87,7 @@ class FakeRunner(sizing.Runner):
     def fi(self, cell_file, corner):
         return {"thd_pct": 0.5, "vn_rms_mv": 0.5}
 
-    def section(self, cell_file, corner, tag=""):
+    def section(self, cell_file, corner):
         return dict(self.section_figures)
 
     def section_q(self, cell_file, corner, tag):
@@ -117,7 +117,7 @@ def test_supply_miss_at_tt_keeps_the_tuning_figures(tmp_path, monkeypatch):
 
 def test_unstable_section_at_tt_still_runs_the_tuning_bench(tmp_path, monkeypatch):
     class Unstable(FakeRunner):
-        def section(self, cell_file, corner, tag=""):
+        def section(self, cell_file, corner):
             raise sizing.NoFigure("section: the phase leads")
 
         def section_q(self, cell_file, corner, tag):
@@ -326,3 +326,18 @@ def test_q_only_stops_after_the_small_signal_figures():
 def test_q_only_without_a_single_anchor_fails(count):
     with pytest.raises(TrialFailed, match=f"has {count} lines"):
         sizing.q_only("* deck\n" + f"    {sizing.Q_ONLY_AFTER}\n" * count)
+
+
+def q_runner(tmp_path, log):
+    runner = sizing.Runner(tmp_path, CORNERS, 0.97, 0.00575)
+    runner.deck = lambda *args, **values: f"    {sizing.Q_ONLY_AFTER}\n"
+    runner.run = lambda name, deck: (tmp_path, log)
+    return runner
+
+
+def test_schematic_q_without_figure_or_reason_fails(tmp_path):
+    with pytest.raises(TrialFailed, match="no figure and nothing said"):
+        q_runner(tmp_path, "Doing analysis at TEMP = 27\n").section_q("cell.spice", "tt", "schematic_")
+    with pytest.raises(sizing.NoFigure, match="phase leads"):
+        q_runner(tmp_path, "section: the phase leads by 120 degrees\n").section_q("cell.spice", "tt", "schematic_")
+    assert q_runner(tmp_path, "q_ss = 3.19\n").section_q("cell.spice", "tt", "schematic_") == 3.19
