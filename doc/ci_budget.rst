@@ -26,11 +26,14 @@ tuning bench alone, nine corners, extracted     98           3.3            9c59
 startup bench alone, nine corners, extracted    100          3.3            9c5939a
 whole ``.ci/run`` in a fresh clone, empty HOME  828          27.6           9c5939a
 the same on eight cores, CPU time               464          27.9           03060c0
+the same on eight cores, CPU time               614          36.0           434d7ea
 =============================================== ============ ============== ==========
 
 The floorplan for node load was not timed on two cores. Its whole run in a fresh clone with an empty HOME took 464 s
 on eight cores at commit 03060c0, and the row gives its user and system CPU time from ``time`` (27.4 and 0.5
-minutes), which is what two cores would have to carry, within the 90 core-minutes.
+minutes), which is what two cores would have to carry, within the 90 core-minutes. After the second sizing run the
+same run took 614 s at commit 434d7ea, 35.3 minutes of user and 0.6 of system CPU time, with 40 more tests (1026
+passed and 6 listed misses).
 
 The benches run alone with ``signoff sim signoff/poisefilter.toml BENCH`` (``--samples 40`` for the offset bench), and
 each of them is also part of ``signoff run``, whose spec check took 564 s of the whole run on two cores at 9c5939a.
