@@ -587,8 +587,9 @@ adds 2.8 pA at this bias.
 
 With the 0.5 um dummies of the floorplan work the wells are 38.1 um2 and 25.6 um (MW) and 30.2 um2 and 22.1 um
 (MB), and the same study reads 1.37 pA a node by hand and 1.84 pA in ngspice (``python
-benches/studies/well_leakage.py`` at commit 4eb2469). The low end of the tuning range at the hot corners is where
-this matters (Q and the capacitors).
+benches/studies/well_leakage.py`` at commit 4eb2469). With MB at 1.5 um (sizing note, Second run) the MB well is
+12.5 um2 and 14.9 um, and the study reads 1.08 pA a node by hand and 1.48 pA in ngspice (at commit 2882c99). The low
+end of the tuning range at the hot corners is where this matters (Q and the capacitors).
 
 Results
 -------
