@@ -10,6 +10,7 @@ import copy
 import csv
 import math
 import re
+import statistics
 import subprocess
 import sys
 import time
@@ -220,14 +221,6 @@ def candidates(records, band=PICK_BAND):
                   key=lambda record: (-record.least_row_margin, record.number))
 
 
-def sigma(values):
-    """The sample standard deviation (n - 1)."""
-    if len(values) < 2:
-        raise ValueError("a sigma needs two samples or more")
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
 def q_margin(q_values):
     """Mean of 1/Q less three sigma of 1/Q over the samples that gave a Q, and the count of those that gave none.
 
@@ -238,7 +231,7 @@ def q_margin(q_values):
     failed = sum(1 for q in q_values if q is None)
     if len(inverse) < 2:
         return None, failed
-    return sum(inverse) / len(inverse) - 3 * sigma(inverse), failed
+    return statistics.fmean(inverse) - 3 * statistics.stdev(inverse), failed
 
 
 @dataclass
@@ -292,8 +285,8 @@ def offset_sigma_mv(values):
     if missing:
         raise TrialFailed(f"offset: no vos_mv in sample {', '.join(map(str, missing))}")
     try:
-        return sigma(values)
-    except ValueError as error:
+        return statistics.stdev(values)
+    except statistics.StatisticsError as error:
         raise TrialFailed(f"offset: {error}") from None
 
 
@@ -518,6 +511,18 @@ def complaints(log_text, bench):
     return [line.strip() for line in log_text.splitlines() if line.startswith(f"{bench}: ")]
 
 
+def with_q(log_text, where):
+    """The section bench's printed figures, which must hold its Q; without one, the bench's own words say why
+    (NoFigure), and a bench that says nothing fails."""
+    figures = printed(log_text)
+    if "q_ss" not in figures:
+        said = complaints(log_text, "section")
+        if not said:
+            raise TrialFailed(f"{where}: no figure and nothing said")
+        raise NoFigure(" ".join(said))
+    return figures
+
+
 class Runner:
     """The benches of one trial in its own folder, one ngspice thread at a time."""
 
@@ -568,23 +573,12 @@ class Runner:
         """The section's small-signal Q alone, from the section deck stopped before its tones."""
         folder, log = self.run(f"section_{tag}{corner}", q_only(
             self.deck("section", cell_file, corner, vcm=self.vcm_v, va0=self.va0_v)))
-        figures = printed(log)
-        if "q_ss" not in figures:
-            said = complaints(log, "section")
-            if not said:
-                raise TrialFailed(f"section ({tag}) at {corner}: no figure and nothing said")
-            raise NoFigure(" ".join(said))
-        return figures["q_ss"]
+        return with_q(log, f"section ({tag}) at {corner}")["q_ss"]
 
     def section(self, cell_file, corner):
         folder, log = self.run(f"section_{corner}",
                                self.deck("section", cell_file, corner, vcm=self.vcm_v, va0=self.va0_v))
-        figures = printed(log)
-        if "q_ss" not in figures:
-            said = complaints(log, "section")
-            if not said:
-                raise TrialFailed(f"section at {corner}: no figure and nothing said")
-            raise NoFigure(" ".join(said))
+        figures = with_q(log, f"section at {corner}")
         try:
             figures.update(section_post.measure(folder))
         except section_post.SectionError as error:
@@ -841,6 +835,13 @@ def constraint_of(key, text, corners, rows):
     return Constraint(name, corner, value, *bounds[name])
 
 
+def params_of(line):
+    """The variables of one row of a trial table; the first run's table has no column for those the second added."""
+    whole = set(INTEGERS) | set(CHOICES)
+    return {name: int(line[name]) if name in whole else float(line[name])
+            for name in [*FLOATS, *INTEGERS, *CHOICES] if line.get(name, "") != ""}
+
+
 def records_from_table(path, corners=None, rows=None):
     """The records of a trial table as the study wrote it, with their constraints, stages and states; the notes
     that say why a figure is missing are not in the table."""
@@ -848,11 +849,9 @@ def records_from_table(path, corners=None, rows=None):
         corners, rows = limits()
     with open(path) as handle:
         lines = [line for line in handle if not line.startswith("#")]
-    whole = set(INTEGERS) | set(CHOICES)
     records = []
     for line in csv.DictReader(lines):
-        params = {name: int(line[name]) if name in whole else float(line[name])
-                  for name in [*FLOATS, *INTEGERS, *CHOICES] if line.get(name, "") != ""}
+        params = params_of(line)
         record = Record(int(line["trial"]), params, failed=line["reason"] or None,
                         stopped_at=line["stopped_at"] or None, stages=int(line["stages"]),
                         core_s=float(line["core_s"]))

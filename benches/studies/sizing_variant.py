@@ -24,10 +24,7 @@ def trial_params(number, table=TABLE):
                 if row["trial"] == str(number)]
     if len(rows) != 1:
         raise SystemExit(f"{table}: {len(rows)} rows for trial {number}")
-    whole = set(sizing.INTEGERS) | set(sizing.CHOICES)
-    # the first run's table has no column for the variables that the second run added
-    return {name: int(rows[0][name]) if name in whole else float(rows[0][name])
-            for name in [*sizing.FLOATS, *sizing.INTEGERS, *sizing.CHOICES] if name in rows[0]}
+    return sizing.params_of(rows[0])
 
 
 def main(argv=None):
