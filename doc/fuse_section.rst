@@ -34,6 +34,10 @@ VT        gate of both MT devices, sets the corner frequency
 VA        source of both fuse stacks, sets Q
 ========= ======================================================================
 
+VOUT is meant to drive the input of one further section and little else. Q rises steeply with any further
+capacitance on VOUT and falls without that load, so the route to the next section must be short, a readout must be
+buffered, and the last section of a cascade needs a dummy section on its VOUT.
+
 The fuse
 --------
 
@@ -59,19 +63,20 @@ at twice the area. At trial 755's MG (2.94/3.66 um, one finger) the same study a
 for L = 2 um with a spread of -2.4 % to +2.4 %, -18.4 % to +20.7 % at 1 um and -7.5 % to +9.6 % at 4 um.
 tests/test_fuse_tracking.py holds a finger of MG's own width and length at 1.00 within 3 %.
 
-VA is PTAT in every bench, V_A = V_A0 T/300.15 K with V_A0 = 30 mV, so exp(-V_A/U_T) and with it g is the same at
-every temperature. The near-balance formula of the same section, with w1 and w2 relative to MG and the 0.652 of the
-tracking study, gives
+VA is PTAT in every bench, V_A = V_A0 T/300.15 K with V_A0 = 5.75 mV (params/fuse_section.toml), so
+exp(-V_A/U_T) and with it g is the same at every temperature.
+
+The hand estimate that follows belongs to the section before the sizing study, with the fuse of the table above and
+V_A0 = 30 mV, and not to the section as drawn. The near-balance formula of "Fuse filter cells: architecture",
+section The fuse section, with w1 and w2 relative to MG and the 0.652 of the tracking study, gives
 
     g = 0.652 exp(-V_A/U_T) w1 w2 (w2 - w1) / (w1 + w2)^2 = 0.652 x 0.314 x 4.79 = 0.98
 
-at tt. For two equal time constants Q = 1/(2 - g), so Q = 0.98 by hand. The section bench reads 1.014 at tt on
-the extracted netlist and 0.94 to 1.19 over the nine corners.
-
-V_A0 sits at the bottom of the +30 mV to +80 mV range of design review R2. Q is low for compression, which the
-compression study has to raise with V_L0, w2/w1, the fuse-to-MG ratio and V_A0 together, but every step in g costs
-supply current, and the supply row is already open (below). V_A0 = 0 is the unstable case of design review R3 (g
-near 3 at tt by the same formula), and tests/test_section_bench.py runs it.
+at tt. For two equal time constants Q = 1/(2 - g), so Q = 0.98 by hand, and the section bench read 1.014 at tt on
+that section's extracted netlist and 0.94 to 1.19 over the nine corners. That V_A0 sat at the bottom of the +30 mV
+to +80 mV range of design review R2, and its Q was too low for compression. V_A0 = 0 is the unstable case of design
+review R3 (g near 3 at tt by the same formula for that fuse), and tests/test_section_bench.py runs it on the drawn
+section.
 
 DC gain and the cascodes
 ------------------------
@@ -327,7 +332,7 @@ The benches
 -----------
 
 All three benches use the same fixture. VT comes from a copy of MT fed by I_ref on its own supply VDDB, VA from the
-PTAT source, VIN from an ideal source at V_CM = 0.70 V, and VOUT drives the input of a second fuse_section on its
+PTAT source, VIN from an ideal source at V_CM = 0.97 V, and VOUT drives the input of a second fuse_section on its
 own supply VDDL, so only the DUT's VDD is measured (design review R8). The section and startup benches search I_ref
 with the same lines, which tests/test_startup_bench.py holds equal.
 
@@ -619,6 +624,9 @@ compression, and ss_cold and ff_hot for the offset. tuning_low is met by one poi
 (Q and the capacitors). One of the ten samples of the section_mismatch stretch row (sample 10) gives no figure
 (Mismatch, above), so that row is printed as not measured. The offset went from 8.1 mV to 22.7 mV before to 9.2 mV to
 35.5 mV, with the stronger fuse at 7.25 mV. V1 swings between 0.323 V and 1.385 V at 200 mV rms.
+
+Compression is measured at the 1 kHz bias. At a fixed V_A0, Q falls with the bias and the compression with it, so a
+section tuned below 1 kHz compresses by less than these figures. Lowering V_A raises Q there.
 
 The thd row is held by the follower-integrator. Its OTA now has the shorter input dummies and the new routing, and
 it reads 0.372 % to 0.847 % at the nine corners in the same run, against 0.379 % to 0.861 % before. The OTA's

@@ -478,6 +478,9 @@ stability (Q)       3.04 (ss_cold)      3.72 (ff_hot)       met
 startup             3.53 ms             4.37 ms (ff_hot)    met
 =================== =================== =================== ==========================================
 
+Compression is measured at the 1 kHz bias. At a fixed V_A0, Q falls with the bias and the compression with it, so a
+section tuned below 1 kHz compresses by less than these figures. Lowering V_A raises Q there.
+
 Among the stretch rows the offset sigma reads 50.0 mV (61.6 mV before), the section area 14,365 um2, the section's
 THD at its peak 5.2 % to 7.1 % and its offset 11.4 mV to 37.4 mV, and two of the ten section_mismatch samples give
 no figure.
